@@ -1,0 +1,11 @@
+kit = "sky130A"
+
+[pair_nmos]
+kind = "pair"
+device = "nfet_01v8"
+w = 5.0
+l = 1.0
+fingers = 4
+rows = 2
+dummies = 1
+ring = "p"

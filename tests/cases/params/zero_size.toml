@@ -1,0 +1,11 @@
+kit = "sky130A"
+
+[pair_nmos]
+kind = "pair"
+device = "nfet_g5v0d10v5"
+w = 5.0
+l = 0.0
+fingers = 4
+rows = 2
+dummies = 1
+ring = "p"

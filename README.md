@@ -1,0 +1,44 @@
+# pistil
+
+pistil is a Python library of SKY130 thick-oxide layout primitives (nfet_g5v0d10v5 and pfet_g5v0d10v5 pairs, mirrors and cascodes, cap_mim_m3_1 arrays, res_xhigh_po strings and guard rings) and of the analog blocks built from them. The first blocks are the core of a wireless capacitive interrogator, after "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link" (Schormans, Valente and Demosthenous): a cross-coupled 5 V negative-conductance oscillator core with tail bias and CMFB, and a fully differential folded-cascode read-out OTA.
+
+Every primitive is drawn by Python that writes Magic Tcl around the kit's device generators, and its schematic is a Jinja2 SPICE template rendered from the same parameter set (params/primitives.toml).
+
+## Getting started
+
+On a fresh machine, from the repository root:
+
+```
+make
+make test
+```
+
+`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds) and schematic (build/cells) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest.
+
+## Tools
+
+The project needs these tools on PATH, and .ci/run installs any that are missing:
+
+| tool | used for |
+| --- | --- |
+| `signoff` | sign-off: DRC in Magic and the KLayout deck, LVS, extraction and the specification rows |
+| Magic | layout generation through the kit's device generators |
+| ngspice | operating points and benches |
+| netgen, KLayout | called by `signoff` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends in `SIGNOFF OPEN` has every failing item on the list in signoff/pending, which also holds every row, cell, view and fault not built yet. The limits files signoff/*.limits.toml are locked copies of the specification and are never edited here.
+
+The process kit is sky130A under $PDK_ROOT. Every Python package named in pyproject.toml (numpy, scipy, sympy, spicelib, Jinja2, pytest, klayout) is served by PyPI, so none stands in for another.
+
+## Layout
+
+| folder | holds |
+| --- | --- |
+| pistil/ | parameter set loader, placement patterns, layout writer, schematic renderer |
+| params/ | primitive parameter set |
+| templates/ | Jinja2 SPICE templates |
+| signoff/ | signoff configurations, limits copies, pending list |
+| doc/ | design notes and the design review table |
+| tests/ | pytest, with cases/ (own inputs), fixtures/ (taken from elsewhere) and faults/ (patches) |
+
+Everything made goes to build/, which is never committed.
