@@ -56,7 +56,7 @@ Findings of the first review
 Cases from a second review
 --------------------------
 
-A second review of the plan raised two further cases by hand analysis and ran no simulation. We checked both against the plan, and both hold. The severities are our rating.
+A second review raised two further cases from reading the plan and the specification, and ran no simulation. Both apply to the plan as written. R8 is shown on a behavioural loop below. For R9 only the arithmetic was checked, because the cell does not exist yet. The severities are our rating.
 
 .. list-table::
    :header-rows: 1
