@@ -87,7 +87,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 40 samples, worst
    * - mirror_ratio
      - 8.55 to 9.45
-     - 8.891
+     - 8.886
      - 8.874
      - 8.891
      -

@@ -1,11 +1,9 @@
-"""Magic layout writer: device fingers from the kit's generators, placed and routed in a guard ring."""
-
 import os
 import re
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from pistil import params as parameters
@@ -74,7 +72,6 @@ class DeviceCell:
     gate: Rect
     left: Rect
     right: Rect
-    layers: dict = field(default_factory=dict)
 
 
 def read_mag(path):
@@ -108,7 +105,7 @@ def device_cell(name, mag_path):
     right = _bounds([r for r in metal if r.x1 >= gate_area.x2])
     gate = _bounds([r for r in metal if r.x1 > gate_area.x1 - 20 and r.x2 < gate_area.x2 + 20])
     paint = [r for key, rects in layers.items() if key not in ("checkpaint",) for r in rects]
-    return DeviceCell(name=name, bbox=_bounds(paint), gate=gate, left=left, right=right, layers=layers)
+    return DeviceCell(name=name, bbox=_bounds(paint), gate=gate, left=left, right=right)
 
 
 def generate_devices(primitive, magdir):
@@ -174,16 +171,14 @@ def finger_nets(primitive, letter):
 
 @dataclass
 class Plan:
-    drawing: Drawing
     width: int
     height: int
     ports: dict    # net: label box on its spine
 
 
-def draw_array(primitive, cell):
+def draw_array(drawing, primitive, cell):
     """Place every finger, route gates above each row and diffusions below, join rows with met1 spines."""
     rows = placement.rows_for(primitive)
-    drawing = Drawing()
     nets = [net for net in primitive.ports if net != "b"]
 
     # Tracks in each channel, nearest the fingers first
@@ -254,7 +249,7 @@ def draw_array(primitive, cell):
         ys = [y for n, y in tracks if n == net]
         drawing.paint("metal1", x - WIRE // 2, min(ys) - WIRE // 2 - 20, x + WIRE // 2, max(ys) + WIRE // 2 + 20)
         ports[net] = Rect(x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, min(ys) + WIRE // 2)
-    return Plan(drawing=drawing, width=ring_inner_x2, height=height, ports=ports)
+    return Plan(width=ring_inner_x2, height=height, ports=ports)
 
 
 def draw_ring(drawing, kind, x1, y1, x2, y2):
@@ -279,8 +274,7 @@ def primitive_script(primitive, cell=None):
         outer = draw_ring(drawing, primitive.ring, inner.x1, inner.y1, inner.x2, inner.y2)
         drawing.label("ring", "metal1", Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP), 1)
     else:
-        plan = draw_array(primitive, cell)
-        drawing.lines += plan.drawing.lines
+        plan = draw_array(drawing, primitive, cell)
         outer = draw_ring(drawing, primitive.ring, 0, 0, plan.width, plan.height)
         corner = Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP)
         for index, net in enumerate(primitive.ports, start=1):

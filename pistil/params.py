@@ -1,5 +1,3 @@
-"""Primitive parameter set: reading and validation."""
-
 import math
 import tomllib
 from dataclasses import dataclass

@@ -1,5 +1,3 @@
-"""Common-centroid placement patterns and their centroid test."""
-
 DUMMY = "D"
 
 

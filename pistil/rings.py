@@ -1,5 +1,3 @@
-"""Closed-ring test of a drawn guard ring, read from GDS."""
-
 import sys
 from pathlib import Path
 
