@@ -9,7 +9,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds)
 CELLS := $(PRIMITIVES:%=build/cells/%.spice)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics signoff test clean
+.PHONY: all venv layouts schematics signoff test clean link-forms link-report link-benchmark
 
 all: layouts schematics signoff
 
@@ -41,6 +41,16 @@ signoff: layouts schematics
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q
+
+# The forms are committed; run this after changing pistil/derive_link.py.
+link-forms: $(VENV)/.done
+	$(PYTHON) -m pistil.derive_link pistil/link_forms.py
+
+link-report: $(VENV)/.done
+	$(PYTHON) -m pistil.link_check --report doc/link_check.rst
+
+link-benchmark: $(VENV)/.done
+	$(PYTHON) benches/link/benchmark.py
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Design review findings
 
 The oscillator core is a cross-coupled 5 V nfet pair with a mirrored tail, pfet loads and a continuous-time CMFB, built from the pistil primitives. "Design review of the first plan" found seven faults in the plan, and the fixes are now part of "the pistil architecture". This note keeps one row for each finding with the test or run that covers it.
 
-Nothing of the oscillator core is built yet. What exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
+Nothing of the oscillator core is built yet. What exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
 
 Findings of the first review
 ----------------------------
@@ -21,17 +21,17 @@ Findings of the first review
      - A transistor-level A1 with 1 pF at pgate leaves three high-impedance nodes in the CMFB loop (pgate, the tank common mode and cm_sense). The margin is -13 to -28 degrees at tt, slow and fast, and in transient the tank common mode swings by more than a volt with its mean 85 to 123 mV off vcm_ref.
      - high
      - pgate is made a low-impedance node that the loads mirror, and the dominant pole is placed on purpose at cm_sense or with a series RC. The sense pole is cancelled with small capacitors across Rs1 and Rs2. The crossover sits well below 13 MHz, with -20 dB or less of loop gain at 13 MHz.
-     - The cmfb_loop bench with a transistor-level A1 at tt, slow and fast with 0.6 pF per tank node and over 40 mismatch samples, and the common-mode rows of the oscillation bench, at schematic level. Added in step 3. R9 widens the tank-node load of this test.
+     - The cmfb_loop bench with a transistor-level A1 at tt, slow and fast with 0.6 pF per tank node and over 40 mismatch samples, and the common-mode rows of the oscillation bench, at schematic level. The oscillation bench comes in step 3 and cmfb_loop in step 4. R9 widens the tank-node load of this test.
    * - R2
      - With Rs1 opened, the mean tank common mode moves by only 0.1 to 11 mV against the 75 mV limit, because L1 shorts the tank nodes at DC and the remaining resistor still senses the true mean. A bench kicked by a differential ``.ic`` fakes a catch, because A1 then starts railed.
      - high
      - None, because a path added only to expose the fault would weaken the design. The opened_sense_resistor fault stays, is run and is listed as a miss with this reason. Benches kick the oscillator with a short current pulse into one tank node.
-     - The fault run at schematic level (step 3) and after extraction (step 5), listed in signoff/pending as a miss. Pending until step 5.
+     - The fault run at schematic level (step 3) and after extraction (step 6), listed in signoff/pending as a miss. Pending until step 6.
    * - R3
      - The deleted_guard_ring patch removes the outer ring of oscillator_core, but each device still lies inside the ring of its primitive, so a check over devices passes.
      - high
      - The check works per cell. A checked cell must have a closed tap ring of its well type, drawn in its top cell, contacted up to met1 and enclosing all its devices and sub-rings. Otherwise the check prints "no guard ring".
-     - Check cases for a deleted block ring, a deleted primitive ring, a ring with a gap and a device outside the ring, added in step 4. The deleted_guard_ring fault itself runs from step 5.
+     - Check cases for a deleted block ring, a deleted primitive ring, a ring with a gap and a device outside the ring, added in step 5. The deleted_guard_ring fault itself runs from step 6.
    * - R4
      - The first admittance bench held both tank nodes with DC sources and drove tank_p alone, so the CMFB answered the common-mode half of the drive. It read -145 fF at tt against +83 fF with pgate at AC ground, and 5 mV on vcm_ref moved it to -506 fF.
      - high
@@ -41,12 +41,12 @@ Findings of the first review
      - pgate is not a port of oscillator_core, signoff drops the copy of the cell in the deck, and RC extraction splits pgate into pieces. No deck can put a probe in series with it.
      - medium
      - cmfb_loop is a command bench that splices the probe into ``$SIGNOFF_NETLIST`` on A1's output side and exits non-zero unless it finds the place it expects. R8 changes where the probe sits.
-     - Tests of the splice (found once, not found, found twice) and a two-pole loop against a hand-computed margin. Added in step 3.
+     - Tests of the splice (found once, not found, found twice) and a two-pole loop against a hand-computed margin. Added in step 4.
    * - R6
      - The Table I link is nearly symmetric in C1 and C2, so a swap planted in the shared derivation passes through the 10 pF calibration. The planted 5 pF then comes back at -2.19 to -2.23 percent, 0.2 points past the limit.
      - medium
      - The swap is planted in invert_c2 alone while the calibration uses invert_c1, which gives -5.9 percent at 5 pF. Unit tests hold both inversions on the phase-dip link, where a swap is gross. A catch under one point is listed as weak.
-     - The swapped_inversion fault run at each corner with its margin, added with the end-to-end proof in step 6, and the phase-dip unit tests.
+     - The swapped_inversion fault run at each corner with its margin, added with the end-to-end proof in step 7. The phase-dip unit tests exist now (``test_link.py::test_phase_dip_inversions_and_swaps``). On the phase-dip link, eq. 7 asked for C2 with C1 and C2 exchanged returns 890 percent too much, while on Table I the same swap is only 2.3 percent off, so the unit test sits on the phase-dip link. Eq. 8 fed C2 in place of the known C1 is 149 percent off on Table I. These figures are from ``pistil.link`` at each link's lower resonance, run on 2026-12-21.
    * - R7
      - nfet_g5v0d10v5 at w=20 nf=4 l=0.5, w=6 nf=4 l=1 and w=6 nf=2 l=1 stops ngspice with "Pclm ... is not positive" at tt, ss and ff.
      - low
@@ -71,12 +71,12 @@ A second review raised two further cases from reading the plan and the specifica
      - The output devices of A1 are drawn ABBA or as mirror outputs, so each has two fingers or more, and each finger is a separate device in the schematic and in the RC-extracted netlist. A probe at one device terminal breaks one finger's share of the correction current while the other fingers keep the loop closed. With two fingers it reads (T/2)/(1+T/2) instead of the loop gain T and shows far too much margin.
      - high
      - All parallel drains that carry the output correction of A1, including any mirror output, are moved to one new node, and the probe is placed between that node and pgate. The splice requires the expected finger count and its reading is compared once with the schematic loop gain.
-     - ``test_review_cases.py::test_probe_reading`` shows the error on a behavioural loop (figures below). The splice with the finger count comes with cmfb_loop in step 3 and the comparison after extraction in step 5. Pending until step 5.
+     - ``test_review_cases.py::test_probe_reading`` shows the error on a behavioural loop (figures below). The splice with the finger count comes with cmfb_loop in step 4 and the comparison after extraction in step 6. Pending until step 6.
    * - R9
      - The CMFB loop is closed with 0.6 pF on each tank node, but the 7.34 uH coil is off chip (a wound solenoid in "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link", Section IV). Pads, pins, traces and winding add several pF from each tank node to ground, which the ideal floating link of the benches does not hold. The tank common mode is a pole of the loop, and the second review estimates about 30 degrees of margin against 55 with 5 pF per node, and less with C1 built as two capacitors to ground.
      - high
      - The largest capacitance to ground allowed at each tank terminal (coil, pads and OTA input network) is stated, and the CMFB loop is closed from zero to that value before layout. cmfb_loop runs at both ends.
-     - Not simulated, because the oscillator core is not built yet. The rule goes with the cmfb_loop bench in step 3.
+     - Not simulated, because the oscillator core is not built yet. The locked limits now state 5 pF per tank terminal (cmfb_phase_margin_loaded), and the rule goes with the cmfb_loop bench in step 4.
 
 For R8 we ran ``tests/cases/review/split_probe.cir`` in ngspice-45 from ``test_review_cases.py::test_probe_reading``. The deck holds T(s) = 4/(s/w0 (1 + s/w0)) with f0 = 1 MHz and x = f/f0, built from two equal transconductors that sum into one node and closed in unity feedback. A current-injection probe reads the loop at the output of one transconductor and, in a second copy of the loop, where both output currents flow. The test compares each reading with the closed-form value to 1 percent in frequency and 1 degree in phase.
 

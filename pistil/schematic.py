@@ -32,9 +32,9 @@ def slots(primitive):
     return numbered
 
 
-def environment():
+def environment(folder=TEMPLATES):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+        loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         autoescape=False,

@@ -13,7 +13,9 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds) and schematic (build/cells) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest.
+`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds) and schematic (build/cells) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion.
+
+The link math (`pistil.link`, doc/link.rst) has three targets of its own. `make link-report` runs the AC check and writes doc/link_check.rst, `make link-forms` derives the forms with sympy into pistil/link_forms.py, and `make link-benchmark` times `invert_c2` against scipy root finding. The two generated files are committed.
 
 ## Tools
 
@@ -34,9 +36,10 @@ The process kit is sky130A under $PDK_ROOT. Every Python package named in pyproj
 
 | folder | holds |
 | --- | --- |
-| pistil/ | parameter set loader, placement patterns, layout writer, schematic renderer |
-| params/ | primitive parameter set |
-| templates/ | Jinja2 SPICE templates |
+| pistil/ | parameter set loader, placement patterns, layout writer, schematic renderer, link math and its AC check |
+| params/ | primitive parameter set, link values |
+| templates/ | Jinja2 SPICE templates, the link netlist among them |
+| benches/ | ngspice decks and their scripts |
 | signoff/ | signoff configurations, limits copies, pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest, with cases/ (own inputs), fixtures/ (taken from elsewhere) and faults/ (patches) |
