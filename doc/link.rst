@@ -37,7 +37,7 @@ Where no positive capacitance makes the link resonate at the given frequency, bo
 Accuracy
 --------
 
-Eq. 7 and eq. 8 put the maximum of \|Z_link\| in C at the measured frequency, while the link resonates where the maximum in frequency lies. The two conditions part slightly, so even an exact resonance does not give back the capacitance exactly. The AC check in doc/link_check.rst measures this with ngspice. On the Table I link at its lower resonance, C2 from 5 pF to 15 pF comes back within +0.111 and -0.104 percent, where eq. 1 is 40 to 280 percent off. On the phase-dip link the error is under 1e-3 percent.
+Eq. 7 and eq. 8 put the maximum of \|Z_link\| in C at the measured frequency, while the link resonates where the maximum in frequency lies. The two conditions part slightly, so even an exact resonance does not give back the capacitance exactly. The AC check in doc/link_check.rst measures this with ngspice. On the Table I link at its lower resonance, C2 from 5 pF to 15 pF comes back within +0.111 and -0.104 percent, where eq. 1 is 40 to 280 percent off. On the phase-dip link the error is under 1e-3 percent at the resonance that the swept capacitor sets. Eq. 8 at the phase-dip link's upper resonance, which moves by under 10 kHz for C2 from 5 pF to 15 pF (Section II-C), returns 3.0040 pF for the nominal 3 pF, +0.133 percent. ``test_link.py::test_c2_of_own_resonance`` asks 1e-5 there and stands as a listed miss in signoff/pending (``pistil.link``, run on 2026-12-21).
 
 At the upper resonance of the Table I link the two conditions part far more for C1, and eq. 7 returns C1 2.6 to 12.6 percent low over 15 pF to 25 pF. The check shows that sweep without judging it. The oscillator holds the lower resonance, so a calibration of C1 must be taken there.
 

@@ -17,6 +17,9 @@ PHASE_DIP = LINKS["phase_dip"]
 SYMMETRIC = LINKS["symmetric"]
 TWO_PI = 2 * math.pi
 
+# pytest.approx adds an absolute tolerance of 1e-12 by default, which is
+# larger than a capacitance in farads, so every comparison here sets abs=0.
+
 
 def mhz(omega):
     return numpy.asarray(omega) / TWO_PI / 1e6
@@ -68,7 +71,7 @@ def test_derived_eq7_is_printed_eq7(name, index):
     a_link = LINKS[name]
     omega = link.resonances(a_link)[index] * 1.01
     assert link.invert_c1(omega, a_link) == pytest.approx(
-        printed_eq7(omega, *sides(a_link), a_link.c2), rel=1e-10)
+        printed_eq7(omega, *sides(a_link), a_link.c2), rel=1e-10, abs=0)
 
 
 @pytest.mark.parametrize("name, index", POINTS, ids=[f"{n}-{i}" for n, i in POINTS])
@@ -82,7 +85,7 @@ def test_derived_eq8_is_printed_eq8(name, index):
         assert index == 1
         assert printed_eq8(omega, *sides(a_link), a_link.c1) <= 0
         return
-    assert derived == pytest.approx(printed_eq8(omega, *sides(a_link), a_link.c1), rel=1e-9)
+    assert derived == pytest.approx(printed_eq8(omega, *sides(a_link), a_link.c1), rel=1e-9, abs=0)
 
 
 def test_generated_forms_match_generator():
@@ -94,15 +97,15 @@ def test_generated_forms_match_generator():
     arguments = {name: values[name] for name in ("l1", "l2", "r1", "r2", "m")}
 
     fresh = float(derive_link.c1_form().subs(substitute))
-    assert link_forms.c1_stationary(values["omega"], **arguments, c2=values["c2"]) == pytest.approx(fresh, rel=1e-12)
+    assert link_forms.c1_stationary(values["omega"], **arguments, c2=values["c2"]) == pytest.approx(fresh, rel=1e-12, abs=0)
 
     fresh = [float(term.subs(substitute)) for term in derive_link.c2_quadratic()]
     committed = link_forms.c2_quadratic(values["omega"], **arguments, c1=values["c1"])
-    assert committed == pytest.approx(fresh, rel=1e-12)
+    assert committed == pytest.approx(fresh, rel=1e-12, abs=0)
 
     fresh = [float(term.subs(substitute)) for term in derive_link.omega_polynomial()]
     committed = link_forms.omega_polynomial(**arguments, c1=values["c1"], c2=values["c2"])
-    assert committed == pytest.approx(fresh, rel=1e-12)
+    assert committed == pytest.approx(fresh, rel=1e-12, abs=0)
 
     assert "python -m pistil.derive_link" in (ROOT / "pistil" / "link_forms.py").read_text().splitlines()[0]
 
@@ -113,7 +116,7 @@ def test_z_link_uncoupled_is_tank():
     omega = TWO_PI * numpy.array([1e6, 15e6, 40e6])
     branch = a_link.r1 + 1j * omega * a_link.l1
     tank = branch / (1 + 1j * omega * a_link.c1 * branch)
-    assert link.z_link(omega, a_link) == pytest.approx(tank, rel=1e-12)
+    assert link.z_link(omega, a_link) == pytest.approx(tank, rel=1e-12, abs=0)
 
 
 def test_z_link_reflected_impedance():
@@ -125,14 +128,14 @@ def test_z_link_reflected_impedance():
     currents = numpy.linalg.solve(mesh, [1.0, 0.0])
     primary = 1 / currents[0]
     expected = 1 / (1 / primary + s * TABLE1.c1)
-    assert complex(link.z_link(omega, TABLE1)) == pytest.approx(expected, rel=1e-12)
+    assert complex(link.z_link(omega, TABLE1)) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_z_link_slope_against_difference():
     omega = TWO_PI * numpy.array([12e6, 13.4e6, 22e6])
     step = omega * 1e-6
     difference = (link.z_link(omega + step, TABLE1) - link.z_link(omega - step, TABLE1)) / (2 * step)
-    assert link.z_link_slope(omega, TABLE1) == pytest.approx(difference, rel=1e-6)
+    assert link.z_link_slope(omega, TABLE1) == pytest.approx(difference, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("omega", [0.0, -1.0, math.nan, math.inf, "13meg", [], [1e8, 0.0]])
@@ -146,8 +149,8 @@ def test_uncoupled_link_against_hand():
     a_link = dataclasses.replace(SYMMETRIC, m=0.0)
     found = link.resonances(a_link)
     assert len(found) == 1
-    assert found[0] == pytest.approx(uncoupled_peak(a_link.l1, a_link.r1, a_link.c1), rel=1e-10)
-    assert mhz(found[0]) == pytest.approx(1 / (TWO_PI * math.sqrt(a_link.l1 * a_link.c1)) / 1e6, rel=1e-6)
+    assert found[0] == pytest.approx(uncoupled_peak(a_link.l1, a_link.r1, a_link.c1), rel=1e-10, abs=0)
+    assert mhz(found[0]) == pytest.approx(1 / (TWO_PI * math.sqrt(a_link.l1 * a_link.c1)) / 1e6, rel=1e-6, abs=0)
 
 
 def test_symmetric_link_of_fig4():
@@ -175,7 +178,7 @@ def test_resonances_against_grid(name):
     inner = magnitude[1:-1]
     extrema = omega[1:-1][((inner > magnitude[:-2]) & (inner > magnitude[2:]))
                           | ((inner < magnitude[:-2]) & (inner < magnitude[2:]))]
-    assert link.resonances(a_link) == pytest.approx(extrema, rel=2e-5)
+    assert link.resonances(a_link) == pytest.approx(extrema, rel=2e-5, abs=0)
 
 
 def test_tallest_peak_either_side():
@@ -197,21 +200,34 @@ def test_coupling_sets_root_count(k, count):
 
 
 # INVERSION
-@pytest.mark.parametrize("name, tolerance", [("table1_passive", 2e-3), ("phase_dip", 1e-5), ("symmetric", 5e-4)])
-def test_inversion_of_own_resonance(name, tolerance):
+TOLERANCES = {"table1_passive": 2e-3, "phase_dip": 1e-5, "symmetric": 5e-4}
+PHASE_DIP_UPPER = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: eq. 8 at the phase-dip link's upper resonance returns C2 0.13 percent high, "
+    "because that resonance moves by under 10 kHz for C2 from 5 to 15 pF (Section II-C)"))
+OWN_C2 = [pytest.param(name, index, id=f"{name}-{index}",
+                       marks=PHASE_DIP_UPPER if (name, index) == ("phase_dip", 2) else ())
+          for name in LINKS for index in (0, 2)]
+
+
+@pytest.mark.parametrize("name, index", OWN_C2)
+def test_c2_of_own_resonance(name, index):
     a_link = LINKS[name]
-    found = link.resonances(a_link)
-    outer = found[[0, 2]]
-    # Each resonance gives back the link's C2, and C1 where C1 sets it
-    assert link.invert_c2(outer, a_link) == pytest.approx(numpy.full(2, a_link.c2), rel=tolerance)
-    c1_index = 2 if name == "phase_dip" else 0
-    assert link.invert_c1(found[c1_index], a_link) == pytest.approx(a_link.c1, rel=tolerance)
+    omega = link.resonances(a_link)[index]
+    assert link.invert_c2(omega, a_link) == pytest.approx(a_link.c2, rel=TOLERANCES[name], abs=0)
+
+
+@pytest.mark.parametrize("name", list(LINKS))
+def test_c1_of_own_resonance(name):
+    # C1 sets the upper resonance of the phase-dip link and the lower one of the others
+    a_link = LINKS[name]
+    omega = link.resonances(a_link)[2 if name == "phase_dip" else 0]
+    assert link.invert_c1(omega, a_link) == pytest.approx(a_link.c1, rel=TOLERANCES[name], abs=0)
 
 
 def test_phase_dip_inversions_and_swaps():
     lower, _, upper = link.resonances(PHASE_DIP)
-    assert link.invert_c2(lower, PHASE_DIP) == pytest.approx(3e-12, rel=1e-5)
-    assert link.invert_c1(upper, PHASE_DIP) == pytest.approx(1.5e-12, rel=1e-5)
+    assert link.invert_c2(lower, PHASE_DIP) == pytest.approx(3e-12, rel=1e-5, abs=0)
+    assert link.invert_c1(upper, PHASE_DIP) == pytest.approx(1.5e-12, rel=1e-5, abs=0)
 
     # Eq. 7 asked for C2 with C1 and C2 exchanged, and eq. 8 fed C2 in place of C1
     table1_lower = link.resonances(TABLE1)[0]
@@ -232,7 +248,7 @@ def test_c2_root_is_the_maximum_in_both_orders(index, resonance_root):
     a, b, c = link_forms.c2_quadratic(omega, *sides(SYMMETRIC), SYMMETRIC.c1)
     roots = sorted(numpy.roots([a, b, c]).real)
     chosen = float(link.invert_c2(omega, SYMMETRIC))
-    assert chosen == pytest.approx(roots[0] if resonance_root == "smaller" else roots[1], rel=1e-10)
+    assert chosen == pytest.approx(roots[0] if resonance_root == "smaller" else roots[1], rel=1e-10, abs=0)
 
     def height(c2):
         return abs(complex(link.z_link(omega, dataclasses.replace(SYMMETRIC, c2=c2))))
@@ -263,7 +279,7 @@ def test_c1_against_admittance():
     omega = TWO_PI * numpy.array([12.5e6, 13.0e6, 13.9e6])
     secondary = 1j * omega * TABLE1.l2 + 1 / (1j * omega * TABLE1.c2) + TABLE1.r2
     branch = 1 / (1j * omega * TABLE1.l1 + TABLE1.r1 + (omega * TABLE1.m) ** 2 / secondary)
-    assert link.invert_c1(omega, TABLE1) == pytest.approx(-branch.imag / omega, rel=1e-10)
+    assert link.invert_c1(omega, TABLE1) == pytest.approx(-branch.imag / omega, rel=1e-10, abs=0)
 
 
 @pytest.mark.parametrize("invert", [link.invert_c1, link.invert_c2], ids=["c1", "c2"])
@@ -282,7 +298,7 @@ def test_c2_of_uncoupled_link():
 
 
 def test_phase_dip_form():
-    assert link.phase_dip_c(TWO_PI * 9.188815e6, 100e-6) == pytest.approx(3e-12, rel=1e-5)
+    assert link.phase_dip_c(TWO_PI * 9.188815e6, 100e-6) == pytest.approx(3e-12, rel=1e-5, abs=0)
     for bad in (0, -1e-6, "100u", True):
         with pytest.raises(link.LinkError, match="inductance"):
             link.phase_dip_c(TWO_PI * 9e6, bad)
@@ -290,9 +306,9 @@ def test_phase_dip_form():
 
 # VALUES AND FILES
 def test_table1_values():
-    assert TABLE1.k == pytest.approx(0.217)
+    assert TABLE1.k == pytest.approx(0.217, abs=0)
     assert (TABLE1.l1, TABLE1.r1, TABLE1.c1, TABLE1.c2) == (7.34e-6, 6.0, 18.7e-12, 7.5e-12)
-    assert PHASE_DIP.k == pytest.approx(0.1, rel=1e-4)
+    assert PHASE_DIP.k == pytest.approx(0.1, rel=1e-4, abs=0)
 
 
 GOOD = dict(l1=7.34e-6, l2=7.34e-6, r1=6.0, r2=6.0, m=1.6e-6, c1=18.7e-12, c2=7.5e-12)
