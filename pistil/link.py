@@ -58,14 +58,10 @@ class Link:
 
     @classmethod
     def from_k(cls, l1, l2, r1, r2, k, c1, c2):
-        for name, value in (("l1", l1), ("l2", l2), ("k", k)):
-            if isinstance(value, bool) or not isinstance(value, numbers.Real):
-                raise LinkError(f"{name} must be a number, not {value!r}")
-        if l1 <= 0 or l2 <= 0:
-            raise LinkError("l1 and l2 must be positive")
-        if k < 0:
-            raise LinkError(f"k must not be negative, not {k!r}")
-        return cls(l1=l1, l2=l2, r1=r1, r2=r2, m=k * math.sqrt(l1 * l2), c1=c1, c2=c2)
+        uncoupled = cls(l1=l1, l2=l2, r1=r1, r2=r2, m=0.0, c1=c1, c2=c2)
+        if isinstance(k, bool) or not isinstance(k, numbers.Real) or not math.isfinite(k) or k < 0:
+            raise LinkError(f"k must be a finite number of 0 or more, not {k!r}")
+        return dataclasses.replace(uncoupled, m=k * math.sqrt(uncoupled.l1 * uncoupled.l2))
 
     @classmethod
     def from_mapping(cls, values, where="link"):

@@ -63,12 +63,6 @@ class Sweep:
 
 
 @dataclasses.dataclass(frozen=True)
-class Peak:
-    frequency: float
-    figures: dict
-
-
-@dataclasses.dataclass(frozen=True)
 class Point:
     capacitor: str
     set_value: float
@@ -189,7 +183,7 @@ def measure_peak(folder, a_link, centre, half_width):
     figures = parse_figures(run_ngspice(folder, "zpeak.sp"), FIGURES)
     inside("coarse", figures)
     inside("fine", figures)
-    return Peak(frequency=figures["fine_peak"], figures=figures)
+    return figures["fine_peak"]
 
 
 def window(extrema, resonance):
@@ -216,11 +210,11 @@ def check_point(folder, a_link, capacitor, resonance):
     centre = extrema[resonance] / (2 * math.pi)
     peak = measure_peak(folder, a_link, centre, window(extrema, resonance))
 
-    omega = 2 * math.pi * peak.frequency
+    omega = 2 * math.pi * peak
     set_value = getattr(a_link, capacitor)
     inverted = float(invert(omega, a_link))
     phase_dip = float(link.phase_dip_c(omega, inductance))
-    return Point(capacitor=capacitor, set_value=set_value, inverted=inverted, peak_hz=peak.frequency,
+    return Point(capacitor=capacitor, set_value=set_value, inverted=inverted, peak_hz=peak,
                  error_percent=error_percent(inverted, set_value),
                  phase_dip_error_percent=error_percent(phase_dip, set_value))
 

@@ -325,6 +325,18 @@ def test_bad_value(field, value, message):
         link.Link(**{**GOOD, field: value})
 
 
+@pytest.mark.parametrize("k", [-0.01, "0.2", math.nan, True])
+def test_bad_k(k):
+    with pytest.raises(link.LinkError, match="k must be"):
+        link.Link.from_k(7.34e-6, 7.34e-6, 6.0, 6.0, k, 18.7e-12, 7.5e-12)
+
+
+def test_k_just_below_one():
+    assert link.Link.from_k(7.34e-6, 7.34e-6, 6.0, 6.0, 1 - 1e-9, 18.7e-12, 7.5e-12).k < 1
+    with pytest.raises(link.LinkError, match="coupling"):
+        link.Link.from_k(7.34e-6, 7.34e-6, 6.0, 6.0, 1.0, 18.7e-12, 7.5e-12)
+
+
 def test_good_value_and_coupling_just_below_one():
     a_link = link.Link(**{**GOOD, "m": 7.34e-6 * (1 - 1e-9)})
     assert a_link.k < 1

@@ -116,11 +116,11 @@ def test_uncoupled_peak_matches_hand_value(tmp_path):
     # A centre off by 0.2 percent shows that the peak is found, not taken
     # from the window.
     peak = link_check.measure_peak(tmp_path / "uncoupled", a_link, hand * 1.002, 0.01)
-    assert abs(peak.frequency / hand - 1) < FREQUENCY_TOLERANCE, f"{peak.frequency!r} Hz against {hand!r} Hz"
+    assert abs(peak / hand - 1) < FREQUENCY_TOLERANCE, f"{peak!r} Hz against {hand!r} Hz"
 
     # ngspice takes k = 0 without a warning, and C2 then leaves the peak alone.
     other = link_check.measure_peak(tmp_path / "other_c2", uncoupled(c2=15e-12), hand * 1.002, 0.01)
-    assert other.frequency == peak.frequency
+    assert other == peak
 
 
 @pytest.mark.parametrize("offset, edge", [(1.03, "low"), (0.97, "high")])
@@ -159,7 +159,7 @@ def fake_run(case):
 def test_fake_output_reads(tmp_path, monkeypatch):
     monkeypatch.setattr(link_check, "run_ngspice", fake_run("good.out"))
     peak = link_check.measure_peak(tmp_path, uncoupled(), 7.1e6, 0.01)
-    assert peak.frequency == 7.116457435e6
+    assert peak == 7.116457435e6
 
 
 @pytest.mark.parametrize("case, message", [
