@@ -3,15 +3,19 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PARAMS := params/primitives.toml
 PRIMITIVES := pair_nmos mirror_nmos guard_ring
+BLOCK := params/oscillator_core.toml
+LINKS := params/links.toml
 CONFIGS := primitives oscillator_core readout_ota
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 CELLS := $(PRIMITIVES:%=build/cells/%.spice)
+BLOCK_CELL := build/cells/oscillator_core.spice
+BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics signoff test clean link-forms link-report link-benchmark
+.PHONY: all venv layouts schematics benches signoff test clean link-forms link-report link-benchmark
 
-all: layouts schematics signoff
+all: layouts schematics benches signoff
 
 venv: $(VENV)/.done
 
@@ -26,13 +30,21 @@ layouts: $(GDS)
 $(GDS) &: $(SOURCES) $(VENV)/.done
 	$(PYTHON) -m pistil.layout $(PARAMS) build/mag build/gds $(PRIMITIVES)
 
-schematics: $(CELLS)
+schematics: $(CELLS) $(BLOCK_CELL)
 
 $(CELLS) &: $(SOURCES) $(wildcard templates/primitives/*.j2) $(VENV)/.done
 	$(PYTHON) -m pistil.schematic $(PARAMS) build/cells
 
+$(BLOCK_CELL): $(SOURCES) $(BLOCK) $(wildcard templates/primitives/*.j2 templates/blocks/*.j2) $(VENV)/.done
+	$(PYTHON) -m pistil.block $(BLOCK) $(PARAMS) build/cells
+
+benches: $(BENCH_DECKS)
+
+$(BENCH_DECKS) &: $(SOURCES) $(BLOCK) $(LINKS) signoff/oscillator_core.limits.toml $(wildcard benches/oscillator_core/*.j2 templates/link/*.j2) $(VENV)/.done
+	$(PYTHON) -m pistil.benches $(BLOCK) $(PARAMS) $(LINKS) signoff/oscillator_core.limits.toml build/benches/oscillator_core
+
 # Every configuration runs even when one fails; OPEN and PASS exit 0.
-signoff: layouts schematics
+signoff: layouts schematics benches
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \

@@ -3,7 +3,7 @@ Design review findings
 
 The oscillator core is a cross-coupled 5 V nfet pair with a mirrored tail, pfet loads and a continuous-time CMFB, built from the pistil primitives. "Design review of the first plan" found seven faults in the plan, and the fixes are now part of "the pistil architecture". This note keeps one row for each finding with the test or run that covers it.
 
-Nothing of the oscillator core is built yet. What exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
+The oscillator core now exists as a schematic (doc/oscillator_core.rst), with the admittance, oscillation and operating-point benches, at schematic level only. What else exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
 
 Findings of the first review
 ----------------------------
@@ -21,12 +21,12 @@ Findings of the first review
      - A transistor-level A1 with 1 pF at pgate leaves three high-impedance nodes in the CMFB loop (pgate, the tank common mode and cm_sense). The margin is -13 to -28 degrees at tt, slow and fast, and in transient the tank common mode swings by more than a volt with its mean 85 to 123 mV off vcm_ref.
      - high
      - pgate is made a low-impedance node that the loads mirror, and the dominant pole is placed on purpose at cm_sense or with a series RC. The sense pole is cancelled with small capacitors across Rs1 and Rs2. The crossover sits well below 13 MHz, with -20 dB or less of loop gain at 13 MHz.
-     - The cmfb_loop bench with a transistor-level A1 at tt, slow and fast with 0.6 pF per tank node and over 40 mismatch samples, and the common-mode rows of the oscillation bench, at schematic level. The oscillation bench comes in step 3 and cmfb_loop in step 4. R9 widens the tank-node load of this test.
+     - The common-mode rows of the oscillation bench with a transistor-level A1, met at schematic level at tt, slow and fast and over 40 samples (-14.1 to 8.1 mV, doc/oscillator_core.rst). The cmfb_loop bench at tt, slow and fast and over 40 mismatch samples comes in step 4, and R9 widens its tank-node load to 0 and 5 pF. Pending until then.
    * - R2
      - With Rs1 opened, the mean tank common mode moves by only 0.1 to 11 mV against the 75 mV limit, because L1 shorts the tank nodes at DC and the remaining resistor still senses the true mean. A bench kicked by a differential ``.ic`` fakes a catch, because A1 then starts railed.
      - high
      - None, because a path added only to expose the fault would weaken the design. The opened_sense_resistor fault stays, is run and is listed as a miss with this reason. Benches kick the oscillator with a short current pulse into one tank node.
-     - The fault run at schematic level (step 3) and after extraction (step 6), listed in signoff/pending as a miss. Pending until step 6.
+     - The fault run at schematic level, run in step 3 (doc/oscillator_core.rst, section Faults), and after extraction in step 6, listed in signoff/pending as a miss. Pending until step 6.
    * - R3
      - The deleted_guard_ring patch removes the outer ring of oscillator_core, but each device still lies inside the ring of its primitive, so a check over devices passes.
      - high
@@ -36,7 +36,7 @@ Findings of the first review
      - The first admittance bench held both tank nodes with DC sources and drove tank_p alone, so the CMFB answered the common-mode half of the drive. It read -145 fF at tt against +83 fF with pgate at AC ground, and 5 mV on vcm_ref moved it to -506 fF.
      - high
      - The CMFB sets the operating point in the bench (an ideal large inductor between the tank nodes, AC drive through large capacitors), and the drive is differential. Each node's figure is Im(I/V)/omega at 13 MHz for the differential mode.
-     - The known-answer case of the admittance bench (capacitors and a negative resistor of known value) and one comparison with pgate at AC ground. Added in step 3.
+     - ``tests/test_oscillator_benches.py``: the admittance bench on a stand-in cell of capacitors and a negative conductance of known value, and the real cell read with pgate held at AC ground against the bench as it stands (step 3).
    * - R5
      - pgate is not a port of oscillator_core, signoff drops the copy of the cell in the deck, and RC extraction splits pgate into pieces. No deck can put a probe in series with it.
      - medium
@@ -76,7 +76,7 @@ A second review raised two further cases from reading the plan and the specifica
      - The CMFB loop is closed with 0.6 pF on each tank node, but the 7.34 uH coil is off chip (a wound solenoid in "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link", Section IV). Pads, pins, traces and winding add several pF from each tank node to ground, which the ideal floating link of the benches does not hold. The tank common mode is a pole of the loop, and the second review estimates about 30 degrees of margin against 55 with 5 pF per node, and less with C1 built as two capacitors to ground.
      - high
      - The largest capacitance to ground allowed at each tank terminal (coil, pads and OTA input network) is stated, and the CMFB loop is closed from zero to that value before layout. cmfb_loop runs at both ends.
-     - Not simulated, because the oscillator core is not built yet. The locked limits now state 5 pF per tank terminal (cmfb_phase_margin_loaded), and the rule goes with the cmfb_loop bench in step 4.
+     - The locked limits state 5 pF per tank terminal (cmfb_phase_margin_loaded). A sizing probe of the schematic gave 66.9 degrees or more at tt, slow and fast with 0 or 5 pF on each node (doc/oscillator_core.rst), after the sense strings were raised to 11.8 Mohm. The signed-off rule goes with the cmfb_loop bench in step 4.
 
 For R8 we ran ``tests/cases/review/split_probe.cir`` in ngspice-45 from ``test_review_cases.py::test_probe_reading``. The deck holds T(s) = 4/(s/w0 (1 + s/w0)) with f0 = 1 MHz and x = f/f0, built from two equal transconductors that sum into one node and closed in unity feedback. A current-injection probe reads the loop at the output of one transconductor and, in a second copy of the loop, where both output currents flow. The test compares each reading with the closed-form value to 1 percent in frequency and 1 degree in phase.
 
@@ -102,3 +102,28 @@ For R8 we ran ``tests/cases/review/split_probe.cir`` in ngspice-45 from ``test_r
 In this example a one-finger probe reports 60 degrees on a loop that has 28, so it would pass the 55-degree cmfb_phase_margin row on a loop that fails it.
 
 For R9 we checked only the arithmetic of the case. The sense pole 1/(2 pi 500 kohm 10 pF) is at 31.8 kHz, and the zero 1/(2 pi 1 Mohm 50 fF) is at 3.18 MHz and returns 10.7 degrees at 0.6 MHz. The crossover and margin figures depend on the cell and stay unchecked until cmfb_loop runs on it.
+
+Review of the CMFB change
+-------------------------
+
+A third review read the plan after the fixes of R8 and R9 and ran short schematic transients with a behavioural A1 and a numpy model of the loop. It found the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The cell injects almost no common-mode current at 13 MHz, so with 5 pF on one tank terminal and none on the other, nearly all of the swing lands on the bare node. At ss, 3.0 V and 125 C with the 14 MHz state, the review saw the loads keep 0.23 V and the tail 0.18 V, and at the 12 MHz state the amplitude fell from 1.47 V to 1.18 V. A single cground parameter on both nodes cannot show it.
+     - medium
+     - Two parameters, cground_p and cground_n. The locked limits run cmfb_phase_margin_loaded at all four combinations of 0 and 5 pF, and amplitude_ground holds the amplitude at the 12 MHz state at the same four combinations.
+     - amplitude_ground, met at schematic level at every corner: 1.202 V at slow with 5 pF on tank_p alone, where the tail keeps 0.284 V and the loads 0.365 V (doc/oscillator_core.rst). cmfb_phase_margin_loaded comes with the cmfb_loop bench in step 4. Pending until then.
+   * - R11
+     - With Md matched to one load finger, each load mirrors Md at 2:1, so Md needs 11.25 uA from A1's output side. An A1 of about 10 uA in total cannot supply it, and a tt transient settled with the common mode at 0.97 V, A1 pinned and the tail at 0.16 V.
+     - medium
+     - A1's tail is tied to Md's current at balance with room to correct. A1's tail copies ibias at 9:2, 22.5 uA, so each side carries Md's 11.25 uA when cm_sense equals vcm_ref.
+     - The operating-point bench at tt, slow and fast, where A1's output side carries 0.494 to 0.505 of its tail and all of Md's current, and the common-mode rows, met at schematic level (doc/oscillator_core.rst).

@@ -33,12 +33,14 @@ def slots(primitive):
 
 
 def environment(folder=TEMPLATES):
-    return jinja2.Environment(
+    env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         autoescape=False,
     )
+    env.filters["size"] = size
+    return env
 
 
 def render(primitive):

@@ -17,29 +17,40 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 @pytest.fixture
 def ngspice(tmp_path):
-    """Run a deck in batch mode in this test's own folder and return the named results it prints."""
+    """Run a deck in batch mode in a folder of its own and return the named results it prints.
+
+    The figure lines are set aside before the output is searched for ngspice's
+    error words, because a figure such as cm_error_mv may hold one.
+    """
+    runs = []
+
     def run(deck, names):
         program = shutil.which("ngspice")
         if program is None:
             pytest.fail("ngspice is not on PATH")
-        (tmp_path / ".spiceinit").write_text(SPICEINIT)
-        (tmp_path / "deck.spice").write_text(deck)
+        folder = tmp_path / f"run{len(runs) + 1}"
+        runs.append(folder)
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.spice").write_text(deck)
         try:
-            result = subprocess.run([program, "-b", "deck.spice"], cwd=tmp_path, capture_output=True,
+            result = subprocess.run([program, "-b", "deck.spice"], cwd=folder, capture_output=True,
                                     text=True, timeout=300)
         except subprocess.TimeoutExpired:
             pytest.fail("ngspice ran past 300 s")
         output = result.stdout + result.stderr
-        (tmp_path / "ngspice.out").write_text(output)
+        (folder / "ngspice.out").write_text(output)
         assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{output[-2000:]}"
-        for word in ("fatal", "error"):
-            assert word not in output.lower(), f"ngspice reported {word}:\n{output[-2000:]}"
 
-        values = {}
+        values, rest = {}, output
         for name in names:
-            found = re.findall(rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$", output, re.MULTILINE)
+            line = rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$"
+            found = re.findall(line, output, re.MULTILINE)
             assert len(found) == 1, f"expected one value of {name} in the ngspice output:\n{output[-2000:]}"
             values[name] = float(found[0])
+            rest = re.sub(line, "", rest, flags=re.MULTILINE)
+        for word in ("fatal", "error"):
+            assert word not in rest.lower(), f"ngspice reported {word}:\n{output[-2000:]}"
         return values
 
     return run

@@ -3,11 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from pistil import params, schematic
+from pistil import block, params, schematic
 
 PARAMETERS = Path(__file__).resolve().parent.parent / "params" / "primitives.toml"
 PARAMETER_SET = params.load(PARAMETERS)
+BLOCK = block.load(PARAMETERS.parent / "oscillator_core.toml", PARAMETER_SET)
 CORNERS = ("tt", "ss", "ff")
+
+# Every primitive size, then the block's own sizes that no primitive shares
+SIZES = PARAMETER_SET.sizes() + [size for size in BLOCK.sizes() if size not in PARAMETER_SET.sizes()]
 
 # Square law with rough effective uCox (A/V^2) and threshold (V) of the
 # thick-oxide devices. A band of a factor of 3 either way ignores model detail
@@ -53,9 +57,14 @@ def assert_in_band(current, expected, what):
 
 # SINGLE DEVICES
 
+def test_sizes_cover_primitives_and_block():
+    assert len(SIZES) == len(set(SIZES))
+    assert set(SIZES) == set(PARAMETER_SET.sizes()) | set(BLOCK.sizes())
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("device, w, l", PARAMETER_SET.sizes(),
-                         ids=[f"{d}-w{schematic.size(w)}-l{schematic.size(l)}" for d, w, l in PARAMETER_SET.sizes()])
+@pytest.mark.parametrize("device, w, l", SIZES,
+                         ids=[f"{d}-w{schematic.size(w)}-l{schematic.size(l)}" for d, w, l in SIZES])
 def test_device(ngspice, device, w, l, corner):
     sign = polarity(device)
     model = params.DEVICES[device]["model"]

@@ -1,0 +1,323 @@
+Oscillator core
+===============
+
+The oscillator core is the negative-conductance cell that keeps the Table I link of "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link" oscillating between 12 and 14 MHz. An nfet cross-coupled pair with a mirrored tail switches the tail current between the tank nodes, pfet current-source loads return it, and a continuous-time CMFB sets the tank common mode to vcm_ref through the gates of the loads. L1 of the link is a DC short between tank_p and tank_n, so the loads and the CMFB alone set the common mode.
+
+This note covers the schematic. The layout, the extracted rows and the signed-off CMFB loop bench come in later steps of "the pistil architecture", section "Order of work".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - tank_p, tank_n
+     - inout
+     - tank terminals to the link primary
+   * - ibias
+     - input
+     - 5 uA reference current, sunk into the tail mirror's diode
+   * - vcm_ref
+     - input
+     - tank common-mode target, 1.50 V nominal
+   * - avdd
+     - supply
+     - 3.0 V to 3.6 V
+   * - avss
+     - ground
+     -
+
+Circuit
+-------
+
+The sizing is in params/oscillator_core.toml and the schematic is the template templates/blocks/oscillator_core.spice.j2, rendered by ``python -m pistil.block`` into build/cells/oscillator_core.spice together with the primitive subcircuits it uses. Each finger and each unit is its own instance, and no subcircuit carries m=.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Built as
+     - Size
+     - Role
+   * - M1, M2
+     - pair_nmos
+     - 4 fingers of 5 um / 1 um per side
+     - cross-coupled pair, source on net tail
+   * - Mref, M0
+     - mirror_nmos
+     - 2:18 units of 4 um / 4 um
+     - tail, 45 uA from ibias
+   * - M3, M4
+     - kit pfet_g5v0d10v5
+     - 2 fingers of 5 um / 2 um per side
+     - loads, gates on pgate
+   * - Md
+     - kit pfet_g5v0d10v5
+     - 1 finger of 5 um / 2 um
+     - diode on pgate, mirrored 2:1 by each load
+   * - A1 (XA1S, XA1R)
+     - kit nfet_g5v0d10v5
+     - 2 fingers of 4 um / 2 um per side
+     - CMFB amplifier, cm_sense against vcm_ref
+   * - A1 tail (XA1T)
+     - kit nfet_g5v0d10v5
+     - 9 units of 4 um / 4 um
+     - 22.5 uA, gate on a1_bias
+   * - Rf (XRF)
+     - kit res_xhigh_po_0p35
+     - 2 segments of 200 um, 2.95 Mohm
+     - gate resistor from ibias to a1_bias
+   * - Rs1, Rs2 (XRSP, XRSN)
+     - kit res_xhigh_po_0p35
+     - 8 segments of 200 um per side, 11.8 Mohm
+     - common-mode sense from each tank node to cm_sense
+   * - Cb (XCBP, XCBN)
+     - kit cap_mim_m3_1
+     - 8.6 um by 8.6 um, 153 fF
+     - across each sense string
+   * - Cs (XCS)
+     - kit cap_mim_m3_1
+     - 16 units of 25 um by 25 um, 20.2 pF
+     - from cm_sense to avss
+
+The reference side of A1 (XA1R, gate on vcm_ref) has its drains on pgate, so A1's output current flows in Md, and the loads mirror it. Md makes pgate a low-impedance node (about 24 kohm at tt). The sense side (XA1S) has its drains on avdd. When the tank common mode rises, cm_sense rises, the current of the reference side falls, pgate rises and the loads give less current, so the loop is negative.
+
+The pfet pair, the sense strings and the capacitors are kit devices until their primitives are drawn (pair_pmos, res_string and cap_array, step 5). A1's pair and tail will become pair_nmos and mirror instances of their own in the same step.
+
+Sizing
+------
+
+The tail copies ibias at 9:1 and each load carries half of it, 22.5 uA. Each load mirrors Md at 2:1, so Md carries 11.25 uA at balance, all of it from the reference side of A1. A1's tail copies ibias at 9:2, 22.5 uA, so each side of A1 carries exactly Md's current when cm_sense equals vcm_ref, whatever the corner, and A1 can move Md's current from zero to twice its balance value. The operating-point bench shows the reference side carrying 0.494 to 0.505 of A1's tail and all of Md's current at the three corners (table below).
+
+- Negative conductance. Each pair side carries 22 uA with a gm of 279 uS at tt, so the cell shows about -gm/2, or -139 uS, between the tank nodes. The worst band state (C1 21.5 pF, C2 15 pF) peaks at 53.5 kohm, a loss conductance of 18.7 uS, which gives a ratio of 7.4.
+- Amplitude. The pair switches the tail current, so the differential peak is about (2/pi) I_T R_p, 1.53 V for 45 uA into 53.5 kohm. The bench reads 1.49 V at that state at tt.
+- Supply current. The loads carry 44 uA, A1 22 uA (Md's 11 uA among it) and the reference 5 uA, about 71 uA against 400 uA.
+- Node capacitance. Cb puts 153 fF on each tank node in the differential mode, and the devices and sense strings about 90 fF more.
+- Sense strings. At 11.8 Mohm each, the two strings load the tank with 23.6 Mohm differentially, against the 53.5 kohm of the link.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/oscillator_core.toml operating_point --schematic --samples 0``, run on 2026-12-21 at the working tree of this change. The link is in place and the cell does not oscillate, since the bench has no kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tank common mode
+     - pgate
+     - tail
+     - A1 tail node
+     - Load, each
+     - Md
+     - A1 output side
+     - A1 tail
+     - avdd current
+   * - tt (3.3 V, 27 C)
+     - 1.4981 V
+     - 1.809 V
+     - 0.435 V
+     - 0.354 V
+     - 22.11 uA
+     - 10.96 uA
+     - 10.96 uA
+     - 21.91 uA
+     - 71.14 uA
+   * - slow (ss, 3.0 V, 125 C)
+     - 1.4942 V
+     - 1.551 V
+     - 0.473 V
+     - 0.378 V
+     - 22.03 uA
+     - 11.00 uA
+     - 11.04 uA
+     - 21.87 uA
+     - 71.14 uA
+   * - fast (ff, 3.6 V, -40 C)
+     - 1.5008 V
+     - 2.103 V
+     - 0.417 V
+     - 0.345 V
+     - 22.11 uA
+     - 10.86 uA
+     - 10.86 uA
+     - 21.95 uA
+     - 71.20 uA
+
+At slow, Md's current is 0.4 percent below that of A1's output side, which is junction leakage at 125 C.
+
+While oscillating, the tail node dips and the tank nodes rise. With 5 pF from tank_p to ground at slow and the 12 MHz state, nearly all of the swing lands on tank_n (design review R10). The oscillation bench then reads a tail minimum of 0.284 V and 0.365 V from avdd to the higher tank peak, against budgets of 0.4 V and 0.5 V, and the amplitude is still 1.20 V (``signoff run``, 2026-12-21, below). No row holds the 14 MHz state with ground capacitance, and there the same case is tighter. The deck of that run at slow with C1 17.3 pF, C2 5 pF and 5 pF on one tank node (run by hand on 2026-12-21) reads a tail minimum of 0.171 V and 0.237 V of load headroom, as the review found. The tail then leaves saturation at the trough of each cycle, but the amplitude is still 1.345 V and the common-mode error -24 mV.
+
+CMFB and its compensation
+-------------------------
+
+The loop runs from the tank common mode through Rs1 and Rs2 to cm_sense, through A1 into Md, and back through the loads. pgate is a low-impedance node, so the loop has two poles of its own. One is the tank common mode, which only the cell's capacitance, Cb and any capacitance to ground hold, because L1 and C1 carry no common-mode current. That capacitance runs from about 0.6 pF with nothing added to about 10.6 pF with 5 pF on each node, so this pole moves by a factor of almost 20. The other is cm_sense.
+
+The sense network is a lag-lead. Cs sets a pole at 1/(2 pi (Rs/2)(Cs + 2 Cb)), about 1.3 kHz, and Cb across each string sets a zero at 1/(2 pi Rs Cb), about 88 kHz. Above the zero the network passes 2 Cb/(Cs + 2 Cb), about 0.015. The zero lies below the crossover that 10 pF of ground capacitance gives, which keeps the margin at the loaded end. The small high-frequency gain keeps the loop gain at 13 MHz below -20 dB with nothing added. Both ends are needed because the margin falls as the tank capacitance grows, while the loop gain at 13 MHz is highest with none.
+
+Two effects of the first sizing are worth noting.
+
+- With 1 Mohm strings and 50 fF across them, as in the plan, the zero sits at 3.2 MHz and returns little phase at the 0.3 MHz crossover that 5 pF per node gives. A linear model of that loop gave 20 to 24 degrees with 5 or 10 pF of ground capacitance, close to the 30 degrees estimated in design review R9. Raising the strings to 11.8 Mohm moves the zero to 88 kHz, with a Cb small enough for row 6.
+- A1's tail first shared the gate of the tail mirror. The pair's source node follows the tank common mode and couples through the mirror's gate-drain capacitance into ibias, and from there into A1's tail current, a path that bypasses cm_sense. At the first sizing, with 305 fF across each string, it held the loop gain at 13 MHz at -17.6 dB at tt, and doubling Cs left it at -15.7 dB. The 2.95 Mohm gate resistor Rf with the gate capacitance of A1's tail filters that path at about 0.2 MHz and brought the gain down to -24.3 dB.
+
+The signed-off loop bench (cmfb_loop, which splices the probe into the netlist that signoff hands it) comes in the next step. While sizing, we probed the rendered schematic with a double-injection (Tian) probe between the joined drains of A1's output side and pgate, with the link in place. The script was a sizing aid and is not committed, so these figures are not a sign-off. They are from 2026-12-21 at the sizing of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cground_p, cground_n
+     - Loop gain at DC
+     - Unity gain
+     - Phase margin
+     - Loop gain at 13 MHz
+   * - tt
+     - 0, 0
+     - 33.0 dB
+     - 69.6 kHz
+     - 118.0 degrees
+     - -26.5 dB
+   * - tt
+     - 5 pF, 0 and 0, 5 pF
+     - 33.0 dB
+     - 59.0 kHz
+     - 92.1 degrees
+     - -46.8 dB
+   * - tt
+     - 5 pF, 5 pF
+     - 33.0 dB
+     - 49.5 kHz
+     - 77.2 degrees
+     - -51.5 dB
+   * - slow
+     - 0, 0
+     - 28.6 dB
+     - 28.5 kHz
+     - 110.1 degrees
+     - -28.5 dB
+   * - slow
+     - 5 pF, 5 pF
+     - 28.6 dB
+     - 26.6 kHz
+     - 91.6 degrees
+     - -53.7 dB
+   * - fast
+     - 0, 0
+     - 35.5 dB
+     - 138 kHz
+     - 121.5 degrees
+     - -24.8 dB
+   * - fast
+     - 5 pF, 0 and 0, 5 pF
+     - 35.5 dB
+     - 92.4 kHz
+     - 82.5 degrees
+     - -44.6 dB
+   * - fast
+     - 5 pF, 5 pF
+     - 35.5 dB
+     - 71.7 kHz
+     - 66.9 degrees
+     - -49.6 dB
+
+At slow, one node at 5 pF gave 100.3 degrees and -49.5 dB. The least margin is at fast with 5 pF on both nodes, and the highest loop gain at 13 MHz at fast with none.
+
+The loop is slow, with unity gain at 27 to 140 kHz. The oscillation bench measures over 22 to 30 us, and a 60 us run at slow shows how far the common mode has settled by then. With no ground capacitance it reads -9.3 mV at 30 us and -7.9 mV at 60 us, and with 5 pF on tank_p -14.6 mV and -8.5 mV. The 30 us figures lie further from vcm_ref in both cases.
+
+Benches
+-------
+
+The benches are Jinja2 decks in benches/oscillator_core, rendered by ``python -m pistil.benches`` into build/benches/oscillator_core with the link netlist of templates/link. signoff runs each at every corner and sample and supplies the models, vdd, c1, c2, cground_p and cground_n.
+
+- admittance. The CMFB sets the operating point through a 10 H inductor between the tank nodes, and 0.5 V of AC drives each node in antiphase through 1 F. A 0 V source in series with each pin reads its current. gneg_ratio is the least of -Re(Y_d) at 12, 13 and 14 MHz, Y_d being half the difference of the pin currents over the difference of the node voltages, divided by the largest loss conductance of the band's link states. The bench finds that conductance itself, as 1/max\|Z_link\| of each state on a 1 kHz grid from 10 to 16 MHz. The states are the c1 and c2 values of the specification's frequency_band row, read by the renderer. cnode_p_ff and cnode_n_ff are Im(I/V)/omega of each pin at 13 MHz.
+- oscillation. The Table I link with C1 and C2 from the parameters c1 and c2, 0 or 5 pF from each tank node to ground, and a 10 uA, 50 ns current pulse into tank_p at 100 ns. The transient runs 30 us with a 2 ns largest step. The figures come from the last 100 whole cycles before the final rising zero crossing of the differential voltage. freq_mhz is from interpolated crossings, vdiff_peak_v is half the peak-to-peak differential voltage, cm_error_mv is the mean common mode less vcm_ref, and idd_ua is the mean avdd current, ibias included. The bench also prints tail_min_v and load_headroom_v.
+- operating_point. The operating point with the link in place, with each device group's current read by instance name, so it runs on the schematic only. No row uses it.
+
+The known-answer tests of the two measuring benches are in ``tests/test_oscillator_benches.py``. The admittance bench reads a stand-in cell of 123 fF and 234 fF to ground, 45 fF between the nodes and a -345 uS conductance as 18.473 against 18.4732 by hand, with the tank loss conductance computed apart from ngspice by ``pistil.link`` (18.6757 uS, the deck 18.6762 uS on its 1 kHz grid). The same cell with +345 uS reads -18.473, and the node figures read 213.1 fF and 323.8 fF against 213 fF and 324 fF. Two stand-ins whose conductance falls with frequency put the least value at 12 MHz and at 14 MHz in turn. The oscillation bench reads a sine stand-in of 13.07 MHz, 1.234 V differential peak and 23.4 mV of common-mode offset as 13.06999899 MHz, 1.2339995 V and 23.4 mV, with each node taking the larger swing in turn. With pgate held at AC ground by 1 F to avdd, the real cell at tt reads the same gneg_ratio (7.427249) and node capacitance (244.6723 fF) to seven digits, because the drive is purely differential and pgate carries 1.2e-17 of the tank swing. These figures are from the test run of 2026-12-21.
+
+Results
+-------
+
+From ``signoff run signoff/oscillator_core.toml -j 4``, run on 2026-12-21 at the working tree of this change, schematic only. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground the four ground combinations at the 12 MHz state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - 40 samples at tt
+   * - negative_conductance
+     - 3 or more
+     - 7.43
+     - 5.72
+     - 9.33
+     - 7.25 to 7.56
+   * - supply_current
+     - 0 to 400 uA
+     - 71.57
+     - 71.54
+     - 71.63
+     - 69.15 to 73.18
+   * - amplitude
+     - 1.0 to 2.5 V
+     - 1.816
+     - 1.774
+     - 1.822
+     - 1.755 to 1.866
+   * - amplitude_band
+     - 1.0 to 2.5 V
+     - 1.495 to 1.950
+     - 1.466 to 1.900
+     - 1.500 to 1.957
+     -
+   * - amplitude_ground
+     - 1.0 to 2.5 V
+     - 1.251 to 1.495
+     - 1.202 to 1.466
+     - 1.258 to 1.500
+     -
+   * - frequency_band
+     - 12 to 14 MHz
+     - 12.114 to 13.910
+     - 12.111 to 13.905
+     - 12.117 to 13.914
+     -
+   * - common_mode
+     - -75 to 75 mV
+     - -5.02
+     - -8.02
+     - -1.53
+     - -14.11 to 8.06
+   * - common_mode_band
+     - -75 to 75 mV
+     - -5.19 to -4.96
+     - -9.29 to -7.95
+     - -1.62 to -1.44
+     -
+   * - tank_capacitance_p
+     - 0 to 600 fF
+     - 244.7
+     - 264.1
+     - 226.5
+     - 242.4 to 246.7
+   * - tank_capacitance_n
+     - 0 to 600 fF
+     - 244.7
+     - 264.1
+     - 226.5
+     - 242.4 to 246.8
+
+The frequency band has 0.11 MHz of margin at the 12 MHz state and 0.09 MHz at the 14 MHz state. The ideal link alone resonates at 12.164 and 13.994 MHz there, and the cell's own capacitance pulls it down by 50 and 80 kHz. Wiring after extraction will pull it further, so the layout must keep the tank nodes short.
+
+The cmfb_phase_margin rows wait for the loop bench, and c2_inversion for the proof. Every row is open for the layout, and signoff/pending says so row by row.
+
+Faults
+------
+
+Both faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree.
+
+- undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um. gneg_ratio falls to 0.854 at slow, 1.247 at tt and 1.711 at fast, and spec:negative_conductance catches it. The oscillation then stops at slow (0.009 V) and the common-mode error there reaches +117 mV.
+- opened_sense_resistor moves the first segment of Rs1 off tank_p. The common-mode error moves by 0.4 to 10.2 mV over the 27 corner runs, and its worst value is -12.7 mV at slow against 75 mV, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.

@@ -1,0 +1,137 @@
+import argparse
+import dataclasses
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from pistil import block, link, params, schematic
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+# Band states come from the specification's own row, so the bench never holds
+# a typed copy of them.
+BAND_ROW = "frequency_band"
+
+# Loss conductance search: a 1 kHz grid round the band
+SWEEP = (10e6, 16e6, 6001)
+FREQUENCIES = (12e6, 13e6, 14e6)
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class BenchError(ValueError):
+    pass
+
+
+def spice_number(text):
+    """A SPICE value such as '17.3p' or '1meg' as a float."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\s*", str(text), re.IGNORECASE)
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    value = float(match.group(1))
+    return value * SUFFIXES[match.group(2).lower()] if match.group(2) else value
+
+
+def band_states(limits_path):
+    """(c1, c2) in farads of every band link state, from the specification's band row."""
+    path = Path(limits_path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no limits file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: not readable as TOML ({error})") from None
+    spec = data.get("spec", [])
+    if not isinstance(spec, list) or not all(isinstance(row, dict) for row in spec):
+        raise BenchError(f"{path}: expected [[spec]] rows")
+    rows = [row for row in spec if row.get("name") == BAND_ROW]
+    if len(rows) != 1:
+        raise BenchError(f"{path}: expected one row named {BAND_ROW}, found {len(rows)}")
+    at = rows[0].get("at", {})
+    if not isinstance(at, dict):
+        raise BenchError(f"{path}: row {BAND_ROW} must set c1 and c2 in a table, got {at!r}")
+    if set(at) != {"c1", "c2"}:
+        raise BenchError(f"{path}: row {BAND_ROW} must set c1 and c2 alone, got {sorted(at)}")
+
+    # A bare value is a single state, as signoff reads it.
+    values = {}
+    for key in ("c1", "c2"):
+        items = at[key] if isinstance(at[key], list) else [at[key]]
+        if not items:
+            raise BenchError(f"{path}: row {BAND_ROW} gives no {key} value")
+        values[key] = [spice_number(item) for item in items]
+    return [(c1, c2) for c1 in values["c1"] for c2 in values["c2"]]
+
+
+def device_current(instance, model):
+    """ngspice's drain current of one kit transistor finger inside the cell."""
+    return f"@m.xdut.{instance.lower()}.m{model}[id]"
+
+
+def currents(design):
+    """Drain current expressions of each device group that the design note tabulates."""
+    groups = design.groups
+    load, diode, pair, tail = groups["load"], groups["diode"], groups["a1_pair"], groups["a1_tail"]
+    return {
+        "load_p": [device_current(f"XM3_{index}", load.model) for index in range(1, load.fingers + 1)],
+        "load_n": [device_current(f"XM4_{index}", load.model) for index in range(1, load.fingers + 1)],
+        "diode": [device_current(f"XMD{index}", diode.model) for index in range(1, diode.fingers + 1)],
+        "a1_output": [device_current(f"XA1R{index}", pair.model) for index in range(1, pair.fingers + 1)],
+        "a1_sense": [device_current(f"XA1S{index}", pair.model) for index in range(1, pair.fingers + 1)],
+        "a1_tail": [device_current(f"XA1T{index}", tail.model) for index in range(1, tail.fingers + 1)],
+    }
+
+
+def render(design, links, limits_path):
+    """Deck text of every oscillator core bench, keyed by file name."""
+    nominal = links[design.link]
+    environment = schematic.environment(BENCHES / "oscillator_core")
+    common = {"vcm_ref": design.vcm_ref, "ibias": design.ibias}
+
+    states = []
+    for index, (c1, c2) in enumerate(band_states(limits_path), start=1):
+        name = f"link_state{index}"
+        states.append({"name": name, "netlist": link.netlist(dataclasses.replace(nominal, c1=c1, c2=c2), name=name)})
+    admittance = environment.get_template("admittance.sp.j2").render(
+        common, states=states, sweep_start=SWEEP[0], sweep_stop=SWEEP[1], points=SWEEP[2],
+        frequencies=FREQUENCIES, middle=1, first_plot="ac1")
+
+    oscillation = environment.get_template("oscillation.sp.j2").render(
+        common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
+        kick_current="10u", kick_delay="100n", kick_width="50n", stop="30u", max_step="2n",
+        midway="15u", cycles=100)
+
+    operating_point = environment.get_template("operating_point.sp.j2").render(
+        common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
+        currents=currents(design))
+    return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pistil.benches", description="Render the oscillator core benches.")
+    parser.add_argument("block", type=Path, help="block sizing (TOML)")
+    parser.add_argument("primitives", type=Path, help="primitive parameter set (TOML)")
+    parser.add_argument("links", type=Path, help="link values (TOML)")
+    parser.add_argument("limits", type=Path, help="the block's limits file")
+    parser.add_argument("outdir", type=Path, help="folder for the rendered decks")
+    arguments = parser.parse_args(argv)
+    try:
+        design = block.load(arguments.block, params.load(arguments.primitives))
+        links = link.load(arguments.links)
+        if design.link not in links:
+            raise BenchError(f"{arguments.links}: no link named {design.link!r}")
+        decks = render(design, links, arguments.limits)
+    except (params.ParameterError, link.LinkError, BenchError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    arguments.outdir.mkdir(parents=True, exist_ok=True)
+    for name, text in decks.items():
+        (arguments.outdir / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

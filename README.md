@@ -13,7 +13,9 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds) and schematic (build/cells) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion.
+`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
+
+The oscillator core (doc/oscillator_core.rst) is sized in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block` and its benches from benches/oscillator_core by `python -m pistil.benches`, both through `make`. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
 
 The link math (`pistil.link`, doc/link.rst) has three targets of its own. `make link-report` runs the AC check and writes doc/link_check.rst, `make link-forms` derives the forms with sympy into pistil/link_forms.py, and `make link-benchmark` times `invert_c2` against scipy root finding. The two generated files are committed.
 
@@ -36,8 +38,8 @@ The process kit is sky130A under $PDK_ROOT. Every Python package named in pyproj
 
 | folder | holds |
 | --- | --- |
-| pistil/ | parameter set loader, placement patterns, layout writer, schematic renderer, link math and its AC check |
-| params/ | primitive parameter set, link values |
+| pistil/ | parameter set loaders, placement patterns, layout writer, schematic and bench renderers, link math and its AC check |
+| params/ | primitive parameter set, block sizing, link values |
 | templates/ | Jinja2 SPICE templates, the link netlist among them |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | signoff configurations, limits copies, pending list |
