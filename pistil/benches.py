@@ -2,7 +2,6 @@ import argparse
 import dataclasses
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from pistil import block, link, params, schematic
@@ -38,12 +37,7 @@ def spice_number(text):
 def band_states(limits_path):
     """(c1, c2) in farads of every band link state, from the specification's band row."""
     path = Path(limits_path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no limits file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: not readable as TOML ({error})") from None
+    data = params.read_toml(path, BenchError, "limits file")
     spec = data.get("spec", [])
     if not isinstance(spec, list) or not all(isinstance(row, dict) for row in spec):
         raise BenchError(f"{path}: expected [[spec]] rows")
@@ -101,7 +95,7 @@ def render(design, links, limits_path):
 
     oscillation = environment.get_template("oscillation.sp.j2").render(
         common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
-        kick_current="10u", kick_delay="100n", kick_width="50n", stop="30u", max_step="2n",
+        kick_current="10u", kick_delay="100n", kick_width="50n", stop="30u", stop_seconds=30e-6, max_step="2n",
         midway="15u", cycles=100)
 
     operating_point = environment.get_template("operating_point.sp.j2").render(

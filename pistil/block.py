@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -157,12 +156,7 @@ def check(block, primitives):
 def load(path, primitives):
     """Read and check a block's sizing against the primitive parameter set it names."""
     path = Path(path)
-    if not path.is_file():
-        raise params.ParameterError(f"{path}: no such parameter file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise params.ParameterError(f"{path}: not readable as TOML ({error})") from None
+    data = params.read_toml(path)
 
     if data.get("kit") != params.KIT:
         raise params.ParameterError(f"{path}: kit {data.get('kit')!r} is not supported, only {params.KIT!r}")

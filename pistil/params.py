@@ -152,15 +152,22 @@ def _primitive(name, table):
     return primitive
 
 
+def read_toml(path, error=None, what="parameter file"):
+    """The tables of a TOML file, or the given error for a missing or unreadable one."""
+    error = error or ParameterError
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such {what}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: not readable as TOML ({reason})") from None
+
+
 def load(path):
     """Read and check a primitive parameter set; raise ParameterError on any fault."""
     path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no such parameter file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ParameterError(f"{path}: not readable as TOML ({error})") from None
+    data = read_toml(path)
 
     kit = data.get("kit")
     if kit != KIT:

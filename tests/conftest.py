@@ -1,6 +1,8 @@
+import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +15,18 @@ set rndseed=1
 """
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@pytest.fixture(scope="session")
+def kit_library():
+    """The kit's combined ngspice model library."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"no model library at {library}")
+    return library
 
 
 @pytest.fixture

@@ -90,7 +90,7 @@ def test_band_states_of_a_case(case, expected):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_such_file.toml", "no_such_file.toml: no limits file"),
+    ("no_such_file.toml", "no_such_file.toml: no such limits file"),
     ("garbled.toml", "garbled.toml: not readable as TOML"),
     ("no_band_row.toml", "expected one row named frequency_band, found 0"),
     ("two_band_rows.toml", "expected one row named frequency_band, found 2"),

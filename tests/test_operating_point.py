@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -31,16 +30,6 @@ MIRROR_OUT = 1.5
 SUM_TOLERANCE = 0.05
 
 
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"no model library at {library}")
-    return library
-
-
 def polarity(device):
     return 1 if params.DEVICES[device]["type"] == "n" else -1
 
@@ -65,12 +54,12 @@ def test_sizes_cover_primitives_and_block():
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("device, w, l", SIZES,
                          ids=[f"{d}-w{schematic.size(w)}-l{schematic.size(l)}" for d, w, l in SIZES])
-def test_device(ngspice, device, w, l, corner):
+def test_device(ngspice, kit_library, device, w, l, corner):
     sign = polarity(device)
     model = params.DEVICES[device]["model"]
     deck = f"""\
 * {model} w={schematic.size(w)} l={schematic.size(l)} at {corner}
-.lib {kit_library()} {corner}
+.lib {kit_library} {corner}
 Xdut d g 0 0 {model} w={schematic.size(w)} l={schematic.size(l)} nf=1
 Vd d 0 {sign * BIAS}
 Vg g 0 {sign * BIAS}
@@ -102,11 +91,11 @@ def include(tmp_path, primitive):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("primitive", primitives("pair"), ids=lambda primitive: primitive.name)
-def test_pair(ngspice, tmp_path, primitive, corner):
+def test_pair(ngspice, kit_library, tmp_path, primitive, corner):
     sign = polarity(primitive.device)
     deck = f"""\
 * {primitive.name} at {corner}
-.lib {kit_library()} {corner}
+.lib {kit_library} {corner}
 .include {include(tmp_path, primitive)}
 Xdut d1 d2 g1 g2 s b {primitive.name}
 Vd1 d1 0 {sign * BIAS}
@@ -140,11 +129,11 @@ print isrc
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("primitive", primitives("mirror"), ids=lambda primitive: primitive.name)
-def test_mirror(ngspice, tmp_path, primitive, corner):
+def test_mirror(ngspice, kit_library, tmp_path, primitive, corner):
     sign = polarity(primitive.device)
     deck = f"""\
 * {primitive.name} at {corner}
-.lib {kit_library()} {corner}
+.lib {kit_library} {corner}
 .include {include(tmp_path, primitive)}
 Xdut ref out s b {primitive.name}
 Iref 0 ref {sign * MIRROR_REFERENCE}

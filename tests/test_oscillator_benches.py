@@ -1,6 +1,5 @@
 import dataclasses
 import math
-import os
 import re
 from pathlib import Path
 
@@ -29,22 +28,12 @@ OSCILLATION_FIGURES = ["freq_mhz", "vdiff_peak_v", "cm_error_mv", "idd_ua", "tai
 BAND = [(17.3e-12, 5e-12), (17.3e-12, 15e-12), (21.5e-12, 5e-12), (21.5e-12, 15e-12)]
 
 # RUNNING
-def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        pytest.fail(f"no model library at {library}")
-    return library
-
-
-def supplied(deck, cell, kit=False):
+def supplied(deck, cell, library=None):
     """The deck with what signoff supplies placed under its title line."""
     title, body = deck.split("\n", 1)
     header = [f".param vdd={VDD}"]
-    if kit:
-        header.append(f".lib {kit_library()} tt")
+    if library:
+        header.append(f".lib {library} tt")
     return "\n".join([title, *header, cell, body])
 
 
@@ -204,12 +193,12 @@ def test_admittance_with_wrong_ports_fails(ngspice, tmp_path):
 PROBE = 10e6
 
 
-def test_inner_node_reached_from_top_level(ngspice):
+def test_inner_node_reached_from_top_level(ngspice, kit_library):
     # A fresh top-level node of that name would sit at 0 V and carry nothing.
     deck = f"""\
 oscillator_core pgate reached from the top level
 .param vdd={VDD}
-.lib {kit_library()} tt
+.lib {kit_library} tt
 {CELL}
 Vdd avdd 0 {{vdd}}
 Ibias avdd ibias dc {DESIGN.ibias!r}
@@ -234,12 +223,12 @@ print probe_a
     assert found["probe_a"] == pytest.approx(found["pgate_v"] / PROBE, rel=1e-6, abs=0)
 
 
-def test_pgate_held_at_ac_ground(ngspice):
+def test_pgate_held_at_ac_ground(ngspice, kit_library):
     # The schematic is symmetric and the drive purely differential, so pgate
     # carries no signal (the run reads its swing) and holding it moves the
     # figures by round-off alone. 1e-6 still catches any real coupling.
     swing = "let pgate_swing = vm(xdut.pgate)[1] / vm(tank_p)[1]\nprint pgate_swing\n.endc"
-    deck = supplied(ADMITTANCE, CELL, kit=True).replace(".endc", swing, 1)
+    deck = supplied(ADMITTANCE, CELL, kit_library).replace(".endc", swing, 1)
     held = deck.replace("\n.control", "\nChold xdut.pgate avdd 1\n.control", 1)
     assert held.count("Chold") == 1 and deck.count("pgate_swing") == 2
 
@@ -342,3 +331,23 @@ def test_fixture_reads_oscillation_figures(ngspice):
     # cm_error_mv holds one of the words that the fixture searches for.
     found = ngspice(supplied(OSCILLATION, oscillation_cell(*SWINGS["tank_p"])), ["cm_error_mv"])
     assert found["cm_error_mv"] == pytest.approx(1e3 * (COMMON_MODE - DESIGN.vcm_ref), rel=0, abs=0.01)
+
+
+def test_oscillation_that_stops_prints_no_figures(ngspice, tmp_path):
+    # The cell latches at 20 us. Without the end-of-run check the window would
+    # sit on the cycles before it and report the full amplitude.
+    half = AMPLITUDE / 2
+    cell = f"""\
+.subckt oscillator_core tank_p tank_n ibias vcm_ref avdd avss
+Btank_p tank_p avss v = {COMMON_MODE!r} + (time < 20e-6 ? {half!r} * sin({TWO_PI * FREQUENCY!r} * time) : 0.15)
+Btank_n tank_n avss v = {COMMON_MODE!r} - (time < 20e-6 ? {half!r} * sin({TWO_PI * FREQUENCY!r} * time) : 0.15)
+Iload avdd avss dc {LOAD!r}
+Vtail tail avss dc {TAIL!r}
+Rbias ibias avss 100k
+.ends oscillator_core
+"""
+    with pytest.raises(AssertionError):
+        ngspice(supplied(OSCILLATION, cell), OSCILLATION_FIGURES)
+    output = output_of(tmp_path / "run1")
+    assert "oscillation stopped before the end of the run" in output
+    assert not any(printed(output, name) for name in OSCILLATION_FIGURES)

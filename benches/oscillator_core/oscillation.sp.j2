@@ -45,19 +45,28 @@ meas tran idd_mean avg i(vdd) from=$&tstart to=$&tstop
 let idd_ua = -1e6 * idd_mean
 meas tran tank_p_max max v(tank_p) from=$&tstart to=$&tstop
 meas tran tank_n_max max v(tank_n) from=$&tstart to=$&tstop
-meas tran tail_min_v min v(xdut.tail) from=$&tstart to=$&tstop
+meas tran tail_min min v(xdut.tail) from=$&tstart to=$&tstop
+let tail_min_v = tail_min
 meas tran avdd_mean avg v(avdd) from=$&tstart to=$&tstop
 let tank_max = tank_p_max
 if tank_n_max > tank_p_max
   let tank_max = tank_n_max
 end
 let load_headroom_v = avdd_mean - tank_max
-print freq_mhz
-print vdiff_peak_v
-print cm_error_mv
-print idd_ua
-print tail_min_v
-print load_headroom_v
+
+* An oscillation that stops before the end of the run leaves its last
+* crossing early. Its figures are then withheld, so the rows fail.
+let period = (tmid10 - tmid) / 10
+if tend > {{ stop_seconds }} - 3 * period
+  print freq_mhz
+  print vdiff_peak_v
+  print cm_error_mv
+  print idd_ua
+  print tail_min_v
+  print load_headroom_v
+else
+  echo oscillation stopped before the end of the run
+end
 .endc
 
 .end
