@@ -98,7 +98,7 @@ The tail copies ibias at 9:1 and each load carries half of it, 22.5 uA. Each loa
 Operating point
 ~~~~~~~~~~~~~~~
 
-From ``signoff sim signoff/oscillator_core.toml operating_point --schematic --samples 0``, run on 2026-12-21 at the working tree of this change. The link is in place and the cell does not oscillate, since the bench has no kick.
+From ``signoff sim signoff/oscillator_core.toml operating_point --schematic --samples 0``, run on 2026-12-21 with the sizing of commit 26041da. The link is in place and the cell does not oscillate, since the bench has no kick.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ Two effects of the first sizing are worth noting.
 - With 1 Mohm strings and 50 fF across them, as in the plan, the zero sits at 3.2 MHz and returns little phase at the 0.3 MHz crossover that 5 pF per node gives. A linear model of that loop gave 20 to 24 degrees with 5 or 10 pF of ground capacitance, close to the 30 degrees estimated in design review R9. Raising the strings to 11.8 Mohm moves the zero to 88 kHz, with a Cb small enough for row 6.
 - A1's tail first shared the gate of the tail mirror. The pair's source node follows the tank common mode and couples through the mirror's gate-drain capacitance into ibias, and from there into A1's tail current, a path that bypasses cm_sense. At the first sizing, with 305 fF across each string, it held the loop gain at 13 MHz at -17.6 dB at tt, and doubling Cs left it at -15.7 dB. The 2.95 Mohm gate resistor Rf with the gate capacitance of A1's tail filters that path at about 0.2 MHz and brought the gain down to -24.3 dB.
 
-The signed-off loop bench (cmfb_loop, which splices the probe into the netlist that signoff hands it) comes in the next step. While sizing, we probed the rendered schematic with a double-injection (Tian) probe between the joined drains of A1's output side and pgate, with the link in place. The script was a sizing aid and is not committed, so these figures are not a sign-off. They are from 2026-12-21 at the sizing of this change.
+The signed-off loop bench (cmfb_loop, which splices the probe into the netlist that signoff hands it) comes in the next step. While sizing, we probed the rendered schematic with a double-injection (Tian) probe between the joined drains of A1's output side and pgate, with the link in place. The script was a sizing aid and is not committed, so these figures are not a sign-off. They are from 2026-12-21 with the sizing of commit 26041da.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The known-answer tests of the two measuring benches are in ``tests/test_oscillat
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 4``, run on 2026-12-21 at the working tree of this change, schematic only. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground the four ground combinations at the 12 MHz state.
+From ``signoff run signoff/oscillator_core.toml -j 4``, run on 2026-12-21 with the sizing of commit 26041da, schematic only. The CI run of commit bfeb5c3 (``.ci/run`` on a fresh clone on two cores, 2026-12-22) printed the same values to every digit. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground the four ground combinations at the 12 MHz state.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +317,7 @@ The cmfb_phase_margin rows wait for the loop bench, and c2_inversion for the pro
 Faults
 ------
 
-Both faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree.
+Both faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree with the sizing of commit 26041da, and the CI run of commit bfeb5c3 gave the same verdicts.
 
 - undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um. gneg_ratio falls to 0.854 at slow, 1.247 at tt and 1.711 at fast, and spec:negative_conductance catches it. The oscillation then stops at slow (0.009 V) and the common-mode error there reaches +117 mV.
 - opened_sense_resistor moves the first segment of Rs1 off tank_p. The common-mode error moves by 0.4 to 10.2 mV over the 27 corner runs, and its worst value is -12.7 mV at slow against 75 mV, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
