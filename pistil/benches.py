@@ -93,14 +93,13 @@ def render(design, links, limits_path):
         common, states=states, sweep_start=SWEEP[0], sweep_stop=SWEEP[1], points=SWEEP[2],
         frequencies=FREQUENCIES, middle=1, first_plot="ac1")
 
+    # The link with C1 and C2 from the row parameters, defaulting to its own values
+    linked = dict(common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2)
     oscillation = environment.get_template("oscillation.sp.j2").render(
-        common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
-        kick_current="10u", kick_delay="100n", kick_width="50n", stop="30u", stop_seconds=30e-6, max_step="2n",
-        midway="15u", cycles=100)
+        linked, kick_current="10u", kick_delay="100n", kick_width="50n", stop="30u", stop_seconds=30e-6,
+        max_step="2n", midway="15u", cycles=100)
 
-    operating_point = environment.get_template("operating_point.sp.j2").render(
-        common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
-        currents=currents(design))
+    operating_point = environment.get_template("operating_point.sp.j2").render(linked, currents=currents(design))
     return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point}
 
 

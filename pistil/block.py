@@ -4,7 +4,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 
 from pistil import params, schematic
 
@@ -194,12 +193,7 @@ def render(block, primitives):
     check(block, primitives)
     values = {"name": block.name, "primitives": block.primitives}
     values.update(block.groups)
-    try:
-        text = schematic.environment(TEMPLATES).get_template(f"{block.name}.spice.j2").render(values)
-    except jinja2.TemplateNotFound:
-        raise params.ParameterError(f"{block.name}: no schematic template in {TEMPLATES}") from None
-    except jinja2.UndefinedError as error:
-        raise params.ParameterError(f"{block.name}: the schematic uses what the sizing does not give ({error})") from None
+    text = schematic.environment(TEMPLATES).get_template(f"{block.name}.spice.j2").render(values)
     for primitive in dict.fromkeys(block.primitives.values()):
         text += "\n" + schematic.render(primitives[primitive])
     return text

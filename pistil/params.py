@@ -152,9 +152,8 @@ def _primitive(name, table):
     return primitive
 
 
-def read_toml(path, error=None, what="parameter file"):
+def read_toml(path, error=ParameterError, what="parameter file"):
     """The tables of a TOML file, or the given error for a missing or unreadable one."""
-    error = error or ParameterError
     path = Path(path)
     if not path.is_file():
         raise error(f"{path}: no such {what}")

@@ -152,7 +152,7 @@ def test_no_initial_condition(decks):
 
 # COMMAND LINE
 
-def test_cli_writes_both_decks(tmp_path, decks):
+def test_cli_writes_every_deck(tmp_path, decks):
     result = run_benches(SIZING, LIMITS, tmp_path)
 
     assert result.returncode == 0, result.stderr
