@@ -10,12 +10,12 @@ CONFIGS := primitives oscillator_core readout_ota
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 CELLS := $(PRIMITIVES:%=build/cells/%.spice)
 BLOCK_CELL := build/cells/oscillator_core.spice
-BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp)
+BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics benches signoff test clean link-forms link-report link-benchmark
+.PHONY: all venv layouts schematics benches signoff pushing test clean link-forms link-report link-benchmark
 
-all: layouts schematics benches signoff
+all: layouts schematics benches signoff pushing
 
 venv: $(VENV)/.done
 
@@ -50,6 +50,9 @@ signoff: layouts schematics benches
 	  signoff run signoff/$$config.toml || status=1; \
 	done; \
 	exit $$status
+
+pushing: $(BLOCK_CELL) $(BENCH_DECKS)
+	$(PYTHON) -m pistil.pushing build/benches/oscillator_core/pushing.sp build/cells/oscillator_core.spice signoff/oscillator_core.limits.toml build/pushing
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q

@@ -3,7 +3,7 @@ Design review findings
 
 The oscillator core is a cross-coupled 5 V nfet pair with a mirrored tail, pfet loads and a continuous-time CMFB, built from the pistil primitives. "Design review of the first plan" found seven faults in the plan, and the fixes are now part of "the pistil architecture". This note keeps one row for each finding with the test or run that covers it.
 
-The oscillator core now exists as a schematic (doc/oscillator_core.rst), with the admittance, oscillation and operating-point benches, at schematic level only. What else exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
+The oscillator core now exists as a schematic (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup and pushing benches, at schematic level only. What else exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - A transistor-level A1 with 1 pF at pgate leaves three high-impedance nodes in the CMFB loop (pgate, the tank common mode and cm_sense). The margin is -13 to -28 degrees at tt, slow and fast, and in transient the tank common mode swings by more than a volt with its mean 85 to 123 mV off vcm_ref.
      - high
      - pgate is made a low-impedance node that the loads mirror, and the dominant pole is placed on purpose at cm_sense or with a series RC. The sense pole is cancelled with small capacitors across Rs1 and Rs2. The crossover sits well below 13 MHz, with -20 dB or less of loop gain at 13 MHz.
-     - The common-mode rows of the oscillation bench with a transistor-level A1, met at schematic level at tt, slow and fast and over 40 samples (-14.1 to 8.1 mV, doc/oscillator_core.rst). The cmfb_loop bench at tt, slow and fast and over 40 mismatch samples comes in step 4, and R9 widens its tank-node load to 0 and 5 pF. Pending until then.
+     - The common-mode rows of the oscillation bench with a transistor-level A1, met at schematic level at tt, slow and fast and over 40 samples (-14.1 to 8.1 mV), and the cmfb_loop bench on the same cell. Its margin is 110.1 degrees or more at the three corners and 116.1 degrees or more over 40 samples, and the loop gain at 13 MHz is -24.8 dB or less (doc/oscillator_core.rst, section CMFB and its compensation). The extracted figures come with the layout under the rows' own pending entries.
    * - R2
      - With Rs1 opened, the mean tank common mode moves by only 0.1 to 11 mV against the 75 mV limit, because L1 shorts the tank nodes at DC and the remaining resistor still senses the true mean. A bench kicked by a differential ``.ic`` fakes a catch, because A1 then starts railed.
      - high
@@ -41,7 +41,7 @@ Findings of the first review
      - pgate is not a port of oscillator_core, signoff drops the copy of the cell in the deck, and RC extraction splits pgate into pieces. No deck can put a probe in series with it.
      - medium
      - cmfb_loop is a command bench that splices the probe into ``$SIGNOFF_NETLIST`` on A1's output side and exits non-zero unless it finds the place it expects. R8 changes where the probe sits.
-     - Tests of the splice (found once, not found, found twice) and a two-pole loop against a hand-computed margin. Added in step 4.
+     - ``tests/test_cmfb_loop.py``: the splice on the schematic and on a hand-written netlist in the shape of an RC extraction, the refusals (no device found, one or three fingers found, garbled netlists, a drain net present only as RC pieces), and a two-pole loop in ngspice that reads 52.558 degrees against 52.558 by hand (crossover 786.09 kHz against 786.11 kHz).
    * - R6
      - The Table I link is nearly symmetric in C1 and C2, so a swap planted in the shared derivation passes through the 10 pF calibration. The planted 5 pF then comes back at -2.19 to -2.23 percent, 0.2 points past the limit.
      - medium
@@ -71,12 +71,12 @@ A second review raised two further cases from reading the plan and the specifica
      - The output devices of A1 are drawn ABBA or as mirror outputs, so each has two fingers or more, and each finger is a separate device in the schematic and in the RC-extracted netlist. A probe at one device terminal breaks one finger's share of the correction current while the other fingers keep the loop closed. With two fingers it reads (T/2)/(1+T/2) instead of the loop gain T and shows far too much margin.
      - high
      - All parallel drains that carry the output correction of A1, including any mirror output, are moved to one new node, and the probe is placed between that node and pgate. The splice requires the expected finger count and its reading is compared once with the schematic loop gain.
-     - ``test_review_cases.py::test_probe_reading`` shows the error on a behavioural loop (figures below). The splice with the finger count comes with cmfb_loop in step 4 and the comparison after extraction in step 6. Pending until step 6.
+     - ``test_review_cases.py::test_probe_reading`` shows the error on a behavioural loop (figures below). The cmfb_loop splice requires both fingers of A1's output side (``tests/test_cmfb_loop.py``). Through the bench, the two-path loop reads 28.02 degrees with both fingers joined, and 60.02 degrees with one when read above 100 kHz. On the real cell at tt, the spliced reading equals a probe drawn by hand at the joined node (117.98 degrees, 69.55 kHz), and with one finger spliced the reading follows (T/2)/(1+T/2) of the full one to 0.5 percent up to 1 MHz. It never reaches 0 dB, so the bench then prints no margin and fails. The first run on the extracted cell comes with the layout.
    * - R9
      - The CMFB loop is closed with 0.6 pF on each tank node, but the 7.34 uH coil is off chip (a wound solenoid in "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link", Section IV). Pads, pins, traces and winding add several pF from each tank node to ground, which the ideal floating link of the benches does not hold. The tank common mode is a pole of the loop, and the second review estimates about 30 degrees of margin against 55 with 5 pF per node, and less with C1 built as two capacitors to ground.
      - high
      - The largest capacitance to ground allowed at each tank terminal (coil, pads and OTA input network) is stated, and the CMFB loop is closed from zero to that value before layout. cmfb_loop runs at both ends.
-     - The locked limits state 5 pF per tank terminal (cmfb_phase_margin_loaded). A sizing probe of the schematic gave 66.9 degrees or more at tt, slow and fast with 0 or 5 pF on each node (doc/oscillator_core.rst), after the sense strings were raised to 11.8 Mohm. The signed-off rule goes with the cmfb_loop bench in step 4.
+     - The locked limits state 5 pF per tank terminal (cmfb_phase_margin_loaded). The cmfb_loop bench meets it at schematic level at tt, slow and fast with 0 or 5 pF on each node, least 66.9 degrees at fast with 5 pF on both, after the sense strings were raised to 11.8 Mohm (doc/oscillator_core.rst).
 
 For R8 we ran ``tests/cases/review/split_probe.cir`` in ngspice-45 from ``test_review_cases.py::test_probe_reading``. The deck holds T(s) = 4/(s/w0 (1 + s/w0)) with f0 = 1 MHz and x = f/f0, built from two equal transconductors that sum into one node and closed in unity feedback. A current-injection probe reads the loop at the output of one transconductor and, in a second copy of the loop, where both output currents flow. The test compares each reading with the closed-form value to 1 percent in frequency and 1 degree in phase.
 
@@ -101,7 +101,7 @@ For R8 we ran ``tests/cases/review/split_probe.cir`` in ngspice-45 from ``test_r
 
 In this example a one-finger probe reports 60 degrees on a loop that has 28, so it would pass the 55-degree cmfb_phase_margin row on a loop that fails it.
 
-For R9 we checked only the arithmetic of the case. The sense pole 1/(2 pi 500 kohm 10 pF) is at 31.8 kHz, and the zero 1/(2 pi 1 Mohm 50 fF) is at 3.18 MHz and returns 10.7 degrees at 0.6 MHz. The crossover and margin figures depend on the cell and stay unchecked until cmfb_loop runs on it.
+For R9 we checked only the arithmetic of the case. The sense pole 1/(2 pi 500 kohm 10 pF) is at 31.8 kHz, and the zero 1/(2 pi 1 Mohm 50 fF) is at 3.18 MHz and returns 10.7 degrees at 0.6 MHz. On the cell as built, with 11.8 Mohm strings, 153 fF across them and 20.2 pF at cm_sense, the crossover with 5 pF on both tank nodes lies at 27 to 72 kHz and the margin is 66.9 degrees or more (cmfb_loop, doc/oscillator_core.rst).
 
 Review of the CMFB change
 -------------------------
@@ -121,7 +121,7 @@ A third review read the plan after the fixes of R8 and R9 and ran short schemati
      - The cell injects almost no common-mode current at 13 MHz, so with 5 pF on one tank terminal and none on the other, nearly all of the swing lands on the bare node. At ss, 3.0 V and 125 C with the 14 MHz state, the review saw the loads keep 0.23 V and the tail 0.18 V, and at the 12 MHz state the amplitude fell from 1.47 V to 1.18 V. A single cground parameter on both nodes cannot show it.
      - medium
      - Two parameters, cground_p and cground_n. The locked limits run cmfb_phase_margin_loaded at all four combinations of 0 and 5 pF, and amplitude_ground holds the amplitude at the 12 MHz state at the same four combinations.
-     - amplitude_ground, met at schematic level at every corner: 1.202 V at slow with 5 pF on tank_p alone, where the tail keeps 0.284 V and the loads 0.365 V (doc/oscillator_core.rst). cmfb_phase_margin_loaded comes with the cmfb_loop bench in step 4. Pending until then.
+     - amplitude_ground, met at schematic level at every corner: 1.203 V at slow with 5 pF on tank_p alone, where the tail keeps 0.283 V and the loads 0.365 V. cmfb_phase_margin_loaded, met at schematic level at all four combinations at every corner, 82.5 degrees or more with 5 pF on one node alone and 66.9 degrees or more with both (doc/oscillator_core.rst).
    * - R11
      - With Md matched to one load finger, each load mirrors Md at 2:1, so Md needs 11.25 uA from A1's output side. An A1 of about 10 uA in total cannot supply it, and a tt transient settled with the common mode at 0.97 V, A1 pinned and the tail at 0.16 V.
      - medium

@@ -3,7 +3,7 @@ Oscillator core
 
 The oscillator core is the negative-conductance cell that keeps the Table I link of "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link" oscillating between 12 and 14 MHz. An nfet cross-coupled pair with a mirrored tail switches the tail current between the tank nodes, pfet current-source loads return it, and a continuous-time CMFB sets the tank common mode to vcm_ref through the gates of the loads. L1 of the link is a DC short between tank_p and tank_n, so the loads and the CMFB alone set the common mode.
 
-This note covers the schematic. The layout, the extracted rows and the signed-off CMFB loop bench come in later steps of "the pistil architecture", section "Order of work".
+This note covers the schematic and its benches. The layout and the extracted rows come in later steps of "the pistil architecture", section "Order of work".
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ This note covers the schematic. The layout, the extracted rows and the signed-of
      - 5 uA reference current, sunk into the tail mirror's diode
    * - vcm_ref
      - input
-     - tank common-mode target, 1.50 V nominal
+     - tank common-mode target, 1.50 V nominal, from below 5 kohm (it carries Cs)
    * - avdd
      - supply
      - 3.0 V to 3.6 V
@@ -78,7 +78,7 @@ The sizing is in params/oscillator_core.toml and the schematic is the template t
    * - Cs (XCS)
      - kit cap_mim_m3_1
      - 16 units of 25 um by 25 um, 20.2 pF
-     - from cm_sense to avss
+     - from cm_sense to vcm_ref
 
 The reference side of A1 (XA1R, gate on vcm_ref) has its drains on pgate, so A1's output current flows in Md, and the loads mirror it. Md makes pgate a low-impedance node (about 24 kohm at tt). The sense side (XA1S) has its drains on avdd. When the tank common mode rises, cm_sense rises, the current of the reference side falls, pgate rises and the loads give less current, so the loop is negative.
 
@@ -146,12 +146,14 @@ From ``signoff sim signoff/oscillator_core.toml operating_point --schematic --sa
 
 At slow, Md's current is 0.4 percent below that of A1's output side, which is junction leakage at 125 C.
 
-While oscillating, the tail node dips and the tank nodes rise. With 5 pF from tank_p to ground at slow and the 12 MHz state, nearly all of the swing lands on tank_n (design review R10). The oscillation bench then reads a tail minimum of 0.284 V and 0.365 V from avdd to the higher tank peak, against budgets of 0.4 V and 0.5 V, and the amplitude is still 1.20 V (``signoff run``, 2026-12-21, below). No row holds the 14 MHz state with ground capacitance, and there the same case is tighter. The deck of that run at slow with C1 17.3 pF, C2 5 pF and 5 pF on one tank node (run by hand on 2026-12-21) reads a tail minimum of 0.171 V and 0.237 V of load headroom, as the review found. The tail then leaves saturation at the trough of each cycle, but the amplitude is still 1.345 V and the common-mode error -24 mV.
+While oscillating, the tail node dips and the tank nodes rise. With 5 pF from tank_p to ground at slow and the 12 MHz state, nearly all of the swing lands on tank_n (design review R10). The oscillation bench then reads a tail minimum of 0.283 V and 0.365 V from avdd to the higher tank peak, against budgets of 0.4 V and 0.5 V, and the amplitude is still 1.20 V (``signoff run``, 2026-12-22, below). No row holds the 14 MHz state with ground capacitance, and there the same case is tighter. The deck of that run at slow with C1 17.3 pF, C2 5 pF and 5 pF on one tank node (run by hand on 2026-12-21) reads a tail minimum of 0.171 V and 0.237 V of load headroom, as the review found. The tail then leaves saturation at the trough of each cycle, but the amplitude is still 1.345 V and the common-mode error -24 mV.
 
 CMFB and its compensation
 -------------------------
 
 The loop runs from the tank common mode through Rs1 and Rs2 to cm_sense, through A1 into Md, and back through the loads. pgate is a low-impedance node, so the loop has two poles of its own. One is the tank common mode, which only the cell's capacitance, Cb and any capacitance to ground hold, because L1 and C1 carry no common-mode current. That capacitance runs from about 0.6 pF with nothing added to about 10.6 pF with 5 pF on each node, so this pole moves by a factor of almost 20. The other is cm_sense.
+
+Cs returns to vcm_ref rather than to avss, for start-up. Returned to avss, Cs starts discharged, so cm_sense sits far below vcm_ref after the supply ramp, A1 is railed and the loads pull the tank common mode to about 3 V. The loop only closes once cm_sense has charged through the sense strings, about 5.9 Mohm into 20.5 pF. A 200 us start-up run at tt with Cs on avss read a t90 of 86.5 us, over the 50 us of the startup_time row, and held the amplitude at about 0.56 V for the first 60 us. Returned to vcm_ref, cm_sense follows vcm_ref up the ramp, A1 starts balanced, and the same run reads 9.4 us (scratch runs of 2026-12-22, the start-up deck lengthened to 200 us). vcm_ref is an AC ground to the loop just as avss is, so the loop gain and every other row are unchanged (section Results). A source impedance R on vcm_ref adds a pole at 1/(2 pi R Cs) to the loop, and below 5 kohm it costs under 5 degrees at the highest crossover, 140 kHz, so the port table asks for that.
 
 The sense network is a lag-lead. Cs sets a pole at 1/(2 pi (Rs/2)(Cs + 2 Cb)), about 1.3 kHz, and Cb across each string sets a zero at 1/(2 pi Rs Cb), about 88 kHz. Above the zero the network passes 2 Cb/(Cs + 2 Cb), about 0.015. The zero lies below the crossover that 10 pF of ground capacitance gives, which keeps the margin at the loaded end. The small high-frequency gain keeps the loop gain at 13 MHz below -20 dB with nothing added. Both ends are needed because the margin falls as the tank capacitance grows, while the loop gain at 13 MHz is highest with none.
 
@@ -160,67 +162,68 @@ Two effects of the first sizing are worth noting.
 - With 1 Mohm strings and 50 fF across them, as in the plan, the zero sits at 3.2 MHz and returns little phase at the 0.3 MHz crossover that 5 pF per node gives. A linear model of that loop gave 20 to 24 degrees with 5 or 10 pF of ground capacitance, close to the 30 degrees estimated in design review R9. Raising the strings to 11.8 Mohm moves the zero to 88 kHz, with a Cb small enough for row 6.
 - A1's tail first shared the gate of the tail mirror. The pair's source node follows the tank common mode and couples through the mirror's gate-drain capacitance into ibias, and from there into A1's tail current, a path that bypasses cm_sense. At the first sizing, with 305 fF across each string, it held the loop gain at 13 MHz at -17.6 dB at tt, and doubling Cs left it at -15.7 dB. The 2.95 Mohm gate resistor Rf with the gate capacitance of A1's tail filters that path at about 0.2 MHz and brought the gain down to -24.3 dB.
 
-The signed-off loop bench (cmfb_loop, which splices the probe into the netlist that signoff hands it) comes in the next step. While sizing, we probed the rendered schematic with a double-injection (Tian) probe between the joined drains of A1's output side and pgate, with the link in place. The script was a sizing aid and is not committed, so these figures are not a sign-off. They are from 2026-12-21 with the sizing of commit 26041da.
+The cmfb_loop bench (section Benches) reads the loop gain with a double-injection probe between the joined drains of A1's output side and pgate, with the link in place. The table is from ``signoff run signoff/oscillator_core.toml -j 4`` on 2026-12-22 (section Results), schematic only. The loop gain at DC is 33.0 dB at tt, 28.5 dB at slow and 35.5 dB at fast, whatever the ground capacitance.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - cground_p, cground_n
-     - Loop gain at DC
      - Unity gain
      - Phase margin
      - Loop gain at 13 MHz
    * - tt
      - 0, 0
-     - 33.0 dB
      - 69.6 kHz
      - 118.0 degrees
      - -26.5 dB
    * - tt
      - 5 pF, 0 and 0, 5 pF
-     - 33.0 dB
-     - 59.0 kHz
+     - 58.9 kHz
      - 92.1 degrees
      - -46.8 dB
    * - tt
      - 5 pF, 5 pF
-     - 33.0 dB
      - 49.5 kHz
      - 77.2 degrees
      - -51.5 dB
    * - slow
      - 0, 0
-     - 28.6 dB
      - 28.5 kHz
      - 110.1 degrees
      - -28.5 dB
    * - slow
+     - 5 pF, 0 and 0, 5 pF
+     - 27.8 kHz
+     - 100.3 degrees
+     - -49.5 dB
+   * - slow
      - 5 pF, 5 pF
-     - 28.6 dB
      - 26.6 kHz
      - 91.6 degrees
      - -53.7 dB
    * - fast
      - 0, 0
-     - 35.5 dB
-     - 138 kHz
+     - 138.2 kHz
      - 121.5 degrees
      - -24.8 dB
    * - fast
      - 5 pF, 0 and 0, 5 pF
-     - 35.5 dB
      - 92.4 kHz
      - 82.5 degrees
      - -44.6 dB
    * - fast
      - 5 pF, 5 pF
-     - 35.5 dB
      - 71.7 kHz
      - 66.9 degrees
      - -49.6 dB
+   * - tt, 40 samples
+     - 0, 0
+     - 62.6 to 76.9 kHz
+     - 116.1 to 119.9 degrees
+     - -26.9 to -26.1 dB
 
-At slow, one node at 5 pF gave 100.3 degrees and -49.5 dB. The least margin is at fast with 5 pF on both nodes, and the highest loop gain at 13 MHz at fast with none.
+The least margin is at fast with 5 pF on both nodes, 11.9 degrees above the 55 of the specification, and the highest loop gain at 13 MHz is at fast with no ground capacitance, 4.8 dB under the -20 dB of our own row cmfb_gain_13mhz. Ground capacitance lowers the margin and the loop gain at 13 MHz together, because it lowers the tank common-mode pole, so the two rows bind at opposite ends of the range. Both sides of the tank are symmetric in the schematic, and 5 pF on either node alone reads the same to every printed digit. The worst mismatch sample (sample 40) reads 116.1 degrees. The sizing probe of 2026-12-21, a script of its own with the same probe on a sweep from 10 Hz, gave the same margins to 0.1 degree and unity-gain frequencies within 0.1 kHz.
 
 The loop is slow, with unity gain at 27 to 140 kHz. The oscillation bench measures over 22 to 30 us, and a 60 us run at slow shows how far the common mode has settled by then. With no ground capacitance it reads -9.3 mV at 30 us and -7.9 mV at 60 us, and with 5 pF on tank_p -14.6 mV and -8.5 mV. The 30 us figures lie further from vcm_ref in both cases.
 
@@ -232,13 +235,18 @@ The benches are Jinja2 decks in benches/oscillator_core, rendered by ``python -m
 - admittance. The CMFB sets the operating point through a 10 H inductor between the tank nodes, and 0.5 V of AC drives each node in antiphase through 1 F. A 0 V source in series with each pin reads its current. gneg_ratio is the least of -Re(Y_d) at 12, 13 and 14 MHz, Y_d being half the difference of the pin currents over the difference of the node voltages, divided by the largest loss conductance of the band's link states. The bench finds that conductance itself, as 1/max\|Z_link\| of each state on a 1 kHz grid from 10 to 16 MHz. The states are the c1 and c2 values of the specification's frequency_band row, read by the renderer. cnode_p_ff and cnode_n_ff are Im(I/V)/omega of each pin at 13 MHz.
 - oscillation. The Table I link with C1 and C2 from the parameters c1 and c2, 0 or 5 pF from each tank node to ground, and a 10 uA, 50 ns current pulse into tank_p at 100 ns. The transient runs 30 us with a 2 ns largest step. The figures come from the last 100 whole cycles before the final rising zero crossing of the differential voltage. freq_mhz is from interpolated crossings, vdiff_peak_v is half the peak-to-peak differential voltage, cm_error_mv is the mean common mode less vcm_ref, and idd_ua is the mean avdd current, ibias included. The bench also prints tail_min_v and load_headroom_v. If the last crossing comes more than three periods before the end of the run, the oscillation has stopped, and the bench prints no figure, so every row of the run fails.
 - operating_point. The operating point with the link in place, with each device group's current read by instance name, so it runs on the schematic only. No row uses it.
+- startup. The oscillation bench's link and kick, but avdd, ibias and vcm_ref ramp together from zero over 1 us, and the kick comes 100 ns after the ramp. The transient runs 40 us. The final amplitude is half the peak-to-peak differential voltage over the last 100 whole cycles, found as in the oscillation bench, and t90_us is the first time from the start of the ramp at which the differential voltage reaches 90 percent of it. The bench also prints final_cm_deviation_mv, the mean common mode of the final window less vcm_ref. A final window whose common mode lies outside the common_mode row (-75 to 75 mV) has not settled, and the bench then prints no t90_us, as it does for an oscillation that stops.
+- pushing. Three runs of the oscillation bench in one deck, at avdd of 3.0, 3.3 and 3.6 V, each reading its frequency over its last 100 whole cycles. pushing_pct is 100 (f(3.6 V) - f(3.0 V)) / f(3.3 V), and the three frequencies are printed as well. A run that stops withholds every figure. signoff refuses this deck, because the supplies are fixed by the row and never use the corner's {vdd}, and the locked row gives no reason for that. The deck is therefore kept out of the signoff configuration, and ``make pushing`` (``python -m pistil.pushing``, part of ``make``) runs it at the process and temperature of each corner, with the kit's typical resistor and capacitor models. signoff/pending holds the row as a tool item.
+- cmfb_loop. pgate is no port of the cell and RC extraction splits it into pieces, so this bench is a command, ``python -m pistil.cmfb_loop``, that signoff runs once for each corner, sample and ground combination. It reads the cell's netlist that signoff hands it, moves the drain of every device of A1's output side (the pair's model, gate on vcm_ref and one channel terminal on pgate or one of its pieces) to a new node a1_out, and makes a1_out and pgate ports of the cell. It exits with an error unless it moved exactly as many drains as params/oscillator_core.toml gives A1 fingers per side (two), because a probe at one finger of two reads (T/2)/(1+T/2) in place of T (design review R8). Its deck places a 0 V source from a1_out to pgate and a current source into a1_out and runs one AC sweep for each injection, from 1 Hz to 1 GHz at 100 points per decade. The loop gain T follows from Tian's double-injection formula. pm_deg is the least of 180 degrees plus the phase of T over every 0 dB crossing, ugf_mhz the highest crossing, gain_13mhz_db the gain at 13 MHz and dc_gain_db the gain at 1 Hz. A loop under 0 dB at 1 Hz, one whose phase there lies 90 degrees or more from zero (a positive loop) and one still above 0 dB at 1 GHz print no figure, and the bench fails.
 
 The known-answer tests of the two measuring benches are in ``tests/test_oscillator_benches.py``. The admittance bench reads a stand-in cell of 123 fF and 234 fF to ground, 45 fF between the nodes and a -345 uS conductance as 18.473 against 18.4732 by hand, with the tank loss conductance computed apart from ngspice by ``pistil.link`` (18.6757 uS, the deck 18.6762 uS on its 1 kHz grid). The same cell with +345 uS reads -18.473, and the node figures read 213.1 fF and 323.8 fF against 213 fF and 324 fF. Two stand-ins whose conductance falls or rises with frequency put the least value at 14 MHz and at 12 MHz in turn. The oscillation bench reads a sine stand-in of 13.07 MHz, 1.234 V differential peak and 23.4 mV of common-mode offset as 13.06999899 MHz, 1.2339995 V and 23.4 mV, with each node taking the larger swing in turn. With pgate held at AC ground by 1 F to avdd, the real cell at tt reads the same gneg_ratio (7.427249) and node capacitance (244.6723 fF) to seven digits, because the drive is purely differential and pgate carries 1.2e-17 of the tank swing. These figures are from the test run of 2026-12-21.
+
+The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it moves XA1R1 and XA1R2 and nothing else, and on a hand-written netlist in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source. It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz by hand, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as by hand. On the real cell at tt, the spliced reading equals that of a probe drawn by hand at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.600039 and -0.030061 percent against 0.6 and -0.03. These figures are from the test runs of 2026-12-22.
 
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 4``, run on 2026-12-21 with the sizing of commit 26041da, schematic only. The CI run of commit bfeb5c3 (``.ci/run`` on a fresh clone on two cores, 2026-12-22) printed the same values to every digit. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground the four ground combinations at the 12 MHz state.
+From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 with Cs returned to vcm_ref, schematic only. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time is a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -276,26 +284,44 @@ From ``signoff run signoff/oscillator_core.toml -j 4``, run on 2026-12-21 with t
    * - amplitude_ground
      - 1.0 to 2.5 V
      - 1.251 to 1.495
-     - 1.202 to 1.466
+     - 1.203 to 1.466
      - 1.258 to 1.500
      -
    * - frequency_band
      - 12 to 14 MHz
      - 12.114 to 13.910
-     - 12.111 to 13.905
+     - 12.111 to 13.906
      - 12.117 to 13.914
      -
    * - common_mode
      - -75 to 75 mV
-     - -5.02
+     - -5.04
      - -8.02
      - -1.53
-     - -14.11 to 8.06
+     - -14.10 to 8.07
    * - common_mode_band
      - -75 to 75 mV
-     - -5.19 to -4.96
-     - -9.29 to -7.95
+     - -5.19 to -4.94
+     - -9.29 to -7.94
      - -1.62 to -1.44
+     -
+   * - cmfb_phase_margin, _mismatch
+     - 55 deg or more
+     - 118.0
+     - 110.1
+     - 121.5
+     - 116.1 to 119.9
+   * - cmfb_phase_margin_loaded
+     - 55 deg or more
+     - 77.2 to 118.0
+     - 91.6 to 110.1
+     - 66.9 to 121.5
+     -
+   * - cmfb_gain_13mhz
+     - -20 dB or less
+     - -51.5 to -26.5
+     - -53.7 to -28.5
+     - -49.6 to -24.8
      -
    * - tank_capacitance_p
      - 0 to 600 fF
@@ -309,15 +335,49 @@ From ``signoff run signoff/oscillator_core.toml -j 4``, run on 2026-12-21 with t
      - 264.1
      - 226.5
      - 242.4 to 246.8
+   * - startup_time (stretch)
+     - 0 to 50 us
+     - 9.39
+     - 9.88
+     - 8.86
+     -
+
+The AC figures are the same to every digit as in the run of 2026-12-21 with Cs on avss, before the change. The transient figures moved by at most 0.07 percent (amplitude_ground at fast), 0.013 mV (common mode) and 2 nA (supply current). In the benches vcm_ref is an ideal source, so the circuit is the same, and these are differences in the solver's time steps.
 
 The frequency band has 0.11 MHz of margin at the 12 MHz state and 0.09 MHz at the 14 MHz state. The ideal link alone resonates at 12.164 and 13.994 MHz there, and the cell's own capacitance pulls it down by 50 and 80 kHz. Wiring after extraction will pull it further, so the layout must keep the tank nodes short.
 
-The cmfb_phase_margin rows wait for the loop bench, and c2_inversion for the proof. Every row is open for the layout, and signoff/pending says so row by row.
+c2_inversion waits for the proof. Every row is open for the layout, and signoff/pending says so row by row.
+
+The stretch row supply_pushing is not run by signoff (section Benches). ``python -m pistil.pushing``, the command of ``make pushing``, read it on 2026-12-22 at each corner's process and temperature, with typical resistor and capacitor models, as below. The figures lie within a few times the 2.6e-4 percent resolution of the measure, so they show that the cell is far inside the row rather than its exact pushing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 3.0 V
+     - f at 3.3 V
+     - f at 3.6 V
+     - pushing_pct (-0.05 to 0.05 %)
+   * - tt (27 C)
+     - 13.313346 MHz
+     - 13.313310 MHz
+     - 13.313292 MHz
+     - -0.0004
+   * - slow (ss, 125 C)
+     - 13.312708 MHz
+     - 13.312743 MHz
+     - 13.312832 MHz
+     - 0.0009
+   * - fast (ff, -40 C)
+     - 13.313789 MHz
+     - 13.313753 MHz
+     - 13.313736 MHz
+     - -0.0004
 
 Faults
 ------
 
-Both faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree with the sizing of commit 26041da, and the CI run of commit bfeb5c3 gave the same verdicts.
+Both faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree with the sizing of commit 26041da, and the CI run of commit bfeb5c3 gave the same verdicts. The full run of 2026-12-22, with Cs returned to vcm_ref, ran each fault on its own row and gave the same verdicts: gneg_ratio 0.854 to 1.711 under undersized_pair, and a common-mode error of -8.55, -12.71 and -1.98 mV at tt, slow and fast under opened_sense_resistor.
 
 - undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um. gneg_ratio falls to 0.854 at slow, 1.247 at tt and 1.711 at fast, and spec:negative_conductance catches it. The oscillation then stops at slow (0.009 V) and the common-mode error there reaches +117 mV.
 - opened_sense_resistor moves the first segment of Rs1 off tank_p. The common-mode error moves by 0.4 to 10.2 mV over the 27 corner runs, and its worst value is -12.7 mV at slow against 75 mV, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.

@@ -12,9 +12,15 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 # a typed copy of them.
 BAND_ROW = "frequency_band"
 
+# Start-up reads its final amplitude only once the common mode is inside this row
+SETTLED_ROW = "common_mode"
+
 # Loss conductance search: a 1 kHz grid round the band
 SWEEP = (10e6, 16e6, 6001)
 FREQUENCIES = (12e6, 13e6, 14e6)
+
+# Supplies of the pushing runs: low, nominal, high
+SUPPLIES = (3.0, 3.3, 3.6)
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -34,17 +40,34 @@ def spice_number(text):
     return value * SUFFIXES[match.group(2).lower()] if match.group(2) else value
 
 
-def band_states(limits_path):
-    """(c1, c2) in farads of every band link state, from the specification's band row."""
+def spec_row(limits_path, name):
+    """The one [[spec]] row of the limits file with this name."""
     path = Path(limits_path)
     data = params.read_toml(path, BenchError, "limits file")
     spec = data.get("spec", [])
     if not isinstance(spec, list) or not all(isinstance(row, dict) for row in spec):
         raise BenchError(f"{path}: expected [[spec]] rows")
-    rows = [row for row in spec if row.get("name") == BAND_ROW]
+    rows = [row for row in spec if row.get("name") == name]
     if len(rows) != 1:
-        raise BenchError(f"{path}: expected one row named {BAND_ROW}, found {len(rows)}")
-    at = rows[0].get("at", {})
+        raise BenchError(f"{path}: expected one row named {name}, found {len(rows)}")
+    return rows[0]
+
+
+def row_range(limits_path, name):
+    """(min, max) of a row that sets both."""
+    row = spec_row(limits_path, name)
+    bounds = [row.get("min"), row.get("max")]
+    if not all(isinstance(bound, (int, float)) and not isinstance(bound, bool) for bound in bounds):
+        raise BenchError(f"{limits_path}: row {name} must set a numeric min and max, got {bounds}")
+    if bounds[0] >= bounds[1]:
+        raise BenchError(f"{limits_path}: row {name} has min {bounds[0]} not below max {bounds[1]}")
+    return float(bounds[0]), float(bounds[1])
+
+
+def band_states(limits_path):
+    """(c1, c2) in farads of every band link state, from the specification's band row."""
+    path = Path(limits_path)
+    at = spec_row(path, BAND_ROW).get("at", {})
     if not isinstance(at, dict):
         raise BenchError(f"{path}: row {BAND_ROW} must set c1 and c2 in a table, got {at!r}")
     if set(at) != {"c1", "c2"}:
@@ -95,12 +118,23 @@ def render(design, links, limits_path):
 
     # The link with C1 and C2 from the row parameters, defaulting to its own values
     linked = dict(common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2)
+    run = dict(linked, kick_current="10u", kick_width="50n", max_step="2n", cycles=100)
     oscillation = environment.get_template("oscillation.sp.j2").render(
-        linked, kick_current="10u", kick_delay="100n", kick_width="50n", stop="30u", stop_seconds=30e-6,
-        max_step="2n", midway="15u", cycles=100)
+        run, kick_delay="100n", stop="30u", stop_seconds=30e-6, midway="15u")
+
+    # Start-up kicks 100 ns after the end of its supply ramp.
+    settled = row_range(limits_path, SETTLED_ROW)
+    startup = environment.get_template("startup.sp.j2").render(
+        run, ramp="1u", kick_delay="1.1u", stop="40u", stop_seconds=40e-6, midway="20u",
+        settled_min_mv=settled[0], settled_max_mv=settled[1])
+
+    runs = [{"name": f"{supply:.1f}".replace(".", "v"), "supply": supply} for supply in SUPPLIES]
+    pushing = environment.get_template("pushing.sp.j2").render(
+        run, runs=runs, kick_delay="100n", stop="30u", stop_seconds=30e-6, midway="15u")
 
     operating_point = environment.get_template("operating_point.sp.j2").render(linked, currents=currents(design))
-    return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point}
+    return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point,
+            "startup.sp": startup, "pushing.sp": pushing}
 
 
 def main(argv=None):

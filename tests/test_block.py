@@ -28,7 +28,7 @@ CONNECTIONS = {
     "a1_pair": [("avdd", "cm_sense", "a1_tail", "avss"), ("pgate", "vcm_ref", "a1_tail", "avss")],
     "a1_tail": [("a1_tail", "a1_bias", "avss", "avss")],
     "bypass": [("tank_p", "cm_sense"), ("tank_n", "cm_sense")],
-    "filter": [("cm_sense", "avss")],
+    "filter": [("cm_sense", "vcm_ref")],
 }
 
 # First and last node of every resistor string, by group
@@ -241,7 +241,7 @@ def test_every_resistor_belongs_to_a_string(cells):
 @pytest.mark.parametrize("old, new", [
     ("XRSP1 tank_p rsp1", "XRSP1 tank_x rsp1"),
     ("XRSN4 rsn3 rsn4", "XRSN4 rsn3 rsn3"),
-    ("XCS1 cm_sense avss", "XCS1 rsp5 avss"),
+    ("XCS1 cm_sense vcm_ref", "XCS1 rsp5 vcm_ref"),
     ("XRF2 rf1 a1_bias", "XRF2 rf1 a1_tail"),
 ])
 def test_broken_string_is_caught(netlist, old, new):

@@ -1,3 +1,4 @@
+{% from "window.j2" import window -%}
 oscillator_core oscillation with the passive link
 * Rendered by python -m pistil.benches from benches/oscillator_core/oscillation.sp.j2.
 .param c1={{ c1 }} c2={{ c2 }} cground_p=0 cground_n=0
@@ -27,12 +28,7 @@ tran 1n {{ stop }} 0 {{ max_step }}
 * the differential voltage, found from the period measured midway.
 let vdiff = v(tank_p) - v(tank_n)
 let vcm = (v(tank_p) + v(tank_n)) / 2
-meas tran tend when vdiff=0 rise=last
-meas tran tmid when vdiff=0 rise=1 td={{ midway }}
-meas tran tmid10 when vdiff=0 rise=11 td={{ midway }}
-let tsearch = tend - {{ cycles }} * (tmid10 - tmid) / 10 * 1.02
-meas tran tstart when vdiff=0 rise=1 td=$&tsearch
-meas tran tstop when vdiff=0 rise={{ cycles + 1 }} td=$&tsearch
+{{ window(cycles, midway) }}
 
 * FIGURES
 let freq_mhz = {{ cycles }} / (tstop - tstart) / 1e6

@@ -35,6 +35,6 @@ XCBP{{ index + 1 }} tank_p cm_sense {{ bypass.model }} w={{ bypass.w | size }} l
 XCBN{{ index + 1 }} tank_n cm_sense {{ bypass.model }} w={{ bypass.w | size }} l={{ bypass.l | size }}
 {%- endfor %}
 {%- for index in range(filter.units) %}
-XCS{{ index + 1 }} cm_sense avss {{ filter.model }} w={{ filter.w | size }} l={{ filter.l | size }}
+XCS{{ index + 1 }} cm_sense vcm_ref {{ filter.model }} w={{ filter.w | size }} l={{ filter.l | size }}
 {%- endfor %}
 .ends {{ name }}

@@ -1,0 +1,332 @@
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from pistil import benches, block, link, params, schematic, spice
+
+# Where A1's output correction enters the loop, per block: the gate net of the
+# devices that carry it, the net their drains feed, and the groups whose
+# fingers they are.
+CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "groups": ("a1_pair",)}}
+
+JOINED = "a1_out"
+
+# Bench nodes of the cell's ports; the spliced cell adds the joined node and the drain net
+BENCH_NODES = {"tank_p": "tank_p", "tank_n": "tank_n", "ibias": "ibias", "vcm_ref": "vcm_ref",
+               "avdd": "avdd", "avss": "0"}
+
+SWEEP = {"points": 100, "start": 1.0, "stop": 1e9}
+TOP = 13e6    # loop gain reported at the oscillation frequency
+
+DATA = "loop.data"
+TIMEOUT = 600
+
+ELEMENT = re.compile(r"[a-z]", re.IGNORECASE)
+
+
+class LoopError(ValueError):
+    pass
+
+
+# SPLICE
+def logical_lines(text):
+    """Netlist lines with '+' continuations joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise LoopError(f"line {number}: continuation with no line before it")
+            lines[-1] = lines[-1] + " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def piece_of(node, net):
+    """True for the net itself and for the pieces that RC extraction splits from it."""
+    node, net = node.lower(), net.lower()
+    return node == net or re.fullmatch(re.escape(net) + r"__\d+", node) is not None
+
+
+def terminals(tokens):
+    """Split an X or M line into its nodes and its model, the last token before any parameter."""
+    names = [token for token in tokens[1:] if "=" not in token]
+    if len(names) < 2:
+        raise LoopError(f"{tokens[0]}: no model or nodes")
+    return names[:-1], names[-1]
+
+
+@dataclass(frozen=True)
+class Spliced:
+    text: str
+    ports: list
+    moved: list
+
+
+def splice(text, cell, gate, drain, count, models, joined=JOINED):
+    """The cell's netlist with the drains that carry the correction moved to a node of their own.
+
+    A device counts when its model is one of models, its gate is on gate and
+    one of its channel terminals is on drain. The joined node and the drain net
+    become ports of the cell, so a bench can place the probe between them.
+    """
+    if count < 1:
+        raise LoopError(f"expected count must be 1 or more, got {count}")
+    models = {model.lower() for model in models}
+    lines = logical_lines(text)
+
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise LoopError(f"expected one subcircuit {cell}, found {len(starts)}")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise LoopError(f"subcircuit {cell} has no .ends")
+    end = ends[0]
+    if any(lines[index].lower().startswith(".subckt") for index in range(start + 1, end)):
+        raise LoopError(f"subcircuit {cell} holds another .subckt before its .ends")
+
+    # Ports end at the first parameter or at ngspice's params: keyword
+    header = lines[start].split()
+    ports = []
+    for token in header[2:]:
+        if "=" in token or token.lower() == "params:":
+            break
+        ports.append(token)
+    tail = header[2 + len(ports):]
+    if not ports:
+        raise LoopError(f"subcircuit {cell} has no ports")
+    names = {token.lower() for line in lines[start:end] for token in line.split()}
+    if joined.lower() in names:
+        raise LoopError(f"subcircuit {cell} already uses the name {joined}")
+
+    # The probe lands on the drain net itself, so RC pieces alone will not do
+    if drain.lower() not in names:
+        raise LoopError(f"subcircuit {cell} has no node named {drain}, only pieces of it or none")
+
+    moved = []
+    body = []
+    for line in lines[start + 1:end]:
+        if not line or line.startswith("*"):
+            body.append(line)
+            continue
+        if line.startswith(".") or not ELEMENT.match(line):
+            if line.startswith("."):
+                body.append(line)
+                continue
+            raise LoopError(f"unreadable line in {cell}: {line[:60]!r}")
+        tokens = line.split()
+        if tokens[0][0].lower() not in "xm":
+            body.append(line)
+            continue
+        nodes, model = terminals(tokens)
+        if model.lower() not in models:
+            body.append(line)
+            continue
+        if len(nodes) != 4:
+            raise LoopError(f"{tokens[0]}: a {model} needs 4 nodes, found {len(nodes)}")
+        if not piece_of(nodes[1], gate):
+            body.append(line)
+            continue
+        on_drain = [position for position in (0, 2) if piece_of(nodes[position], drain)]
+        if not on_drain:
+            body.append(line)
+            continue
+        if len(on_drain) == 2:
+            raise LoopError(f"{tokens[0]}: both channel terminals are on {drain}")
+        position = 1 + on_drain[0]
+        tokens[position] = joined
+        moved.append(tokens[0])
+        body.append(" ".join(tokens))
+
+    if len(moved) != count:
+        found = ", ".join(moved) if moved else "none"
+        raise LoopError(f"expected {count} drains on {drain} with gate {gate} in {cell}, found {len(moved)} ({found})")
+
+    new_ports = ports + [joined] + ([] if any(port.lower() == drain.lower() for port in ports) else [drain])
+    new_header = " ".join([header[0], header[1], *new_ports, *tail])
+    spliced = lines[:start] + [new_header] + body + lines[end:]
+    return Spliced("\n".join(spliced) + "\n", new_ports, moved)
+
+
+def expected(design):
+    """Gate net, drain net and finger count of the devices that carry A1's output correction."""
+    if design.name not in CORRECTION:
+        raise LoopError(f"no correction path is known for block {design.name}")
+    path = CORRECTION[design.name]
+    groups = [design.groups[name] for name in path["groups"]]
+    return path["gate"], path["drain"], sum(group.fingers for group in groups), {group.model for group in groups}
+
+
+# MARGINS
+@dataclass(frozen=True)
+class Margins:
+    pm_deg: float
+    ugf_hz: float
+    gain_top_db: float
+    dc_gain_db: float
+
+
+def _interpolate(frequency, values, target):
+    logs = numpy.log10(frequency)
+    return float(numpy.interp(numpy.log10(target), logs, values))
+
+
+def margins(frequency, loop, top=TOP):
+    """Phase margin, crossover and loop gain at top of a loop gain T sampled on a rising grid.
+
+    The margin is the least of 180 + phase over every 0 dB crossing, and the
+    crossover is the highest of them. The phase starts from its value at the
+    lowest frequency, taken within +-180 degrees.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    loop = numpy.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 2:
+        raise LoopError("frequency and loop gain must be rows of the same length, two points or more")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(loop))):
+        raise LoopError("loop gain or frequency is not finite")
+    if frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise LoopError("frequencies must be positive and rising")
+    if numpy.any(loop == 0):
+        raise LoopError("loop gain is exactly zero at some frequency")
+    if not frequency[0] < top < frequency[-1]:
+        raise LoopError(f"{top:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+
+    gain = 20 * numpy.log10(numpy.abs(loop))
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    phase -= 360 * numpy.round(phase[0] / 360)
+    if gain[0] <= 0:
+        raise LoopError(f"loop gain is {gain[0]:.2f} dB at {frequency[0]:g} Hz, so it never crosses 0 dB")
+    if abs(phase[0]) >= 90:
+        raise LoopError(f"loop phase is {phase[0]:.1f} degrees at {frequency[0]:g} Hz, so the loop is positive")
+    if gain[-1] >= 0:
+        raise LoopError(f"loop gain is still {gain[-1]:.2f} dB at {frequency[-1]:g} Hz")
+
+    crossings = []
+    for index in numpy.flatnonzero((gain[:-1] >= 0) != (gain[1:] >= 0)):
+        fraction = gain[index] / (gain[index] - gain[index + 1])
+        logs = numpy.log10(frequency[index:index + 2])
+        crossing = 10 ** (logs[0] + fraction * (logs[1] - logs[0]))
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        crossings.append((crossing, 180 + angle))
+    return Margins(
+        pm_deg=min(margin for _, margin in crossings),
+        ugf_hz=max(crossing for crossing, _ in crossings),
+        gain_top_db=_interpolate(frequency, gain, top),
+        dc_gain_db=float(gain[0]),
+    )
+
+
+def read_data(path):
+    """Frequency and complex loop gain from ngspice's wrdata of one complex vector."""
+    if not Path(path).is_file():
+        raise LoopError(f"no loop data at {path}")
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise LoopError(f"{path}, line {number}: not numbers: {line[:60]!r}") from None
+        if len(values) != 3:
+            raise LoopError(f"{path}, line {number}: expected frequency, real and imaginary parts")
+        rows.append(values)
+    if not rows:
+        raise LoopError(f"{path} holds no data")
+    data = numpy.array(rows)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+# DECK AND RUN
+def deck(cell, ports, header, netlist, nominal, design, drain, joined=JOINED, data=DATA):
+    """Probe deck for the spliced cell, its ports mapped to bench nodes."""
+    nodes = dict(BENCH_NODES, **{joined: joined, drain: drain})
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise LoopError(f"ports of {cell} with no bench node: {', '.join(unknown)}")
+    template = schematic.environment(benches.BENCHES / "oscillator_core").get_template("cmfb_loop.sp.j2")
+    return template.render(
+        cell=cell, ports=[nodes[port] for port in ports], header=header, netlist=netlist,
+        link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
+        ibias=design.ibias, vcm_ref=design.vcm_ref, joined=joined, drain=drain, data=data, **SWEEP)
+
+
+def simulate(text, folder):
+    """Run a probe deck in folder and return its frequency and loop gain."""
+    folder = Path(folder)
+    data = folder / DATA
+    if data.exists():
+        data.unlink()
+    try:
+        output = spice.batch(folder, "cmfb_loop.sp", text, TIMEOUT)
+    except spice.SpiceError as error:
+        raise LoopError(str(error)) from None
+    for word in ("error", "fatal"):
+        if word in output.lower():
+            raise LoopError(f"ngspice reported {word}, see {folder / 'ngspice.log'}")
+    frequency, loop = read_data(data)
+    points = round(SWEEP["points"] * numpy.log10(SWEEP["stop"] / SWEEP["start"])) + 1
+    if len(frequency) != points:
+        raise LoopError(f"{data}: {len(frequency)} points, expected {points}")
+    return frequency, loop
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise LoopError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pistil.cmfb_loop",
+                                     description="Splice the CMFB probe into signoff's netlist and print the loop margins.")
+    parser.add_argument("block", type=Path, help="block sizing (TOML)")
+    parser.add_argument("primitives", type=Path, help="primitive parameter set (TOML)")
+    parser.add_argument("links", type=Path, help="link values (TOML)")
+    arguments = parser.parse_args(argv)
+    try:
+        design = block.load(arguments.block, params.load(arguments.primitives))
+        links = link.load(arguments.links)
+        if design.link not in links:
+            raise LoopError(f"{arguments.links}: no link named {design.link!r}")
+        netlist = Path(environment_value("SIGNOFF_NETLIST"))
+        header = Path(environment_value("SIGNOFF_HEADER"))
+        folder = Path(environment_value("SIGNOFF_DIR"))
+        try:
+            text = netlist.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise LoopError(f"cannot read {netlist}: {error}") from None
+        if not header.is_file():
+            raise LoopError(f"no header at {header}")
+
+        gate, drain, count, models = expected(design)
+        spliced = splice(text, design.name, gate, drain, count, models)
+        (folder / "spliced.spice").write_text(spliced.text)
+        text = deck(design.name, spliced.ports, header.resolve(), (folder / "spliced.spice").resolve(),
+                    links[design.link], design, drain)
+        frequency, loop = simulate(text, folder)
+        result = margins(frequency, loop)
+    except (params.ParameterError, link.LinkError, LoopError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"moved {len(spliced.moved)} drains to {JOINED}: {' '.join(spliced.moved)}")
+    print(f"pm_deg = {result.pm_deg:.6g}")
+    print(f"ugf_mhz = {result.ugf_hz / 1e6:.6g}")
+    print(f"gain_13mhz_db = {result.gain_top_db:.6g}")
+    print(f"dc_gain_db = {result.dc_gain_db:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

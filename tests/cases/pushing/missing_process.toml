@@ -1,0 +1,3 @@
+[[corner]]
+name = "tt"
+temp = 27

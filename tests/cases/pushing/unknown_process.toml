@@ -1,0 +1,4 @@
+[[corner]]
+name = "slow"
+process = "slow"
+temp = 125
