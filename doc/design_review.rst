@@ -41,7 +41,7 @@ Findings of the first review
      - pgate is not a port of oscillator_core, signoff drops the copy of the cell in the deck, and RC extraction splits pgate into pieces. No deck can put a probe in series with it.
      - medium
      - cmfb_loop is a command bench that splices the probe into ``$SIGNOFF_NETLIST`` on A1's output side and exits non-zero unless it finds the place it expects. R8 changes where the probe sits.
-     - ``tests/test_cmfb_loop.py``: the splice on the schematic and on a hand-written netlist in the shape of an RC extraction, the refusals (no device found, one or three fingers found, garbled netlists, a drain net present only as RC pieces), and a two-pole loop in ngspice that reads 52.558 degrees against 52.558 by hand (crossover 786.09 kHz against 786.11 kHz).
+     - ``tests/test_cmfb_loop.py``: the splice on the schematic and on a netlist written in the shape of an RC extraction, the refusals (no device found, one or three fingers found, garbled netlists, a drain net present only as RC pieces), and a two-pole loop in ngspice that reads 52.558 degrees against 52.558 from the closed form (crossover 786.09 kHz against 786.11 kHz).
    * - R6
      - The Table I link is nearly symmetric in C1 and C2, so a swap planted in the shared derivation passes through the 10 pF calibration. The planted 5 pF then comes back at -2.19 to -2.23 percent, 0.2 points past the limit.
      - medium
@@ -71,7 +71,7 @@ A second review raised two further cases from reading the plan and the specifica
      - The output devices of A1 are drawn ABBA or as mirror outputs, so each has two fingers or more, and each finger is a separate device in the schematic and in the RC-extracted netlist. A probe at one device terminal breaks one finger's share of the correction current while the other fingers keep the loop closed. With two fingers it reads (T/2)/(1+T/2) instead of the loop gain T and shows far too much margin.
      - high
      - All parallel drains that carry the output correction of A1, including any mirror output, are moved to one new node, and the probe is placed between that node and pgate. The splice requires the expected finger count and its reading is compared once with the schematic loop gain.
-     - ``test_review_cases.py::test_probe_reading`` shows the error on a behavioural loop (figures below). The cmfb_loop splice requires both fingers of A1's output side (``tests/test_cmfb_loop.py``). Through the bench, the two-path loop reads 28.02 degrees with both fingers joined, and 60.02 degrees with one when read above 100 kHz. On the real cell at tt, the spliced reading equals a probe drawn by hand at the joined node (117.98 degrees, 69.55 kHz), and with one finger spliced the reading follows (T/2)/(1+T/2) of the full one to 0.5 percent up to 1 MHz. It never reaches 0 dB, so the bench then prints no margin and fails. The first run on the extracted cell comes with the layout.
+     - ``test_review_cases.py::test_probe_reading`` shows the error on a behavioural loop (figures below). The cmfb_loop splice requires both fingers of A1's output side (``tests/test_cmfb_loop.py``). Through the bench, the two-path loop reads 28.02 degrees with both fingers joined, and 60.02 degrees with one when read above 100 kHz. On the real cell at tt, the spliced reading equals a probe drawn into the schematic at the joined node (117.98 degrees, 69.55 kHz), and with one finger spliced the reading follows (T/2)/(1+T/2) of the full one to 0.5 percent up to 1 MHz. It never reaches 0 dB, so the bench then prints no margin and fails. The first run on the extracted cell comes with the layout.
    * - R9
      - The CMFB loop is closed with 0.6 pF on each tank node, but the 7.34 uH coil is off chip (a wound solenoid in "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link", Section IV). Pads, pins, traces and winding add several pF from each tank node to ground, which the ideal floating link of the benches does not hold. The tank common mode is a pole of the loop, and the second review estimates about 30 degrees of margin against 55 with 5 pF per node, and less with C1 built as two capacitors to ground.
      - high

@@ -146,7 +146,7 @@ From ``signoff sim signoff/oscillator_core.toml operating_point --schematic --sa
 
 At slow, Md's current is 0.4 percent below that of A1's output side, which is junction leakage at 125 C.
 
-While oscillating, the tail node dips and the tank nodes rise. With 5 pF from tank_p to ground at slow and the 12 MHz state, nearly all of the swing lands on tank_n (design review R10). The oscillation bench then reads a tail minimum of 0.283 V and 0.365 V from avdd to the higher tank peak, against budgets of 0.4 V and 0.5 V, and the amplitude is still 1.20 V (``signoff run``, 2026-12-22, below). No row holds the 14 MHz state with ground capacitance, and there the same case is tighter. The deck of that run at slow with C1 17.3 pF, C2 5 pF and 5 pF on one tank node (run by hand on 2026-12-21) reads a tail minimum of 0.171 V and 0.237 V of load headroom, as the review found. The tail then leaves saturation at the trough of each cycle, but the amplitude is still 1.345 V and the common-mode error -24 mV.
+While oscillating, the tail node dips and the tank nodes rise. With 5 pF from tank_p to ground at slow and the 12 MHz state, nearly all of the swing lands on tank_n (design review R10). The oscillation bench then reads a tail minimum of 0.283 V and 0.365 V from avdd to the higher tank peak, against budgets of 0.4 V and 0.5 V, and the amplitude is still 1.20 V (``signoff run``, 2026-12-22, below). No row holds the 14 MHz state with ground capacitance, and there the same case is tighter. The deck of that run at slow with C1 17.3 pF, C2 5 pF and 5 pF on one tank node (run outside signoff on 2026-12-21) reads a tail minimum of 0.171 V and 0.237 V of load headroom, as the review found. The tail then leaves saturation at the trough of each cycle, but the amplitude is still 1.345 V and the common-mode error -24 mV.
 
 CMFB and its compensation
 -------------------------
@@ -241,7 +241,7 @@ The benches are Jinja2 decks in benches/oscillator_core, rendered by ``python -m
 
 The known-answer tests of the two measuring benches are in ``tests/test_oscillator_benches.py``. The admittance bench reads a stand-in cell of 123 fF and 234 fF to ground, 45 fF between the nodes and a -345 uS conductance as 18.473 against 18.4732 by hand, with the tank loss conductance computed apart from ngspice by ``pistil.link`` (18.6757 uS, the deck 18.6762 uS on its 1 kHz grid). The same cell with +345 uS reads -18.473, and the node figures read 213.1 fF and 323.8 fF against 213 fF and 324 fF. Two stand-ins whose conductance falls or rises with frequency put the least value at 14 MHz and at 12 MHz in turn. The oscillation bench reads a sine stand-in of 13.07 MHz, 1.234 V differential peak and 23.4 mV of common-mode offset as 13.06999899 MHz, 1.2339995 V and 23.4 mV, with each node taking the larger swing in turn. With pgate held at AC ground by 1 F to avdd, the real cell at tt reads the same gneg_ratio (7.427249) and node capacitance (244.6723 fF) to seven digits, because the drive is purely differential and pgate carries 1.2e-17 of the tank swing. These figures are from the test run of 2026-12-21.
 
-The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it moves XA1R1 and XA1R2 and nothing else, and on a hand-written netlist in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source. It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz by hand, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as by hand. On the real cell at tt, the spliced reading equals that of a probe drawn by hand at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.600039 and -0.030061 percent against 0.6 and -0.03. These figures are from the test runs of 2026-12-22.
+The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it moves XA1R1 and XA1R2 and nothing else, and on a netlist written in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source. It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz from the closed form, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as the closed form gives. On the real cell at tt, the spliced reading equals that of a probe drawn into the schematic at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz, the test editing the two XA1R lines by name), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.600039 and -0.030061 percent against 0.6 and -0.03. These figures are from the test runs of 2026-12-22.
 
 Results
 -------
