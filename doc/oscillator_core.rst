@@ -377,7 +377,8 @@ The stretch row supply_pushing is not run by signoff (section Benches). ``python
 Faults
 ------
 
-Both faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree with the sizing of commit 26041da, and the CI run of commit bfeb5c3 gave the same verdicts. The full run of 2026-12-22, with Cs returned to vcm_ref, ran each fault on its own row and gave the same verdicts: gneg_ratio 0.854 to 1.711 under undersized_pair, and a common-mode error of -8.55, -12.71 and -1.98 mV at tt, slow and fast under opened_sense_resistor.
+The faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree with the sizing of commit 26041da, and the CI run of commit bfeb5c3 gave the same verdicts. The full run of 2026-12-22, with Cs returned to vcm_ref, ran each fault on its own row and gave the same verdicts: gneg_ratio 0.854 to 1.711 under undersized_pair, and a common-mode error of -8.55, -12.71 and -1.98 mV at tt, slow and fast under opened_sense_resistor.
 
 - undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um. gneg_ratio falls to 0.854 at slow, 1.247 at tt and 1.711 at fast, and spec:negative_conductance catches it. The oscillation then stops at slow (0.009 V) and the common-mode error there reaches +117 mV.
+- removed_sense_bypass leaves Cb out of both sense strings, so the sense network keeps its pole at cm_sense and loses the zero that Cb sets with the strings. With 5 pF on both tank nodes the margin falls to 51.1 degrees at tt and 39.0 degrees at fast, and with 5 pF on one node to 50.1 degrees at fast, while with no ground capacitance it stays at 79 to 88 degrees. spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees). The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-22, which also gave the verdicts of the other two faults as above.
 - opened_sense_resistor moves the first segment of Rs1 off tank_p. The common-mode error moves by 0.4 to 10.2 mV over the 27 corner runs, and its worst value is -12.7 mV at slow against 75 mV, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
