@@ -117,10 +117,10 @@ def splice(text, cell, gate, drain, count, models, joined=JOINED):
         if not line or line.startswith("*"):
             body.append(line)
             continue
-        if line.startswith(".") or not ELEMENT.match(line):
-            if line.startswith("."):
-                body.append(line)
-                continue
+        if line.startswith("."):
+            body.append(line)
+            continue
+        if not ELEMENT.match(line):
             raise LoopError(f"unreadable line in {cell}: {line[:60]!r}")
         tokens = line.split()
         if tokens[0][0].lower() not in "xm":
