@@ -432,16 +432,25 @@ def standin_header(tmp_path):
     return path
 
 
-def test_two_pole_in_ngspice(tmp_path, standin_header):
-    text = (CASES / "two_pole.spice").read_text()
-    spliced, (frequency, loop) = read_loop(tmp_path / "run", text, "two_pole", 2, {"finger"}, standin_header)
+# Case file, cell and (margin, crossover, gain at 13 MHz, DC gain) from the closed forms above
+LOOPS = {
+    "two_pole": ("two_pole.spice", (TWO_POLE_PM_DEG, TWO_POLE_UGF_HZ, TWO_POLE_GAIN_13MHZ_DB, TWO_POLE_DC_DB)),
+    "two_path": ("two_path.spice", (R8_PM_DEG, R8_UGF_HZ, R8_GAIN_13MHZ_DB, R8_DC_DB)),
+}
+
+
+@pytest.mark.parametrize("cell", list(LOOPS))
+def test_loop_in_ngspice(tmp_path, standin_header, cell):
+    name, (margin, crossover, gain_top, gain_dc) = LOOPS[cell]
+    text = (CASES / name).read_text()
+    spliced, (frequency, loop) = read_loop(tmp_path / "run", text, cell, 2, {"finger"}, standin_header)
     result = cmfb_loop.margins(frequency, loop)
 
     assert spliced.moved == ["XF1", "XF2"]
-    assert result.pm_deg == pytest.approx(TWO_POLE_PM_DEG, abs=SPICE_PM_DEG)
-    assert result.ugf_hz == pytest.approx(TWO_POLE_UGF_HZ, rel=SPICE_UGF, abs=0)
-    assert result.gain_top_db == pytest.approx(TWO_POLE_GAIN_13MHZ_DB, abs=SPICE_DB)
-    assert result.dc_gain_db == pytest.approx(TWO_POLE_DC_DB, abs=SPICE_DB)
+    assert result.pm_deg == pytest.approx(margin, abs=SPICE_PM_DEG)
+    assert result.ugf_hz == pytest.approx(crossover, rel=SPICE_UGF, abs=0)
+    assert result.gain_top_db == pytest.approx(gain_top, abs=SPICE_DB)
+    assert result.dc_gain_db == pytest.approx(gain_dc, abs=SPICE_DB)
 
 
 def test_positive_loop_in_ngspice(tmp_path, standin_header):
@@ -450,18 +459,6 @@ def test_positive_loop_in_ngspice(tmp_path, standin_header):
 
     with pytest.raises(LoopError, match="positive"):
         cmfb_loop.margins(frequency, loop)
-
-
-def test_r8_full_in_ngspice(tmp_path, standin_header):
-    text = (CASES / "two_path.spice").read_text()
-    spliced, (frequency, loop) = read_loop(tmp_path / "run", text, "two_path", 2, {"finger"}, standin_header)
-    result = cmfb_loop.margins(frequency, loop)
-
-    assert spliced.moved == ["XF1", "XF2"]
-    assert result.pm_deg == pytest.approx(R8_PM_DEG, abs=SPICE_PM_DEG)
-    assert result.ugf_hz == pytest.approx(R8_UGF_HZ, rel=SPICE_UGF, abs=0)
-    assert result.gain_top_db == pytest.approx(R8_GAIN_13MHZ_DB, abs=SPICE_DB)
-    assert result.dc_gain_db == pytest.approx(R8_DC_DB, abs=SPICE_DB)
 
 
 def test_r8_one_finger_in_ngspice(tmp_path, standin_header):
