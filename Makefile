@@ -13,9 +13,9 @@ BLOCK_CELL := build/cells/oscillator_core.spice
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics benches signoff pushing test clean link-forms link-report link-benchmark
+.PHONY: all venv layouts schematics benches signoff test clean link-forms link-report link-benchmark
 
-all: layouts schematics benches signoff pushing
+all: layouts schematics benches signoff
 
 venv: $(VENV)/.done
 
@@ -50,9 +50,6 @@ signoff: layouts schematics benches
 	  signoff run signoff/$$config.toml || status=1; \
 	done; \
 	exit $$status
-
-pushing: $(BLOCK_CELL) $(BENCH_DECKS)
-	$(PYTHON) -m pistil.pushing build/benches/oscillator_core/pushing.sp build/cells/oscillator_core.spice signoff/oscillator_core.limits.toml build/pushing
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q

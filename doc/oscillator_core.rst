@@ -236,17 +236,17 @@ The benches are Jinja2 decks in benches/oscillator_core, rendered by ``python -m
 - oscillation. The Table I link with C1 and C2 from the parameters c1 and c2, 0 or 5 pF from each tank node to ground, and a 10 uA, 50 ns current pulse into tank_p at 100 ns. The transient runs 30 us with a 2 ns largest step. The figures come from the last 100 whole cycles before the final rising zero crossing of the differential voltage. freq_mhz is from interpolated crossings, vdiff_peak_v is half the peak-to-peak differential voltage, cm_error_mv is the mean common mode less vcm_ref, and idd_ua is the mean avdd current, ibias included. The bench also prints tail_min_v and load_headroom_v. If the last crossing comes more than three periods before the end of the run, the oscillation has stopped, and the bench prints no figure, so every row of the run fails.
 - operating_point. The operating point with the link in place, with each device group's current read by instance name, so it runs on the schematic only. No row uses it.
 - startup. The oscillation bench's link and kick, but avdd, ibias and vcm_ref ramp together from zero over 1 us, and the kick comes 100 ns after the ramp. The transient runs 40 us. The final amplitude is half the peak-to-peak differential voltage over the last 100 whole cycles, found as in the oscillation bench, and t90_us is the first time from the start of the ramp at which the differential voltage reaches 90 percent of it. The bench also prints final_cm_deviation_mv, the mean common mode of the final window less vcm_ref. A final window whose common mode lies outside the common_mode row (-75 to 75 mV) has not settled, and the bench then prints no t90_us, as it does for an oscillation that stops.
-- pushing. Three runs of the oscillation bench in one deck, at avdd of 3.0, 3.3 and 3.6 V, each reading its frequency over its last 100 whole cycles. pushing_pct is 100 (f(3.6 V) - f(3.0 V)) / f(3.3 V), and the three frequencies are printed as well. A run that stops withholds every figure. signoff refuses this deck, because the supplies are fixed by the row and never use the corner's {vdd}, and the locked row gives no reason for that. The deck is therefore kept out of the signoff configuration, and ``make pushing`` (``python -m pistil.pushing``, part of ``make``) runs it at the process and temperature of each corner, with the kit's typical resistor and capacitor models. signoff/pending holds the row as a tool item.
-- cmfb_loop. pgate is no port of the cell and RC extraction splits it into pieces, so this bench is a command, ``python -m pistil.cmfb_loop``, that signoff runs once for each corner, sample and ground combination. It reads the cell's netlist that signoff hands it, moves the drain of every device of A1's output side (the pair's model, gate on vcm_ref and one channel terminal on pgate or one of its pieces) to a new node a1_out, and makes a1_out and pgate ports of the cell. It exits with an error unless it moved exactly as many drains as params/oscillator_core.toml gives A1 fingers per side (two), because a probe at one finger of two reads (T/2)/(1+T/2) in place of T (design review R8). Its deck places a 0 V source from a1_out to pgate and a current source into a1_out and runs one AC sweep for each injection, from 1 Hz to 1 GHz at 100 points per decade. The loop gain T follows from Tian's double-injection formula. pm_deg is the least of 180 degrees plus the phase of T over every 0 dB crossing, ugf_mhz the highest crossing, gain_13mhz_db the gain at 13 MHz and dc_gain_db the gain at 1 Hz. A loop under 0 dB at 1 Hz, one whose phase there lies 90 degrees or more from zero (a positive loop) and one still above 0 dB at 1 GHz print no figure, and the bench fails.
+- pushing. Three runs of the oscillation bench in one deck, at avdd of 3.0, 3.3 and 3.6 V. The row sets these supplies itself, so the corner gives process, temperature and resistor and capacitor models, and its vdd does not apply. Each run writes v(tank_p), v(tank_n) and v(avdd) to a raw file in the run folder (pushing_3v0.raw and so on), and the bench's post script, ``python -m pistil.frequency``, reads them with spicelib. It finds every rising zero crossing of the differential voltage from the cubic through the two samples on each side, and takes each frequency over the last 100 whole cycles, as the oscillation bench does. The runs are ordered by their own v(avdd), not by file name. pushing_pct is 100 (f(3.6 V) - f(3.0 V)) / f(3.3 V), and the three frequencies are printed as well. The crossings are read in full precision because meas keeps 7 digits of each time, which limited the earlier in-deck figure to about 2.6e-4 percent, the same size as the cell's pushing. A run whose last crossing lies more than three periods before its end has stopped, and the script then prints no figure and exits 1. It does the same for fewer than 101 crossings, a window that starts in the first half of the run, a cycle more than 10 percent off the mean period, a supply that moves by over 1 uV, a count of raw files other than three, two runs at one supply, and a raw file that is missing, garbled or not a transient.
+- cmfb_loop. pgate is no port of the cell and RC extraction splits it into pieces, so this bench is a command, ``python -m pistil.cmfb_loop``, that signoff runs once for each corner, sample and ground combination. It reads the cell's netlist that signoff hands it, moves the drain of every device of A1's output side (the pair's model, gate on vcm_ref and one channel terminal on pgate or one of its pieces) to a new node a1_out, and makes a1_out and pgate ports of the cell. It exits with an error unless it moved exactly as many drains as params/oscillator_core.toml gives A1 fingers per side (two), because a probe at one finger of two reads (T/2)/(1+T/2) in place of T (design review R8). Its deck places a 0 V source from a1_out to pgate and a current source into a1_out and runs one AC sweep for each injection, from 1 Hz to 1 GHz at 100 points per decade. The loop gain T follows from Tian's double-injection formula, and the deck writes it to a raw file in the run folder, which the command reads with spicelib. pm_deg is the least of 180 degrees plus the phase of T over every 0 dB crossing, ugf_mhz the highest crossing, gain_13mhz_db the gain at 13 MHz and dc_gain_db the gain at 1 Hz. A loop under 0 dB at 1 Hz, one whose phase there lies 90 degrees or more from zero (a positive loop) and one still above 0 dB at 1 GHz print no figure, and the bench fails.
 
 The known-answer tests of the two measuring benches are in ``tests/test_oscillator_benches.py``. The admittance bench reads a stand-in cell of 123 fF and 234 fF to ground, 45 fF between the nodes and a -345 uS conductance as 18.473 against 18.4732 by hand, with the tank loss conductance computed apart from ngspice by ``pistil.link`` (18.6757 uS, the deck 18.6762 uS on its 1 kHz grid). The same cell with +345 uS reads -18.473, and the node figures read 213.1 fF and 323.8 fF against 213 fF and 324 fF. Two stand-ins whose conductance falls or rises with frequency put the least value at 14 MHz and at 12 MHz in turn. The oscillation bench reads a sine stand-in of 13.07 MHz, 1.234 V differential peak and 23.4 mV of common-mode offset as 13.06999899 MHz, 1.2339995 V and 23.4 mV, with each node taking the larger swing in turn. With pgate held at AC ground by 1 F to avdd, the real cell at tt reads the same gneg_ratio (7.427249) and node capacitance (244.6723 fF) to seven digits, because the drive is purely differential and pgate carries 1.2e-17 of the tank swing. These figures are from the test run of 2026-12-21.
 
-The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it moves XA1R1 and XA1R2 and nothing else, and on a netlist written in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source. It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz from the closed form, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as the closed form gives. On the real cell at tt, the spliced reading equals that of a probe drawn into the schematic at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz, the test editing the two XA1R lines by name), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.600039 and -0.030061 percent against 0.6 and -0.03. These figures are from the test runs of 2026-12-22.
+The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it moves XA1R1 and XA1R2 and nothing else, and on a netlist written in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source. It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz from the closed form, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as the closed form gives. On the real cell at tt, the spliced reading equals that of a probe drawn into the schematic at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz, the test editing the two XA1R lines by name), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.59999997 and -0.030000012 percent against 0.6 and -0.03, and one of 1e-3 percent per volt as 6.0006e-4 percent against 6e-4, 0.01 percent of itself off (``tests/test_startup_pushing.py``). Its crossing search finds the zero crossings of a sine sampled at uneven steps of 0.5 to 2 ns within 1e-14 s, where straight-line interpolation errs by up to about 2 ps (``tests/test_frequency.py``). These figures are from the test runs of 2026-12-22.
 
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 with Cs returned to vcm_ref, schematic only. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time is a stretch row.
+From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 with Cs returned to vcm_ref, schematic only. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +341,12 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 wit
      - 9.88
      - 8.86
      -
+   * - supply_pushing (stretch)
+     - -0.05 to 0.05 %
+     - -0.00039
+     - 0.00100
+     - -0.00041
+     -
 
 The AC figures are the same to every digit as in the run of 2026-12-21 with Cs on avss, before the change. The transient figures moved by at most 0.07 percent (amplitude_ground at fast), 0.013 mV (common mode) and 2 nA (supply current). In the benches vcm_ref is an ideal source, so the circuit is the same, and these are differences in the solver's time steps.
 
@@ -348,7 +354,7 @@ The frequency band has 0.11 MHz of margin at the 12 MHz state and 0.09 MHz at th
 
 c2_inversion waits for the proof. Every row is open for the layout, and signoff/pending says so row by row.
 
-The stretch row supply_pushing is not run by signoff (section Benches). ``python -m pistil.pushing``, the command of ``make pushing``, read it on 2026-12-22 at each corner's process and temperature, with typical resistor and capacitor models, as below. The figures lie within a few times the 2.6e-4 percent resolution of the measure, so they show that the cell is far inside the row rather than its exact pushing.
+The supply_pushing row of the table comes from a later run of the same command (``-j 5``) on 2026-12-22, after the pushing bench joined the signoff configuration. That run gave the same worst, least and greatest figure as the earlier one for every other row. signoff now judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
 
 .. list-table::
    :header-rows: 1
@@ -359,20 +365,24 @@ The stretch row supply_pushing is not run by signoff (section Benches). ``python
      - f at 3.6 V
      - pushing_pct (-0.05 to 0.05 %)
    * - tt (27 C)
-     - 13.313346 MHz
-     - 13.313310 MHz
-     - 13.313292 MHz
-     - -0.0004
-   * - slow (ss, 125 C)
-     - 13.312708 MHz
-     - 13.312743 MHz
-     - 13.312832 MHz
-     - 0.0009
-   * - fast (ff, -40 C)
-     - 13.313789 MHz
-     - 13.313753 MHz
-     - 13.313736 MHz
-     - -0.0004
+     - 13.3133525 MHz
+     - 13.3133154 MHz
+     - 13.3133005 MHz
+     - -0.00039046
+   * - slow (ss, 125 C, high R and C)
+     - 13.3090590 MHz
+     - 13.3091057 MHz
+     - 13.3091925 MHz
+     - 0.00100343
+   * - fast (ff, -40 C, low R and C)
+     - 13.3171817 MHz
+     - 13.3171441 MHz
+     - 13.3171276 MHz
+     - -0.00040585
+
+The cell sits some 50 times inside the row at every corner. The old in-deck measure gave -0.0004 percent at tt, which agrees within its 2.6e-4 percent resolution. Its slow and fast figures were taken with typical resistors and capacitors and are not comparable.
+
+A second simulation bounds the figure's own error. The tt deck of that run was run again outside signoff, with ngspice in a scratch folder and the time step halved (tran 0.5n 30u 0 1n). pushing_pct then read -0.00039697 percent, 6.5e-6 percent (under 2 percent of the figure) from the 2 ns run, while each of the three frequencies rose by 23.2 kHz. That shift is the trapezoidal rule's frequency error on the tank, a fraction (omega h)^2 / 12 low, which gives 31.0 kHz at 2 ns and 7.8 kHz at 1 ns, so 23.3 kHz between them. It is common to the three supplies and cancels in pushing_pct. The same error means that the oscillation bench, with the same 2 ns step, reads every frequency about 0.23 percent low (about 32 kHz at 14 MHz), which this change leaves as it is.
 
 Faults
 ------

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from pistil import block, link, params, schematic
+from pistil import block, frequency, link, params, schematic
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
@@ -128,9 +128,9 @@ def render(design, links, limits_path):
         run, ramp="1u", kick_delay="1.1u", stop="40u", stop_seconds=40e-6, midway="20u",
         settled_min_mv=settled[0], settled_max_mv=settled[1])
 
-    runs = [{"name": f"{supply:.1f}".replace(".", "v"), "supply": supply} for supply in SUPPLIES]
+    runs = [{"name": frequency.supply_name(supply), "supply": supply} for supply in SUPPLIES]
     pushing = environment.get_template("pushing.sp.j2").render(
-        run, runs=runs, kick_delay="100n", stop="30u", stop_seconds=30e-6, midway="15u")
+        run, runs=runs, nominal=SUPPLIES[1], raw_prefix=frequency.RAW_PREFIX, kick_delay="100n", stop="30u")
 
     operating_point = environment.get_template("operating_point.sp.j2").render(linked, currents=currents(design))
     return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point,

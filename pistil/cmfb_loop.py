@@ -23,7 +23,7 @@ BENCH_NODES = {"tank_p": "tank_p", "tank_n": "tank_n", "ibias": "ibias", "vcm_re
 SWEEP = {"points": 100, "start": 1.0, "stop": 1e9}
 TOP = 13e6    # loop gain reported at the oscillation frequency
 
-DATA = "loop.data"
+DATA = "loop.raw"
 TIMEOUT = 600
 
 ELEMENT = re.compile(r"[a-z]", re.IGNORECASE)
@@ -225,25 +225,15 @@ def margins(frequency, loop, top=TOP):
 
 
 def read_data(path):
-    """Frequency and complex loop gain from ngspice's wrdata of one complex vector."""
-    if not Path(path).is_file():
-        raise LoopError(f"no loop data at {path}")
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise LoopError(f"{path}, line {number}: not numbers: {line[:60]!r}") from None
-        if len(values) != 3:
-            raise LoopError(f"{path}, line {number}: expected frequency, real and imaginary parts")
-        rows.append(values)
-    if not rows:
-        raise LoopError(f"{path} holds no data")
-    data = numpy.array(rows)
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    """Frequency and complex loop gain from the ngspice raw file of one AC plot holding the vector loop."""
+    try:
+        waves = spice.read_raw(path, "AC Analysis", ("frequency", "loop"))
+    except spice.SpiceError as error:
+        raise LoopError(str(error)) from None
+    frequency, loop = (numpy.asarray(waves[name], dtype=complex) for name in ("frequency", "loop"))
+    if numpy.any(frequency.imag != 0):
+        raise LoopError(f"{path}: the frequency is not real")
+    return frequency.real, loop
 
 
 # DECK AND RUN

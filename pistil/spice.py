@@ -2,6 +2,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy
+from spicelib import RawRead
+
 # Kit init, one solver thread and a fixed seed
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n"
 
@@ -33,3 +36,27 @@ def batch(folder, name, text, timeout):
     if result.returncode != 0:
         raise SpiceError(f"{folder / name}: ngspice exited {result.returncode}, see {log}")
     return output
+
+
+def read_raw(path, plot, traces):
+    """The named traces of the one plot of an ngspice raw file, keyed by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no raw file at {path}")
+    # spicelib reads a trace's data only when asked, so a short file fails there
+    try:
+        raw = RawRead(path, verbose=False)
+        plots = raw.get_plot_names()
+        names = {name.lower(): name for name in raw.get_trace_names()}
+        missing = [trace for trace in traces if trace.lower() not in names]
+        waves = {trace.lower(): numpy.asarray(raw.get_trace(names[trace.lower()]).get_wave())
+                 for trace in traces if not missing and plots == [plot]}
+    except Exception as error:  # spicelib raises many kinds on a bad file
+        raise SpiceError(f"{path}: not readable as an ngspice raw file ({type(error).__name__}: {error})") from None
+    if plots != [plot]:
+        raise SpiceError(f"{path}: expected one plot {plot!r}, found {plots}")
+    if missing:
+        raise SpiceError(f"{path}: no trace {', '.join(missing)}")
+    if any(len(wave) == 0 for wave in waves.values()):
+        raise SpiceError(f"{path} holds no data")
+    return waves

@@ -67,4 +67,5 @@ def ngspice(tmp_path):
             assert word not in rest.lower(), f"ngspice reported {word}:\n{output[-2000:]}"
         return values
 
+    run.folders = runs
     return run

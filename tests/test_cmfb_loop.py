@@ -384,21 +384,53 @@ def test_margins_refuse_rows(rows, message):
 
 
 # LOOP DATA
-def test_read_data():
-    frequency, loop = cmfb_loop.read_data(CASES / "good.data")
-    assert frequency.tolist() == [1.0, 10.0, 100.0]
-    assert loop.tolist() == [2 - 3j, 0.5 - 0.25j, 1e-3 - 4e-3j]
+LOOP_DECK = """\
+loop raw file stand-in
+V1 in 0 dc 0 ac 1
+R1 in 0 1k
+.control
+{analysis}
+let loop = (2 * v(in) - j(3 * v(in))) * {scale}
+write loop.raw {vectors}
+.endc
+.end
+"""
 
 
-@pytest.mark.parametrize("name, message", [
-    ("absent.data", "no loop data"),
-    ("not_numbers.data", "line 2: not numbers"),
-    ("two_columns.data", "line 2: expected frequency, real and imaginary parts"),
-    ("empty.data", "holds no data"),
-])
-def test_read_data_refuses(name, message):
-    with pytest.raises(LoopError, match=message):
-        cmfb_loop.read_data(CASES / name)
+def loop_raw(ngspice, analysis="ac dec 1 1 100", scale="frequency", vectors="loop"):
+    ngspice(LOOP_DECK.format(analysis=analysis, scale=scale, vectors=vectors), [])
+    return ngspice.folders[-1] / "loop.raw"
+
+
+def test_read_data(ngspice):
+    frequency, loop = cmfb_loop.read_data(loop_raw(ngspice))
+    assert frequency.tolist() == pytest.approx([1.0, 10.0, 100.0], rel=1e-12, abs=0)
+    assert loop.tolist() == pytest.approx([2 - 3j, 20 - 30j, 200 - 300j], rel=1e-12, abs=0)
+
+
+def test_read_data_refuses_a_transient(ngspice):
+    path = loop_raw(ngspice, analysis="tran 1n 10n", scale="1")
+    with pytest.raises(LoopError, match="expected one plot 'AC Analysis', found \\['Transient Analysis'\\]"):
+        cmfb_loop.read_data(path)
+
+
+def test_read_data_refuses_a_missing_vector(ngspice):
+    path = loop_raw(ngspice, vectors="v(in)")
+    with pytest.raises(LoopError, match="no trace loop"):
+        cmfb_loop.read_data(path)
+
+
+def test_read_data_refuses_a_garbled_file(ngspice):
+    path = loop_raw(ngspice)
+    text = path.read_bytes()
+    path.write_bytes(text[:text.index(b"Binary:")] + b"Binary:\n" + b"\x01\x02")
+    with pytest.raises(LoopError, match="not readable as an ngspice raw file"):
+        cmfb_loop.read_data(path)
+
+
+def test_read_data_without_a_file(tmp_path):
+    with pytest.raises(LoopError, match="no raw file"):
+        cmfb_loop.read_data(tmp_path / "loop.raw")
 
 
 # KNOWN ANSWERS IN NGSPICE

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from pistil import benches, block, link, params
+from pistil import benches, block, frequency, link, params
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "oscillator_core.limits.toml"
@@ -257,63 +257,73 @@ def test_startup_without_cell_fails(ngspice, tmp_path):
 PUSH_FREQUENCY = 13.07e6
 PUSH_COMMON_MODE = DESIGN.vcm_ref + 0.0234
 
-# meas keeps 7 significant digits, so each crossing time near 25 us is within
-# 5 ps and each frequency over 100 cycles (7.65 us) within 1.3e-6. The
-# pushing figure is then good to 2.6e-4 %, which we take as its resolution.
-PUSHING_RESOLUTION = 3e-4
-FREQUENCY_TOLERANCE = 1e-5
+# The stand-in's crossings are read to about 1e-14 s, so each frequency is
+# good to about 1e-9 and the pushing figure to about 1e-7 %.
+PUSHING_RESOLUTION = 1e-6
+FREQUENCY_TOLERANCE = 1e-8
 
 
 def pushing_cell(slope, stops_at=None):
     """Frequency PUSH_FREQUENCY * (1 + slope * (v(avdd) - 3.3)), latching at 20 us in the run at stops_at."""
-    frequency = f"{PUSH_FREQUENCY!r} * (1 + {slope!r} * (v(avdd) - 3.3))"
-    half = f"{AMPLITUDE / 2!r} * sin({TWO_PI!r} * {frequency} * time)"
+    frequency_hz = f"{PUSH_FREQUENCY!r} * (1 + {slope!r} * (v(avdd) - 3.3))"
+    half = f"{AMPLITUDE / 2!r} * sin({TWO_PI!r} * {frequency_hz} * time)"
     if stops_at is not None:
         half = f"(time > 20e-6 && abs(v(avdd) - {stops_at!r}) < 0.05 ? 0.15 : {half})"
     return stand_in((f"{PUSH_COMMON_MODE!r} + {half}", f"{PUSH_COMMON_MODE!r} - {half}"))
 
 
+def pushing_figures(ngspice, cell):
+    """Run the pushing deck with cell and read its figures as the bench's post script does."""
+    ngspice(supplied(PUSHING, cell), [])
+    assert not any(printed(output_of(ngspice.folders[-1]), name) for name in PUSHING_FIGURES)
+    return frequency.pushing(ngspice.folders[-1])
+
+
 @pytest.mark.parametrize("slope", [0.01, -0.0005], ids=["rising", "falling"])
 def test_pushing_known_answer(ngspice, slope):
-    found = ngspice(supplied(PUSHING, pushing_cell(slope)), PUSHING_FIGURES)
+    found = pushing_figures(ngspice, pushing_cell(slope))
     expected = 100 * 0.6 * slope
     print(f"slope {slope}/V: {found}, expected {expected:.6f} %")
 
+    assert list(found) == PUSHING_FIGURES
     assert found["pushing_pct"] == pytest.approx(expected, rel=0, abs=PUSHING_RESOLUTION)
-    assert (found["pushing_pct"] > 0) == (slope > 0)
     for name, supply in SUPPLIES.items():
-        frequency = PUSH_FREQUENCY * (1 + slope * (supply - 3.3)) / 1e6
-        assert found[name] == pytest.approx(frequency, rel=FREQUENCY_TOLERANCE, abs=0), name
+        frequency_mhz = PUSH_FREQUENCY * (1 + slope * (supply - 3.3)) / 1e6
+        assert found[name] == pytest.approx(frequency_mhz, rel=FREQUENCY_TOLERANCE, abs=0), name
+
+
+def test_pushing_resolution(ngspice):
+    # 1e-3 % per volt, 6e-4 % from 3.0 to 3.6 V, under three steps of the meas
+    # figures' 2.6e-4 % and read here within 10 % of itself
+    found = pushing_figures(ngspice, pushing_cell(1e-5))
+    print(f"1e-3 %/V: {found['pushing_pct']!r} %, expected 6e-4 %")
+    assert found["pushing_pct"] == pytest.approx(6e-4, rel=0.1, abs=0)
 
 
 def test_pushing_without_dependence_reads_zero(ngspice):
-    found = ngspice(supplied(PUSHING, pushing_cell(0.0)), PUSHING_FIGURES)
+    found = pushing_figures(ngspice, pushing_cell(0.0))
     assert abs(found["pushing_pct"]) <= PUSHING_RESOLUTION
     for name in SUPPLIES:
         assert found[name] == pytest.approx(PUSH_FREQUENCY / 1e6, rel=FREQUENCY_TOLERANCE, abs=0), name
 
 
 @pytest.mark.parametrize("supply", list(SUPPLIES.values()))
-def test_pushing_run_that_stops_withholds_every_figure(ngspice, tmp_path, supply):
-    with pytest.raises(AssertionError):
-        ngspice(supplied(PUSHING, pushing_cell(0.01, stops_at=supply)), PUSHING_FIGURES)
-    output = output_of(tmp_path / "run1")
-    assert "oscillation stopped before the end of a run" in output
-    assert not any(printed(output, name) for name in PUSHING_FIGURES)
+def test_pushing_run_that_stops_withholds_every_figure(ngspice, supply):
+    with pytest.raises(frequency.FrequencyError, match=f"at {supply:g} V: .* so the oscillation stopped"):
+        pushing_figures(ngspice, pushing_cell(0.01, stops_at=supply))
 
 
-def test_pushing_of_a_latched_cell_prints_no_figure(ngspice, tmp_path):
+def test_pushing_of_a_latched_cell_prints_no_figure(ngspice):
     cell = stand_in((f"{PUSH_COMMON_MODE!r} + 0.3", f"{PUSH_COMMON_MODE!r} - 0.3"))
-    with pytest.raises(AssertionError):
-        ngspice(supplied(PUSHING, cell), PUSHING_FIGURES)
-    output = output_of(tmp_path / "run1")
-    assert not any(printed(output, name) for name in PUSHING_FIGURES)
+    with pytest.raises(frequency.FrequencyError, match="0 rising crossings, expected 101 or more"):
+        pushing_figures(ngspice, cell)
 
 
 def test_pushing_without_cell_fails(ngspice, tmp_path):
     with pytest.raises(AssertionError):
-        ngspice(supplied(PUSHING, ""), PUSHING_FIGURES)
+        pushing_figures(ngspice, "")
     assert "unknown subckt" in output_of(tmp_path / "run1")
+    assert not list((tmp_path / "run1").glob("*.raw"))
 
 
 # RENDERED DECKS
@@ -349,18 +359,21 @@ def test_startup_deck_ramps_the_supply():
 
 def test_pushing_deck_steps_three_supplies():
     assert re.findall(r"^Vdd avdd 0 (\S+)$", PUSHING, re.MULTILINE) == ["{supply}"]
-    runs = re.findall(r"^alterparam supply=(\S+)\nreset\ntran 1n (\S+) 0 (\S+)$", PUSHING, re.MULTILINE)
-    assert [float(supply) for supply, _, _ in runs] == [3.0, 3.3, 3.6]
-    assert {(stop, step) for _, stop, step in runs} == {("30u", "2n")}
+    runs = re.findall(r"^alterparam supply=(\S+)\nreset\ntran 1n (\S+) 0 (\S+)\nwrite (\S+) (.*)$", PUSHING,
+                      re.MULTILINE)
+    assert [float(supply) for supply, *_ in runs] == [3.0, 3.3, 3.6]
+    assert {(stop, step) for _, stop, step, _, _ in runs} == {("30u", "2n")}
+    assert [raw for *_, raw, _ in runs] == ["pushing_3v0.raw", "pushing_3v3.raw", "pushing_3v6.raw"]
+    assert {vectors for *_, vectors in runs} == {" ".join(frequency.TRACES)}
 
     kick = re.findall(r"^Ikick .*$", PUSHING, re.MULTILINE)
     assert kick == re.findall(r"^Ikick .*$", OSCILLATION, re.MULTILINE)
     link_params = [line for line in PUSHING.splitlines() if line.startswith(".param c1=")]
     assert link_params == [line for line in OSCILLATION.splitlines() if line.startswith(".param c1=")]
+    assert re.findall(r"^tran .*$", PUSHING, re.MULTILINE)[0] == re.findall(r"^tran .*$", OSCILLATION, re.MULTILINE)[0]
 
 
 def test_window_is_shared():
     lines = window_lines(OSCILLATION)
     assert len(lines) == 6
-    assert window_lines(PUSHING) == 3 * lines
     assert window_lines(STARTUP) == [line.replace("td=15u", "td=20u") for line in lines]

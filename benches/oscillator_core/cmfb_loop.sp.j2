@@ -34,7 +34,7 @@ let ix_i = i(vprobe)
 
 * Tian's double injection, with the voltage-injection run in ac1
 let loop = -1 / (1 - 1 / (2 * (ac1.ix_v * vx_i - ac1.vx_v * ix_i) + ac1.vx_v + ix_i))
-wrdata {{ data }} loop
+write {{ data }} loop
 .endc
 
 .end

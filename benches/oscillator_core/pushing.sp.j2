@@ -1,11 +1,11 @@
-{% from "window.j2" import window -%}
-{% set low, nominal, high = runs -%}
 oscillator_core frequency against supply with the passive link
 * Rendered by python -m pistil.benches from benches/oscillator_core/pushing.sp.j2.
 * The supply steps through its own values, so the corner sets process and
-* temperature alone.
+* temperature alone. Each run writes its tank voltages to a raw file in the
+* run folder, and python -m pistil.frequency reads the crossings from them in
+* full precision, because meas keeps only 7 digits of each time.
 .param c1={{ c1 }} c2={{ c2 }} cground_p=0 cground_n=0
-.param supply={{ nominal.supply }}
+.param supply={{ nominal }}
 
 {{ link }}
 Xlink tank_p tank_n link
@@ -22,42 +22,14 @@ Xdut tank_p tank_n ibias vcm_ref avdd 0 oscillator_core
 Ikick 0 tank_p pulse(0 {{ kick_current }} {{ kick_delay }} 1n 1n {{ kick_width }} 1)
 
 .control
-set numdgt=12
-{% for run in runs -%}
-set running_{{ run.name }} = 0
-{% endfor %}
 {% for run in runs -%}
 * RUN AT {{ run.supply }} V
 alterparam supply={{ run.supply }}
 reset
 tran 1n {{ stop }} 0 {{ max_step }}
-set plot_{{ run.name }} = $curplot
-let vdiff = v(tank_p) - v(tank_n)
-{{ window(cycles, midway) }}
-let freq_mhz = {{ cycles }} / (tstop - tstart) / 1e6
-let period = (tmid10 - tmid) / 10
-if tend > {{ stop_seconds }} - 3 * period
-  set running_{{ run.name }} = 1
-end
+write {{ raw_prefix }}{{ run.name }}.raw v(tank_p) v(tank_n) v(avdd)
 
 {% endfor -%}
-* FIGURES
-* Each run's frequency stays in its own plot, so it is read back by plot name.
-{% for run in runs -%}
-let freq_{{ run.name }}_mhz = {$plot_{{ run.name }}}.freq_mhz
-{% endfor -%}
-let pushing_pct = 100 * (freq_{{ high.name }}_mhz - freq_{{ low.name }}_mhz) / freq_{{ nominal.name }}_mhz
-
-* A run that stops early withholds every figure, so the rows fail.
-let running = {% for run in runs %}$running_{{ run.name }}{{ " * " if not loop.last }}{% endfor %}
-if running > 0
-  print pushing_pct
-{%- for run in runs %}
-  print freq_{{ run.name }}_mhz
-{%- endfor %}
-else
-  echo oscillation stopped before the end of a run
-end
 .endc
 
 .end

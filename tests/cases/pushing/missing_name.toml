@@ -1,3 +1,0 @@
-[[corner]]
-process = "tt"
-temp = 27

@@ -1,3 +1,0 @@
-[[corner]]
-name = "tt"
-process = "tt"

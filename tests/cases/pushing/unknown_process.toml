@@ -1,4 +1,0 @@
-[[corner]]
-name = "slow"
-process = "slow"
-temp = 125

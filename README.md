@@ -13,9 +13,9 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, and runs `signoff run` on every configuration in signoff/. It then runs `make pushing`, which measures the oscillator core's supply pushing at each corner outside signoff, because signoff refuses that bench (doc/oscillator_core.rst, section Benches). `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
+`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
 
-The oscillator core (doc/oscillator_core.rst) is sized in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block` and its benches from benches/oscillator_core by `python -m pistil.benches`, both through `make`. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
+The oscillator core (doc/oscillator_core.rst) is sized in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block` and its benches from benches/oscillator_core by `python -m pistil.benches`, both through `make`. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
 
 The link math (`pistil.link`, doc/link.rst) has three targets of its own. `make link-report` runs the AC check and writes doc/link_check.rst, `make link-forms` derives the forms with sympy into pistil/link_forms.py, and `make link-benchmark` times `invert_c2` against scipy root finding. The two generated files are committed.
 
