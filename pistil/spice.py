@@ -43,20 +43,27 @@ def read_raw(path, plot, traces):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"no raw file at {path}")
-    # spicelib reads a trace's data only when asked, so a short file fails there
+
+    # spicelib raises many kinds of error on a bad file, and reads a trace's
+    # data only when asked, so a short file fails at the last step.
+    def unreadable(error):
+        return SpiceError(f"{path}: not readable as an ngspice raw file ({type(error).__name__}: {error})")
+
     try:
         raw = RawRead(path, verbose=False)
         plots = raw.get_plot_names()
         names = {name.lower(): name for name in raw.get_trace_names()}
-        missing = [trace for trace in traces if trace.lower() not in names]
-        waves = {trace.lower(): numpy.asarray(raw.get_trace(names[trace.lower()]).get_wave())
-                 for trace in traces if not missing and plots == [plot]}
-    except Exception as error:  # spicelib raises many kinds on a bad file
-        raise SpiceError(f"{path}: not readable as an ngspice raw file ({type(error).__name__}: {error})") from None
+    except Exception as error:
+        raise unreadable(error) from None
     if plots != [plot]:
         raise SpiceError(f"{path}: expected one plot {plot!r}, found {plots}")
+    missing = [trace for trace in traces if trace.lower() not in names]
     if missing:
         raise SpiceError(f"{path}: no trace {', '.join(missing)}")
+    try:
+        waves = {trace.lower(): numpy.asarray(raw.get_trace(names[trace.lower()]).get_wave()) for trace in traces}
+    except Exception as error:
+        raise unreadable(error) from None
     if any(len(wave) == 0 for wave in waves.values()):
         raise SpiceError(f"{path} holds no data")
     return waves
