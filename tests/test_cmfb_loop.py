@@ -243,22 +243,22 @@ SPICE_UGF = 2e-3
 SPICE_DB = 0.05
 
 
-def test_margins_two_pole():
-    result = cmfb_loop.margins(BENCH_GRID, two_pole(BENCH_GRID, **TWO_POLE))
-
-    assert result.pm_deg == pytest.approx(TWO_POLE_PM_DEG, abs=ARRAY_PM_DEG)
-    assert result.ugf_hz == pytest.approx(TWO_POLE_UGF_HZ, rel=ARRAY_UGF, abs=0)
-    assert result.gain_top_db == pytest.approx(TWO_POLE_GAIN_13MHZ_DB, abs=ARRAY_DB)
-    assert result.dc_gain_db == pytest.approx(TWO_POLE_DC_DB, abs=ARRAY_DB)
+# Loop and (margin, crossover, gain at 13 MHz, DC gain) from the closed forms above
+ARRAY_LOOPS = {
+    "two_pole": (TWO_POLE, (TWO_POLE_PM_DEG, TWO_POLE_UGF_HZ, TWO_POLE_GAIN_13MHZ_DB, TWO_POLE_DC_DB)),
+    "r8_full": (R8, (R8_PM_DEG, R8_UGF_HZ, R8_GAIN_13MHZ_DB, R8_DC_DB)),
+}
 
 
-def test_margins_r8_full():
-    result = cmfb_loop.margins(BENCH_GRID, two_pole(BENCH_GRID, **R8))
+@pytest.mark.parametrize("name", list(ARRAY_LOOPS))
+def test_margins_of_a_known_loop(name):
+    poles, (margin, crossover, gain_top, gain_dc) = ARRAY_LOOPS[name]
+    result = cmfb_loop.margins(BENCH_GRID, two_pole(BENCH_GRID, **poles))
 
-    assert result.pm_deg == pytest.approx(R8_PM_DEG, abs=ARRAY_PM_DEG)
-    assert result.ugf_hz == pytest.approx(R8_UGF_HZ, rel=ARRAY_UGF, abs=0)
-    assert result.gain_top_db == pytest.approx(R8_GAIN_13MHZ_DB, abs=ARRAY_DB)
-    assert result.dc_gain_db == pytest.approx(R8_DC_DB, abs=ARRAY_DB)
+    assert result.pm_deg == pytest.approx(margin, abs=ARRAY_PM_DEG)
+    assert result.ugf_hz == pytest.approx(crossover, rel=ARRAY_UGF, abs=0)
+    assert result.gain_top_db == pytest.approx(gain_top, abs=ARRAY_DB)
+    assert result.dc_gain_db == pytest.approx(gain_dc, abs=ARRAY_DB)
 
 
 def test_margins_r8_one_finger():
