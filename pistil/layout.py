@@ -286,13 +286,18 @@ def build(primitive, magdir, gdsdir):
     magdir, gdsdir = Path(magdir), Path(gdsdir)
     magdir.mkdir(parents=True, exist_ok=True)
     gdsdir.mkdir(parents=True, exist_ok=True)
-    cell = generate_devices(primitive, magdir) if primitive.device else None
+    if primitive.kind in ("cap_array", "res_string"):
+        from pistil import passives
+        body = passives.primitive_script(primitive, magdir)
+    else:
+        cell = generate_devices(primitive, magdir) if primitive.device else None
+        body = primitive_script(primitive, cell)
     gds = (gdsdir / f"{primitive.name}.gds").resolve()
     script = f"""
 drc off
 snap internal
 load {primitive.name} -silent
-{primitive_script(primitive, cell)}
+{body}
 select top cell
 save {primitive.name}
 gds write {gds}

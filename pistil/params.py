@@ -7,19 +7,24 @@ from pistil import placement
 
 KIT = "sky130A"
 
-# Least drawn width and length in um, from the kit's device generators
+# Drawn size limits in um, from the kit's device generators
 DEVICES = {
     "nfet_g5v0d10v5": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "wmin": 0.42, "lmin": 0.5, "type": "n"},
     "pfet_g5v0d10v5": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "wmin": 0.42, "lmin": 0.5, "type": "p"},
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "wmin": 2.0, "lmin": 2.0, "wmax": 30.0, "lmax": 30.0,
+                     "type": "cap"},
+    "res_xhigh_po_0p35": {"model": "sky130_fd_pr__res_xhigh_po_0p35", "wmin": 0.35, "lmin": 0.5, "type": "res"},
 }
+
+# Device types that each kind accepts
+KIND_TYPES = {"pair": ("n", "p"), "mirror": ("n", "p"), "cascode": ("n", "p"), "cap_array": ("cap",),
+              "res_string": ("res",)}
 
 RINGS = ("p", "n")
 
-PORTS = {
-    "pair": ("d1", "d2", "g1", "g2", "s", "b"),
-    "mirror": ("ref", "out", "s", "b"),
-    "guard_ring": ("ring",),
-}
+# Pattern letters of each kind's matched devices
+MIRROR_OUTPUTS = ("O", "Q")
+CASCODE_LEVELS = ("G", "C")
 
 
 class ParameterError(ValueError):
@@ -41,10 +46,25 @@ class Primitive:
     dummies: int = 0
     inner_width: float = 0.0
     inner_height: float = 0.0
+    out2_fingers: int = 0
+    l_cascode: float = 0.0
+    units: tuple = ()
+    segments: int = 0
+    strings: int = 0
 
     @property
     def ports(self):
-        return PORTS[self.kind]
+        if self.kind == "pair":
+            return ("d1", "d2", "g1", "g2", "s", "b")
+        if self.kind == "mirror":
+            return ("ref", "out", "out2", "s", "b") if self.out2_fingers else ("ref", "out", "s", "b")
+        if self.kind == "cascode":
+            return ("d", "g_cas", "g", "s", "b")
+        if self.kind == "cap_array":
+            return tuple(f"top{index}" for index in range(1, len(self.units) + 1)) + ("bottom", "b")
+        if self.kind == "res_string":
+            return tuple(net for index in range(1, self.strings + 1) for net in (f"r{index}p", f"r{index}n")) + ("b",)
+        return ("ring",)
 
     @property
     def model(self):
@@ -56,7 +76,16 @@ class Primitive:
         if self.kind == "pair":
             return {"A": self.fingers, "B": self.fingers}
         if self.kind == "mirror":
-            return {"R": self.ref_fingers, "O": self.out_fingers}
+            counts = {"R": self.ref_fingers, "O": self.out_fingers}
+            if self.out2_fingers:
+                counts["Q"] = self.out2_fingers
+            return counts
+        if self.kind == "cascode":
+            return {"G": self.fingers, "C": self.fingers}
+        if self.kind == "cap_array":
+            return {placement.group_letter(index): count for index, count in enumerate(self.units)}
+        if self.kind == "res_string":
+            return {placement.group_letter(index): self.segments for index in range(self.strings)}
         return {}
 
 
@@ -70,15 +99,31 @@ class ParameterSet:
 
     def sizes(self):
         """Distinct (device, w, l) over the set, for the operating-point sweep."""
-        return sorted({(p.device, p.w, p.l) for p in self.primitives.values() if p.device})
+        sizes = set()
+        for primitive in self.primitives.values():
+            if primitive.kind in ("pair", "mirror", "cascode"):
+                sizes.add((primitive.device, primitive.w, primitive.l))
+            if primitive.kind == "cascode":
+                sizes.add((primitive.device, primitive.w, primitive.l_cascode))
+        return sorted(sizes)
 
 
 FIELDS = {
     "pair": {"device": str, "w": float, "l": float, "fingers": int, "rows": int, "dummies": int, "ring": str},
     "mirror": {"device": str, "w": float, "l": float, "ref_fingers": int, "out_fingers": int,
                "rows": int, "dummies": int, "ring": str},
+    "cascode": {"device": str, "w": float, "l": float, "l_cascode": float, "fingers": int, "rows": int,
+                "dummies": int, "ring": str},
+    "cap_array": {"device": str, "w": float, "l": float, "units": list, "rows": int, "dummies": int, "ring": str},
+    "res_string": {"device": str, "l": float, "segments": int, "strings": int, "dummies": int, "ring": str},
     "guard_ring": {"ring": str, "inner_width": float, "inner_height": float},
 }
+
+# Fields that a kind may leave out, with their defaults
+OPTIONAL = {"mirror": {"out2_fingers": 0}}
+
+# Most groups in one cap_array or res_string
+MAX_GROUPS = 8
 
 
 def _field(name, table, key, kind):
@@ -89,6 +134,11 @@ def _field(name, table, key, kind):
         if not isinstance(value, str) or not value:
             raise ParameterError(f"{name}.{key}: expected a name, got {value!r}")
         return value
+    if kind is list:
+        if not isinstance(value, list) or not value:
+            raise ParameterError(f"{name}.{key}: expected a list of unit counts, got {value!r}")
+        return tuple(_field(f"{name}.{key}[{index}]", {"count": item}, "count", int)
+                     for index, item in enumerate(value))
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"{name}.{key}: expected a number, got {value!r}")
     if not math.isfinite(value):
@@ -109,19 +159,31 @@ def _primitive(name, table):
     if kind not in FIELDS:
         raise ParameterError(f"{name}: unknown or missing kind {kind!r}, expected one of {sorted(FIELDS)}")
     fields = FIELDS[kind]
-    unknown = sorted(set(table) - set(fields) - {"kind"})
+    optional = OPTIONAL.get(kind, {})
+    unknown = sorted(set(table) - set(fields) - set(optional) - {"kind"})
     if unknown:
         raise ParameterError(f"{name}: unknown field(s) {', '.join(unknown)}")
     values = {key: _field(name, table, key, cast) for key, cast in fields.items()}
+    for key, default in optional.items():
+        values[key] = _field(name, table, key, int) if key in table else default
 
     if values["ring"] not in RINGS:
         raise ParameterError(f"{name}.ring: expected 'p' or 'n', got {values['ring']!r}")
-    for key in ("w", "l", "inner_width", "inner_height"):
+    for key in ("w", "l", "l_cascode", "inner_width", "inner_height"):
         if key in values and values[key] <= 0:
             raise ParameterError(f"{name}.{key}: size must be positive, got {values[key]}")
-    for key in ("fingers", "ref_fingers", "out_fingers", "rows"):
+    for key in ("fingers", "ref_fingers", "out_fingers", "rows", "segments", "strings"):
         if key in values and values[key] < 1:
             raise ParameterError(f"{name}.{key}: must be 1 or more, got {values[key]}")
+    if values.get("out2_fingers", 0) < 0:
+        raise ParameterError(f"{name}.out2_fingers: must be 0 or more, got {values['out2_fingers']}")
+    if "units" in values:
+        if not 1 <= len(values["units"]) <= MAX_GROUPS:
+            raise ParameterError(f"{name}.units: expected 1 to {MAX_GROUPS} capacitors, got {len(values['units'])}")
+        if min(values["units"]) < 1:
+            raise ParameterError(f"{name}.units: every capacitor needs 1 unit or more, got {list(values['units'])}")
+    if values.get("strings", 1) > MAX_GROUPS:
+        raise ParameterError(f"{name}.strings: expected 1 to {MAX_GROUPS} strings, got {values['strings']}")
     if "dummies" in values and values["dummies"] < 1:
         raise ParameterError(f"{name}.dummies: every row needs a dummy at each end, got {values['dummies']}")
 
@@ -129,20 +191,30 @@ def _primitive(name, table):
         device = DEVICES.get(values["device"])
         if device is None:
             raise ParameterError(f"{name}.device: unknown device {values['device']!r}, expected one of {sorted(DEVICES)}")
-        if values["w"] < device["wmin"]:
-            raise ParameterError(f"{name}.w: {values['w']} um is below the device minimum of {device['wmin']} um")
-        if values["l"] < device["lmin"]:
-            raise ParameterError(f"{name}.l: {values['l']} um is below the device minimum of {device['lmin']} um")
-        ring = "p" if device["type"] == "n" else "n"
+        if device["type"] not in KIND_TYPES[kind]:
+            raise ParameterError(f"{name}.device: a {kind} cannot be drawn from {values['device']}")
+        for key, limit in (("w", "wmin"), ("l", "lmin"), ("l_cascode", "lmin")):
+            if key in values and values[key] < device[limit]:
+                raise ParameterError(f"{name}.{key}: {values[key]} um is below the device minimum of "
+                                     f"{device[limit]} um")
+        for key, limit in (("w", "wmax"), ("l", "lmax")):
+            if key in values and limit in device and values[key] > device[limit]:
+                raise ParameterError(f"{name}.{key}: {values[key]} um is above the device maximum of "
+                                     f"{device[limit]} um")
+        ring = "n" if device["type"] == "p" else "p"
         if values["ring"] != ring:
             raise ParameterError(f"{name}.ring: a {values['device']} sits in a '{ring}' ring, got {values['ring']!r}")
 
     if kind == "pair" and values["fingers"] % values["rows"]:
         raise ParameterError(f"{name}: {values['fingers']} fingers do not split evenly over {values['rows']} rows")
+    if kind == "cascode" and values["fingers"] % values["rows"]:
+        raise ParameterError(f"{name}: {values['fingers']} fingers do not split evenly over {values['rows']} rows")
     if kind == "mirror":
-        total = values["ref_fingers"] + values["out_fingers"]
+        total = values["ref_fingers"] + values["out_fingers"] + values["out2_fingers"]
         if total % values["rows"]:
             raise ParameterError(f"{name}: {total} units do not split evenly over {values['rows']} rows")
+    if kind == "cap_array" and sum(values["units"]) % values["rows"]:
+        raise ParameterError(f"{name}: {sum(values['units'])} units do not split evenly over {values['rows']} rows")
 
     primitive = Primitive(name=name, kind=kind, **values)
     try:

@@ -44,7 +44,7 @@ def environment(folder=TEMPLATES):
 
 
 def render(primitive):
-    values = {"name": primitive.name, "ports": primitive.ports, "slots": slots(primitive)}
+    values = {"name": primitive.name, "ports": primitive.ports, "slots": slots(primitive), "primitive": primitive}
     if primitive.device:
         values.update(model=primitive.model, w=size(primitive.w), l=size(primitive.l))
     return environment().get_template(f"{primitive.kind}.spice.j2").render(values)

@@ -1,0 +1,2 @@
+def primitive_script(primitive, magdir):
+    raise NotImplementedError(f"{primitive.kind} layout is not written yet")
