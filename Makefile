@@ -13,9 +13,10 @@ BLOCK_CELL := build/cells/oscillator_core.spice
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics benches signoff test clean link-forms link-report link-benchmark
+.PHONY: all venv layouts schematics benches checks check-guard-rings check-centroids signoff test clean \
+	link-forms link-report link-benchmark
 
-all: layouts schematics benches signoff
+all: layouts schematics benches checks signoff
 
 venv: $(VENV)/.done
 
@@ -42,6 +43,15 @@ benches: $(BENCH_DECKS)
 
 $(BENCH_DECKS) &: $(SOURCES) $(BLOCK) $(LINKS) signoff/oscillator_core.limits.toml $(wildcard benches/oscillator_core/*.j2 templates/link/*.j2) $(VENV)/.done
 	$(PYTHON) -m pistil.benches $(BLOCK) $(PARAMS) $(LINKS) signoff/oscillator_core.limits.toml build/benches/oscillator_core
+
+# OWN LAYOUT CHECKS
+checks: check-guard-rings check-centroids
+
+check-guard-rings: $(GDS)
+	$(PYTHON) -m pistil.rings $(PARAMS) $(GDS)
+
+check-centroids: $(GDS)
+	$(PYTHON) -m pistil.centroid $(PARAMS) build/mag $(PRIMITIVES)
 
 # Every configuration runs even when one fails; OPEN and PASS exit 0.
 signoff: layouts schematics benches

@@ -3,7 +3,7 @@ Design review findings
 
 The oscillator core is a cross-coupled 5 V nfet pair with a mirrored tail, pfet loads and a continuous-time CMFB, built from the pistil primitives. "Design review of the first plan" found seven faults in the plan, and the fixes are now part of "the pistil architecture". This note keeps one row for each finding with the test or run that covers it.
 
-The oscillator core now exists as a schematic (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup and pushing benches, at schematic level only. What else exists is the primitive parameter set and the primitives pair_nmos, mirror_nmos and guard_ring (Jinja2 schematics with each finger an nf=1 instance, Magic layouts and signoff), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
+The oscillator core now exists as a schematic (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup and pushing benches, at schematic level only. What else exists is the primitive parameter set and every primitive of it (doc/primitives.rst: Jinja2 schematics with each finger, unit or segment its own instance, Magic layouts, signoff, and the common-centroid and guard-ring checks), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +31,7 @@ Findings of the first review
      - The deleted_guard_ring patch removes the outer ring of oscillator_core, but each device still lies inside the ring of its primitive, so a check over devices passes.
      - high
      - The check works per cell. A checked cell must have a closed tap ring of its well type, drawn in its top cell, contacted up to met1 and enclosing all its devices and sub-rings. Otherwise the check prints "no guard ring".
-     - Check cases for a deleted block ring, a deleted primitive ring, a ring with a gap and a device outside the ring, added in step 5. The deleted_guard_ring fault itself runs from step 6.
+     - The check's cases in tests/test_rings.py, added in step 5: a deleted ring on every primitive, a deleted primitive ring under a kept top ring, a top cell whose only ring is in a sub-cell, gaps, missing contacts, a wrong well type and a device outside the ring. ``make check-guard-rings`` runs on every primitive in CI, and the primitives' deleted_guard_ring fault is caught (doc/primitives.rst, section Figures). The fault on the block's own ring comes with the core layout in step 6.
    * - R4
      - The first admittance bench held both tank nodes with DC sources and drove tank_p alone, so the CMFB answered the common-mode half of the drive. It read -145 fF at tt against +83 fF with pgate at AC ground, and 5 mV on vcm_ref moved it to -506 fF.
      - high

@@ -1,41 +1,86 @@
-Central primitives
-==================
+Primitives
+==========
 
-The oscillator core stands on two matched structures, the cross-coupled nfet pair and the tail mirror. Both are built from nfet_g5v0d10v5 fingers that Magic's device generator draws (``magic::gencell``, one nf=1 device per finger, no device-level ring). pistil places the fingers in a common-centroid pattern, routes them on a two-layer grid and closes a p+ tap ring round the whole cell. The parameter set is params/primitives.toml, and the same set renders the schematics from templates/primitives.
+The oscillator core and the read-out OTA are built from matched structures: nfet and pfet pairs, mirrors, cascodes, MIM capacitor arrays and xhigh_po resistor strings. Every device is drawn by Magic's device generator (``magic::gencell``, one nf=1 device per finger, one unit per capacitor or resistor segment, no device-level ring). pistil places the devices in a common-centroid pattern, routes them and closes a tap ring round the whole cell. The parameter set is params/primitives.toml, and the same set renders the schematics from templates/primitives.
 
 Cells
 -----
+
+Each primitive is drawn at the size the oscillator core uses. The cascodes are for the read-out OTA, which is not sized yet, so they carry start sizes.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Devices
-     - Pattern (row 0 above row 1)
+     - Pattern (first row on top)
      - Ports
    * - pair_nmos
-     - A and B, 4 fingers of 5 um / 1 um each
+     - A and B, 4 fingers of nfet 5 um / 1 um each (M1, M2)
      - ``D A B B A D`` / ``D B A A B D``
      - d1 d2 g1 g2 s b
+   * - pair_pmos
+     - A and B, 2 fingers of pfet 5 um / 2 um each (M3, M4)
+     - ``D A B B A D``
+     - d1 d2 g1 g2 s b
    * - mirror_nmos
-     - R (2 units) and O (18 units) of 4 um / 4 um, ratio 1:9
+     - R (2 units) and O (18 units) of nfet 4 um / 4 um, ratio 1:9 (tail)
      - ``D O O O O R O O O O O D`` / ``D O O O O O R O O O O D``
      - ref out s b
+   * - mirror_pmos
+     - R (1 unit), O and Q (2 units each) of pfet 5 um / 2 um, ratio 1:2:2 (Md, M3, M4)
+     - ``D Q O R O Q D``
+     - ref out out2 s b
+   * - cascode_nmos
+     - G, 2 fingers of nfet 4 um / 2 um, under C, 2 fingers of 4 um / 1 um
+     - ``D G C C G D``
+     - d g_cas g s b
+   * - cascode_pmos
+     - G, 2 fingers of pfet 5 um / 2 um, under C, 2 fingers of 5 um / 1 um
+     - ``D G C C G D``
+     - d g_cas g s b
+   * - cap_array
+     - A and B, 2 units each of cap_mim_m3_1 6.04 um x 6.04 um (Cb of each sense string)
+     - ``D D D D`` / ``D A B D`` / ``D B A D`` / ``D D D D``
+     - top1 top2 bottom b
+   * - res_string
+     - A and B, 8 segments each of res_xhigh_po_0p35, 200 um long (Rs1, Rs2)
+     - ``D A B B A A B B A A B B A A B B A D``
+     - r1p r1n r2p r2n b
    * - guard_ring
      - none, a bare p+ tap ring with a 6 um by 6 um opening
      - none
      - ring
 
-D is a dummy finger whose gate, source, drain and body are all tied to b. The reference of the mirror has two units, because a single unit cannot share the centroid of nine output units. The two reference units sit at the centre of the array, point-symmetric about it.
+D is a dummy whose terminals are all tied to b. In a transistor primitive b is the body and the ring, which is the substrate for nfets and the n-well for pfets. The mirrors place their reference units at the centre of the array and every output point-symmetric about it. The reference of mirror_nmos has two units, because a single unit cannot share the centroid of nine output units. In mirror_pmos the single reference unit sits at the centre of an odd row.
+
+Cb is one 8.6 um unit per side in the core's schematic today (153.1 fF at tt). In cap_array each side is split into two 6.04 um units (153.3 fF together), so that the two capacitors can share a centroid. The core takes its Cb from this cell when it is laid out.
 
 Layout
 ------
 
-Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine carries the port label. The b tracks run out to the ring on both sides.
+**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
 
-The ring is 0.6 um of p+ tap (mvpsubdiff) with licon, li, mcon and met1 all round, drawn in the cell's own top cell with at least 1.2 um of clearance to the array. It is the substrate contact of the cell, so the net b is the ring.
+The cascode's two levels have different lengths, so each finger is centred on a column of one pitch, set by the longer finger. The middle node (mid) has its own track and spine but no port. Sharing the middle diffusion between a G and a C finger is not drawn yet and stands in signoff/pending.
 
-Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
+No primitive has more than two device rows. Two rows keep every n diffusion within 15 um of the ring's p tap (LU.2), and the parameter loader refuses a third row, because the generator does not yet draw tap rows inside the ring.
+
+**Rings.** The ring is 0.6 um of tap with licon, li, mcon and met1 all round, drawn in the cell's own top cell with at least 1.2 um of clearance to the devices. nfet, capacitor and resistor cells sit in a p+ tap ring in the substrate. pfet cells sit in an n+ tap ring, and the n-well covers the ring and everything inside it, 0.35 um past the tap (diff/tap.19 asks for 0.33 um).
+
+**Capacitor array.** The left half of the core is mirrored, so every top plate faces the centre lines and each capacitor has one plain and one mirrored unit. The two top plates cross at the centre of the core, top1 on met4 and top2 on the same path turned a quarter, hopping over top1 on met5. The bottom plates (met3) are joined by bridges round the core and form the common port, because the tank nodes on the top plates should see the least parasitic capacitance. The gap between units is 4 um across the centre lines and 1.5 um elsewhere, which evens out the two plates' wiring. Each dummy has its plates tied together on met4 and a met3 stub down to the ring. The routing is written for this cross-coupled pair of capacitors, and any other pattern is refused.
+
+**Resistor string.** The segments stand side by side at the generator's own 0.83 um pitch, and each string runs in series through its segments in placement order, starting at the lower head of its first segment. Links between neighbouring segments run at head level, and longer links run on one met1 track beyond the heads, A above and B below. The dummy heads run out to the ring.
+
+Layout checks
+-------------
+
+Two properties that signoff does not judge are checked by our own commands, and ``make`` runs both on every primitive (``make checks``).
+
+``make check-centroids`` (``python -m pistil.centroid``) flattens each cell in Magic, extracts it and reads the device lines of the .ext file. Each device is placed at the centre of its gate, body or plate, from the corner that Magic writes and the drawn length and width. MOS devices are grouped by gate, source and drain nets, capacitors by their plate nets, and resistors by their series chain. A device whose terminals are all on one net is a dummy. Every live group of one device kind must share one centroid within 10 nm, and every row (devices with the same y centre) must start and end with a dummy. On every primitive the spread is 0.0 nm and every row ends in dummies.
+
+``make check-guard-rings`` (``python -m pistil.rings``) reads the GDS with KLayout. It checks the top cell and every sub-cell that is a primitive of the parameter set, each on its own shapes alone. A p ring is tap under psdm outside n-well, and an n ring is tap under nsdm inside n-well. The tap, li1 and met1 must each close round the cell, the licon and mcon cuts must run all round it, and every device of the cell's hierarchy and every ring of a checked sub-cell must lie inside it. A cell with no tap ring of its type prints "no guard ring". A ring in a sub-cell does not count for the cell above, so a block whose own ring is deleted fails although its primitives keep theirs.
+
+Both commands fail on a missing or garbled input. Their cases are in tests/test_centroid.py and tests/test_rings.py.
 
 Sizing
 ------
@@ -71,12 +116,42 @@ The pair is sized as in the pistil architecture (section "Oscillator core"). The
      - 8.666
      - met
 
+The limits of the new rows follow from what the core needs. A ratio error d in mirror_pmos moves A1's balance by d times 11.25 uA, which A1's input (92 uS per side at tt on the schematic) turns into about d times 122 mV of common-mode error, so 10 percent costs 12 mV of the core's 75 mV. A single 5 um / 2 um reference unit gives a ratio spread of about 2 percent (sigma) over mismatch, so a limit of 5 percent would not hold over 40 samples. The cascodes are held to 6.4 Mohm, because the read-out OTA wants 60 dB with about 314 uS of input transconductance (100 MHz into 0.5 pF), so 3.2 Mohm at its output, where the two cascodes sit in parallel.
+
 Figures
 -------
 
-The rows of our own configuration (signoff/primitives.toml) are measured on the extracted netlists at tt, slow and fast, and over 40 mismatch samples at tt. The benches are benches/primitives/mirror.sp (5 uA into ref, out held at 0.5 V, the tail node's voltage in the core) and benches/primitives/pair.sp (each side diode-connected at 22.5 uA for the offset, and each side servoed to 22.5 uA with 1.5 V from drain to source for gm).
+The rows of our own configuration (signoff/primitives.toml) are measured on the extracted netlists at tt, slow and fast, and over 40 mismatch samples at tt. The transistor cells are extracted with "rc", and the capacitor and resistor cells with "c". Each cell has no supply pin, so each bench holds its terminals where the core holds them.
 
-.. list-table:: ``signoff run signoff/primitives.toml -v`` (2026-12-21, signoff 1.6c)
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Conditions
+     - Figures
+   * - mirror.sp
+     - 5 uA into ref, out at 0.5 V, the tail node's voltage in the core
+     - ratio
+   * - pair.sp
+     - each side diode-connected at 22.5 uA for the offset, and each side servoed to 22.5 uA with 1.5 V from drain to source for gm
+     - offset_mv, gm_us
+   * - pair_pmos.sp
+     - one gate voltage on both sides, servoed to 45 uA in all, drains at 1.5 V
+     - mismatch_pct
+   * - mirror_pmos.sp
+     - 11.25 uA out of ref, out and out2 at 1.5 V, source at avdd
+     - ratio, ratio2
+   * - cascode_nmos.sp, cascode_pmos.sp
+     - gate servoed to 25 uA with the output 1.65 V from its rail, g_cas 1.8 V (nfet) or 2.1 V (pfet) from it, then held for an AC run
+     - rout_mohm
+   * - cap_array.sp
+     - AC drive on bottom at 1 MHz, each top plate held at 1.5 V and AC ground
+     - c1_ff, c2_ff, ratio
+   * - res_string.sp
+     - 50 mV across each string about 1.5 V, body at 0 V
+     - r1_mohm, r2_mohm, ratio
+
+.. list-table:: ``signoff run signoff/primitives.toml -v -j 4`` (2026-12-22, signoff 1.6c, the working tree of this issue)
    :header-rows: 1
 
    * - Row
@@ -84,7 +159,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - tt
      - slow
      - fast
-     - 40 samples, worst
+     - 40 samples, worst (range)
    * - mirror_ratio
      - 8.55 to 9.45
      - 8.886
@@ -96,7 +171,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      -
      -
      -
-     - 8.666 (range 8.666 to 9.221)
+     - 8.666 (8.666 to 9.221)
    * - pair_gm (uS)
      - 150 or more
      - 269.4
@@ -108,7 +183,73 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      -
      -
      -
-     - 6.68 (range -5.70 to 6.68)
+     - 6.68 (-5.70 to 6.68)
+   * - pair_pmos_mismatch (%)
+     - -5 to 5
+     -
+     -
+     -
+     - 2.97 (-2.27 to 2.97)
+   * - mirror_pmos_ratio, ratio2
+     - 1.8 to 2.2
+     - 2.017, 2.018
+     - 2.004, 2.004
+     - 2.036, 2.036
+     -
+   * - mirror_pmos_ratio_mismatch, ratio2_mismatch
+     - 1.8 to 2.2
+     -
+     -
+     -
+     - 2.107 (1.961 to 2.107), 2.117 (1.931 to 2.117)
+   * - cascode_nmos_rout (Mohm)
+     - 6.4 or more
+     - 126.5
+     - 77.6
+     - 184.5
+     -
+   * - cascode_pmos_rout (Mohm)
+     - 6.4 or more
+     - 30.7
+     - 19.8
+     - 41.2
+     -
+   * - cap_ratio
+     - 0.995 to 1.005
+     - 0.99999
+     - 0.99999
+     - 0.99999
+     -
+   * - cap_ratio_mismatch
+     - 0.995 to 1.005
+     -
+     -
+     -
+     - 0.99805 (0.99805 to 1.0014)
+   * - cap_top1, cap_top2 (fF)
+     - 135 to 190
+     - 160.9
+     - 183.8
+     - 139.9
+     -
+   * - string_r1, string_r2 (Mohm)
+     - 9.5 to 14
+     - 11.79
+     - 13.56
+     - 10.02
+     -
+   * - string_ratio
+     - 0.98 to 1.02
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     -
+   * - string_ratio_mismatch
+     - 0.98 to 1.02
+     -
+     -
+     -
+     - 1.0079 (0.9940 to 1.0079)
 
 .. list-table:: Area and wiring from the same run
    :header-rows: 1
@@ -119,13 +260,47 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
    * - pair_nmos
      - 592.5
      - 47.6
+   * - pair_pmos
+     - 487.6
+     - 90.1
    * - mirror_nmos
      - 1673.9
      - 114.5
+   * - mirror_pmos
+     - 538.8
+     - 101.6
+   * - cascode_nmos
+     - 403.7
+     - 22.4
+   * - cascode_pmos
+     - 487.6
+     - 89.8
+   * - cap_array
+     - 1563.6
+     - 28.2
+   * - res_string
+     - 3856.8
+     - 16.1
    * - guard_ring
      - 57.3
      - 0
 
-Each measurement was held once against a known answer at schematic level. The mirror bench gives exactly 9 with out held at v(ref). The pair offset is zero without mismatch, and a 5 percent current step on one side reads -4.07 mV against -dI/gm = -4.01 mV. The gm figure (272.3 uS at tt on the schematic) agrees with a DC finite difference (272.3 uS) and with ngspice's own gm summed over the four fingers (272.6 uS).
+In the same run every cell was clean in DRC (Magic and the KLayout deck), every cell but guard_ring matched its schematic in LVS, and both faults were caught. cut_spacing draws two via1 cuts 0.15 um apart on each transistor cell's ring and fails drc (via.2). deleted_guard_ring leaves out the ring of every transistor cell, and ``make check-guard-rings`` then prints "no guard ring".
 
-The guard_ring cell has no device, and signoff's LVS refuses a schematic with no device. That item stands in signoff/pending with a tool: reason, and tests/test_layout.py stands in for it: Magic extracts the cell to a single port and no device, and the ring is checked closed and contacted from the GDS.
+The extracted mirror_pmos reads 2.017 at tt, as the schematic does (2.018). Its systematic error comes from the drains: the reference sits 1.50 V from the source at tt and the outputs 1.80 V.
+
+Known answers
+-------------
+
+Each measurement was held once against a known answer at schematic level, at tt.
+
+- mirror.sp gives exactly 9 with out held at v(ref). The pair offset is zero without mismatch, and a 5 percent current step on one side reads -4.07 mV against -dI/gm = -4.01 mV. The gm figure (272.3 uS) agrees with a DC finite difference (272.3 uS) and with ngspice's own gm summed over the four fingers (272.6 uS).
+- mirror_pmos.sp gives 2.000 on both outputs with the outputs held at v(ref), and 3.000 on out with a third unit added to it alone (tests/test_primitive_benches.py).
+- pair_pmos.sp reads 0 without mismatch, and +40 or -40 percent with a third finger on d1 or on d2. A wider finger does not serve here, because the kit's models are binned in width.
+- The cascode benches' rout agrees within 5 percent with ro_G + ro_C + (gm_C + gmb_C) ro_C ro_G from the operating point of the same run.
+- cap_array.sp reads 153.2644 fF for the two units of a side against 2 fF/um2 x 2 x 6.19 um x 6.19 um, and stand-in cells of 100 fF and 50 fF read back with a ratio of 2 (tests/test_passives.py).
+- res_string.sp reads 11.790415 Mohm against 11.790416 Mohm from the model's sheet resistance, effective width, heads and body-voltage factor, and stand-in strings of 10 and 5 Mohm read back with a ratio of 2.
+
+The resistor's temperature coefficient does not reach the simulation. The kit writes the res_xhigh_po body as a voltage-dependent resistor, and ngspice drops the model's tc1 and tc2 for that kind of resistor (seen in a two-resistor deck run for this note). The real coefficient is about -0.25 percent per kelvin, so at 125 C a real string would be roughly 24 percent lower than the slow figure above, and at -40 C roughly 16 percent higher than the fast one. string_r1 and string_r2 would still lie within 9.5 to 14 Mohm, but the core's sense strings and Rf carry the same gap.
+
+The guard_ring cell has no device, and signoff's LVS refuses a schematic with no device. That item stands in signoff/pending with a tool: reason. tests/test_layout.py extracts the cell in Magic to a single port and no device, and the ring check finds its ring closed and contacted.

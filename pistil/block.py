@@ -94,7 +94,7 @@ def _group(where, table):
     if not isinstance(table, dict):
         raise params.ParameterError(f"{where}: expected a table, got {table!r}")
     device = table.get("device")
-    if device in params.DEVICES:
+    if device in params.DEVICES and params.DEVICES[device]["type"] in ("n", "p"):
         _only(where, table, ("device", "w", "l", "fingers"))
         limits = params.DEVICES[device]
         group = Transistors(device, limits["model"], _number(where, table, "w"), _number(where, table, "l"),
@@ -120,7 +120,7 @@ def _group(where, table):
                 raise params.ParameterError(f"{where}: side {side} um is outside the device's "
                                             f"{limits['min']} to {limits['max']} um")
         return group
-    known = sorted(params.DEVICES) + sorted(RESISTORS) + sorted(CAPACITORS)
+    known = sorted(set(params.DEVICES) | set(RESISTORS) | set(CAPACITORS))
     raise params.ParameterError(f"{where}.device: unknown device {device!r}, expected one of {known}")
 
 

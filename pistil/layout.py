@@ -108,12 +108,12 @@ def device_cell(name, mag_path):
     return DeviceCell(name=name, bbox=_bounds(paint), gate=gate, left=left, right=right)
 
 
-def generate_devices(primitive, magdir):
-    """Run the kit's generator once for the primitive's finger; return the cell."""
+def generate_device(primitive, length, magdir):
+    """Run the kit's generator for one finger of the given length; return the cell."""
     device = parameters.DEVICES[primitive.device]
     script = f"""
 drc off
-set name [magic::gencell_makecell sky130::{device['model']} w {primitive.w:g} l {primitive.l:g} nf 1 guard 0 topc 1 botc 0 full_metal 1]
+set name [magic::gencell_makecell sky130::{device['model']} w {primitive.w:g} l {length:g} nf 1 guard 0 topc 1 botc 0 full_metal 1]
 load $name
 save $name
 puts "PISTIL CELL $name"
@@ -122,6 +122,15 @@ puts "PISTIL DONE"
     output = run_magic(script, magdir)
     name = re.search(r"PISTIL CELL (\S+)", output).group(1)
     return device_cell(name, Path(magdir) / f"{name}.mag")
+
+
+def generate_devices(primitive, magdir):
+    """The finger cell of every pattern letter; a cascode's upper level has its own length."""
+    cell = generate_device(primitive, primitive.l, magdir)
+    cells = {letter: cell for letter in list(primitive.counts) + [placement.DUMMY]}
+    if primitive.kind == "cascode":
+        cells["C"] = generate_device(primitive, primitive.l_cascode, magdir)
+    return cells
 
 
 # TOP CELL
@@ -161,12 +170,20 @@ class Drawing:
 
 
 # Nets of each finger, by pattern letter: (gate, left diffusion, right diffusion)
+FINGER_NETS = {
+    "pair": {"A": ("g1", "s", "d1"), "B": ("g2", "s", "d2")},
+    "mirror": {"R": ("ref", "s", "ref"), "O": ("ref", "s", "out"), "Q": ("ref", "s", "out2")},
+    "cascode": {"G": ("g", "s", "mid"), "C": ("g_cas", "mid", "d")},
+}
+
+# Nets inside a cell that have no port
+INNER_NETS = {"cascode": ("mid",)}
+
+
 def finger_nets(primitive, letter):
     if letter == placement.DUMMY:
         return ("b", "b", "b")
-    if primitive.kind == "pair":
-        return {"A": ("g1", "s", "d1"), "B": ("g2", "s", "d2")}[letter]
-    return {"R": ("ref", "s", "ref"), "O": ("ref", "s", "out")}[letter]
+    return FINGER_NETS[primitive.kind][letter]
 
 
 @dataclass
@@ -176,41 +193,47 @@ class Plan:
     ports: dict    # net: label box on its spine
 
 
-def draw_array(drawing, primitive, cell):
+def draw_array(drawing, primitive, cells):
     """Place every finger, route gates above each row and diffusions below, join rows with met1 spines."""
     rows = placement.rows_for(primitive)
-    nets = [net for net in primitive.ports if net != "b"]
+    order = list(primitive.ports) + list(INNER_NETS.get(primitive.kind, ()))
+    nets = [net for net in order if net != "b"]
 
     # Tracks in each channel, nearest the fingers first
     gate_nets = sorted({finger_nets(primitive, letter)[0] for row in rows for letter in row},
-                       key=lambda n: (n == "b", primitive.ports.index(n)))
+                       key=lambda n: (n == "b", order.index(n)))
     diffusion_nets = sorted({net for row in rows for letter in row for net in finger_nets(primitive, letter)[1:]},
-                            key=lambda n: (n == "b", primitive.ports.index(n)))
+                            key=lambda n: (n == "b", order.index(n)))
 
-    finger_width = cell.bbox.x2 - cell.bbox.x1
-    pitch = finger_width + COLUMN_GAP
+    # Every finger is centred on its column, so fingers of two lengths share one pitch.
+    x1 = min(cell.bbox.x1 for cell in cells.values())
+    x2 = max(cell.bbox.x2 for cell in cells.values())
+    y1 = min(cell.bbox.y1 for cell in cells.values())
+    y2 = max(cell.bbox.y2 for cell in cells.values())
+    pitch = x2 - x1 + COLUMN_GAP
     spine_count = len(nets)
-    array_x0 = RING_CLEARANCE + spine_count * TRACK_PITCH + CHANNEL_MARGIN - cell.bbox.x1
+    array_x0 = RING_CLEARANCE + spine_count * TRACK_PITCH + CHANNEL_MARGIN - x1
     diffusion_channel = CHANNEL_MARGIN + len(diffusion_nets) * TRACK_PITCH
     gate_channel = CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH
-    finger_height = cell.bbox.y2 - cell.bbox.y1
+    finger_height = y2 - y1
     row_height = diffusion_channel + finger_height + gate_channel
 
     tracks = []    # (net, y)
     columns = len(rows[0])
-    array_x1 = array_x0 + (columns - 1) * pitch + cell.bbox.x2
+    array_x1 = array_x0 + (columns - 1) * pitch + x2
 
     for row_index, labels in enumerate(rows):
         base = RING_CLEARANCE + row_index * row_height
-        finger_y = base + diffusion_channel - cell.bbox.y1
+        finger_y = base + diffusion_channel - y1
         diffusion_tracks = {net: base + diffusion_channel - CHANNEL_MARGIN - (i + 1) * TRACK_PITCH + TRACK_PITCH // 2
                             for i, net in enumerate(diffusion_nets)}
-        gate_base = finger_y + cell.bbox.y2 + CHANNEL_MARGIN
+        gate_base = finger_y + y2 + CHANNEL_MARGIN
         gate_tracks = {net: gate_base + i * TRACK_PITCH + TRACK_PITCH // 2 for i, net in enumerate(gate_nets)}
 
         for column, letter in enumerate(labels):
             x = array_x0 + column * pitch
             gate_net, left_net, right_net = finger_nets(primitive, letter)
+            cell = cells[letter]
             drawing.place(cell, x, finger_y, f"M{row_index}_{column}_{letter}")
 
             # gate up to its track
@@ -262,19 +285,19 @@ def draw_ring(drawing, kind, x1, y1, x2, y2):
     drawing.ring("viali", ox1 + inset, oy1 + inset, ox2 - inset, oy2 - inset, RING_CONTACT)
     drawing.ring("metal1", ox1, oy1, ox2, oy2, RING_TAP)
     if kind == "n":
-        well = 60
+        well = 70    # MV n-tap inside n-well by 0.33 um (diff/tap.19)
         drawing.paint("nwell", ox1 - well, oy1 - well, ox2 + well, oy2 + well)
     return Rect(ox1, oy1, ox2, oy2)
 
 
-def primitive_script(primitive, cell=None):
+def primitive_script(primitive, cells=None):
     drawing = Drawing()
     if primitive.kind == "guard_ring":
         inner = Rect(0, 0, um(primitive.inner_width), um(primitive.inner_height))
         outer = draw_ring(drawing, primitive.ring, inner.x1, inner.y1, inner.x2, inner.y2)
         drawing.label("ring", "metal1", Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP), 1)
     else:
-        plan = draw_array(drawing, primitive, cell)
+        plan = draw_array(drawing, primitive, cells)
         outer = draw_ring(drawing, primitive.ring, 0, 0, plan.width, plan.height)
         corner = Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP)
         for index, net in enumerate(primitive.ports, start=1):
@@ -286,12 +309,16 @@ def build(primitive, magdir, gdsdir):
     magdir, gdsdir = Path(magdir), Path(gdsdir)
     magdir.mkdir(parents=True, exist_ok=True)
     gdsdir.mkdir(parents=True, exist_ok=True)
+
+    # Magic would load an earlier cell of the same name and paint over it.
+    (magdir / f"{primitive.name}.mag").unlink(missing_ok=True)
+
     if primitive.kind in ("cap_array", "res_string"):
         from pistil import passives
         body = passives.primitive_script(primitive, magdir)
     else:
-        cell = generate_devices(primitive, magdir) if primitive.device else None
-        body = primitive_script(primitive, cell)
+        cells = generate_devices(primitive, magdir) if primitive.device else None
+        body = primitive_script(primitive, cells)
     gds = (gdsdir / f"{primitive.name}.gds").resolve()
     script = f"""
 drc off

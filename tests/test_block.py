@@ -88,7 +88,7 @@ def test_resistor_at_minimum_loads():
     ("missing_field.toml", "load: missing field 'l'"),
     ("unknown_field.toml", "load: unknown field(s) width"),
     ("unknown_device.toml", "load.device: unknown device 'pfet_01v8'"),
-    ("unknown_primitive.toml", "primitives.pair names 'pair_pmos', which the primitive parameter set does not hold"),
+    ("unknown_primitive.toml", "primitives.pair names 'pair_hvt', which the primitive parameter set does not hold"),
     ("no_conditions.toml", "no [conditions] table"),
     ("below_minimum_w.toml", "load: 0.41/2.0 um is below the device minimum"),
     ("below_minimum_l.toml", "a1_pair: 4.0/0.49 um is below the device minimum"),

@@ -1,11 +1,11 @@
+import dataclasses
 import re
 import shutil
 import subprocess
 
-import klayout.db as kdb
 import pytest
 
-from pistil import layout, params, placement, rings
+from pistil import layout, params, placement
 
 PARAMS = "params/primitives.toml"
 
@@ -54,61 +54,6 @@ def test_drawn_rows_end_in_dummies(built, name):
 
 # GUARD RING
 
-@pytest.mark.parametrize("name", ["pair_nmos", "mirror_nmos", "guard_ring"])
-def test_ring_closed(built, name):
-    root, _ = built
-    assert rings.ring_problems(root / "gds" / f"{name}.gds", name) == []
-
-
-def cut_gap(source, target, cell):
-    """Copy a GDS with a 1 um slot cut through the ring's left side on every layer."""
-    drawn = kdb.Layout()
-    drawn.read(str(source))
-    top = drawn.cell(cell)
-    box = top.bbox()
-    slot = kdb.Region(kdb.Box(box.left - 100, box.center().y - 500, box.left + 1500, box.center().y + 500))
-    for index in drawn.layer_indexes():
-        region = kdb.Region(top.shapes(index)) - slot
-        top.shapes(index).clear()
-        top.shapes(index).insert(region)
-    drawn.write(str(target))
-
-
-def test_ring_with_gap_fails(built, tmp_path):
-    root, _ = built
-    target = tmp_path / "gap.gds"
-    cut_gap(root / "gds" / "guard_ring.gds", target, "guard_ring")
-    problems = rings.ring_problems(target, "guard_ring")
-    assert any("tap forms no closed ring" in p for p in problems)
-    assert any("met1 forms no closed ring" in p for p in problems)
-
-
-def test_ring_without_contacts_fails(built, tmp_path):
-    root, _ = built
-    drawn = kdb.Layout()
-    drawn.read(str(root / "gds" / "guard_ring.gds"))
-    top = drawn.cell("guard_ring")
-    top.shapes(drawn.find_layer(*rings.RING_LAYERS["mcon"])).clear()
-    target = tmp_path / "nomcon.gds"
-    drawn.write(str(target))
-    assert rings.ring_problems(target, "guard_ring") == ["no mcon in guard_ring"]
-
-
-def test_ring_missing_or_garbled_input_fails(tmp_path):
-    with pytest.raises(rings.RingError):
-        rings.ring_problems(tmp_path / "absent.gds")
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06not a gds at all" * 8)
-    with pytest.raises(rings.RingError):
-        rings.ring_problems(garbled)
-
-
-def test_ring_command_exit_codes(built, tmp_path):
-    root, _ = built
-    assert rings.main([str(root / "gds" / "guard_ring.gds"), "guard_ring"]) == 0
-    assert rings.main([str(tmp_path / "absent.gds")]) == 1
-
-
 def test_bare_ring_extracts_to_one_net(built, tmp_path):
     """Stands in for LVS of guard_ring, which signoff refuses for a cell with no device."""
     root, _ = built
@@ -135,3 +80,14 @@ def test_bad_parameter_set_writes_no_layout(tmp_path):
 def test_unknown_cell_writes_no_layout(tmp_path):
     assert layout.main([PARAMS, str(tmp_path / "mag"), str(tmp_path / "gds"), "no_such_cell"]) == 1
     assert not (tmp_path / "mag").exists()
+
+
+def test_rebuild_replaces_the_earlier_cell(tmp_path):
+    primitive = params.load(PARAMS)["pair_nmos"]
+    smaller = dataclasses.replace(primitive, fingers=2, rows=1)
+    layout.build(primitive, tmp_path / "mag", tmp_path / "gds")
+
+    layout.build(smaller, tmp_path / "mag", tmp_path / "gds")
+
+    fingers = instance_rows(tmp_path / "mag" / "pair_nmos.mag")
+    assert len(fingers) == sum(len(row) for row in placement.rows_for(smaller))

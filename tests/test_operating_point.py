@@ -131,34 +131,73 @@ print isrc
 @pytest.mark.parametrize("primitive", primitives("mirror"), ids=lambda primitive: primitive.name)
 def test_mirror(ngspice, kit_library, tmp_path, primitive, corner):
     sign = polarity(primitive.device)
+    outputs = [port for port in primitive.ports if port.startswith("out")]
+    sources = "\n".join(f"V{port} {port} 0 {sign * MIRROR_OUT}" for port in outputs)
+    measures = "\n".join(f"let i{port} = {-sign} * i(v{port})\nprint i{port}" for port in outputs)
     deck = f"""\
 * {primitive.name} at {corner}
 .lib {kit_library} {corner}
 .include {include(tmp_path, primitive)}
-Xdut ref out s b {primitive.name}
+Xdut {" ".join(primitive.ports)} {primitive.name}
 Iref 0 ref {sign * MIRROR_REFERENCE}
-Vout out 0 {sign * MIRROR_OUT}
+{sources}
 Vs s 0 0
 Vb b 0 0
 .control
 op
-let iout = {-sign} * i(vout)
+{measures}
 let isrc = {sign} * i(vs)
 let vref = {sign} * v(ref)
-print iout
 print isrc
 print vref
 .endc
 .end
 """
-    values = ngspice(deck, ["iout", "isrc", "vref"])
-    output, source, reference = values["iout"], values["isrc"], values["vref"]
-    ratio = output / MIRROR_REFERENCE
-    print(f"{primitive.name} {corner}: iout = {output * 1e6:.2f} uA, isrc = {source * 1e6:.2f} uA, "
-          f"vref = {reference:.3f} V, ratio = {ratio:.3f}")
+    values = ngspice(deck, [f"i{port}" for port in outputs] + ["isrc", "vref"])
+    source, reference = values["isrc"], values["vref"]
+    print(f"{primitive.name} {corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in values.items()))
 
-    target = primitive.out_fingers / primitive.ref_fingers
-    assert output > 0
-    assert abs(ratio - target) < 0.1 * target, f"mirror ratio {ratio:.3f} against {target:g}"
-    assert abs(source - MIRROR_REFERENCE - output) < SUM_TOLERANCE * source, "source current is not reference plus output"
+    units = {"out": primitive.out_fingers, "out2": primitive.out2_fingers}
+    for port in outputs:
+        output = values[f"i{port}"]
+        ratio = output / MIRROR_REFERENCE
+        target = units[port] / primitive.ref_fingers
+        assert output > 0
+        assert abs(ratio - target) < 0.1 * target, f"{port} ratio {ratio:.3f} against {target:g}"
+    total = MIRROR_REFERENCE + sum(values[f"i{port}"] for port in outputs)
+    assert abs(source - total) < SUM_TOLERANCE * source, "source current is not reference plus outputs"
     assert 0 < reference < BIAS, f"reference sits at {reference:.3f} V"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("primitive", primitives("cascode"), ids=lambda primitive: primitive.name)
+def test_cascode(ngspice, kit_library, tmp_path, primitive, corner):
+    sign = polarity(primitive.device)
+    deck = f"""\
+* {primitive.name} at {corner}
+.lib {kit_library} {corner}
+.include {include(tmp_path, primitive)}
+Xdut d g_cas g s b {primitive.name}
+Vd d 0 {sign * BIAS * 2}
+Vcas g_cas 0 {sign * BIAS * 2}
+Vg g 0 {sign * BIAS}
+Vs s 0 0
+Vb b 0 0
+.control
+op
+let id = {-sign} * i(vd)
+let isrc = {sign} * i(vs)
+print id
+print isrc
+.endc
+.end
+"""
+    values = ngspice(deck, ["id", "isrc"])
+    drain, source = values["id"], values["isrc"]
+    print(f"{primitive.name} {corner}: id = {drain * 1e6:.2f} uA, isrc = {source * 1e6:.2f} uA")
+
+    # The gate level sets the current, so it is the square law of that level alone.
+    assert drain > 0
+    assert abs(source - drain) < SUM_TOLERANCE * source, "the stack's current leaks"
+    expected = primitive.fingers * square_law(primitive.device, primitive.w, primitive.l, BIAS)
+    assert_in_band(drain, expected, f"{primitive.name} at {corner}")

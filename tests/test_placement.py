@@ -23,20 +23,35 @@ def assert_common_centroid(pattern, counts, dummies):
 
     labels = Counter(label for row in pattern for label in row if label != placement.DUMMY)
     assert labels == counts
+    if len(counts) < 2:
+        return
 
     for pitch_x, pitch_y in PITCHES:
         spread = placement.centroid_spread(placement.pattern_positions(pattern, pitch_x, pitch_y))
         assert spread == pytest.approx(0, abs=TOLERANCE), f"spread {spread} at pitch {pitch_x} x {pitch_y}"
 
 
+def assert_framed_centroid(pattern, counts, dummies):
+    """A core of units inside a frame of dummy units, every group on one centroid."""
+    frame = [placement.DUMMY] * len(pattern[0])
+    assert pattern[:dummies] == [frame] * dummies and pattern[-dummies:] == [frame] * dummies
+    assert_common_centroid(pattern[dummies:-dummies], counts, dummies)
+
+
 # GENERATED PATTERNS
 
 @pytest.mark.parametrize("name", [name for name, primitive in PARAMETER_SET.primitives.items()
-                                  if primitive.kind in ("pair", "mirror")])
+                                  if primitive.kind in ("pair", "mirror", "cascode", "res_string")])
 def test_project_pattern(name):
     primitive = PARAMETER_SET[name]
 
     assert_common_centroid(placement.rows_for(primitive), primitive.counts, primitive.dummies)
+
+
+def test_project_capacitor_pattern():
+    primitive = PARAMETER_SET["cap_array"]
+
+    assert_framed_centroid(placement.rows_for(primitive), primitive.counts, primitive.dummies)
 
 
 @pytest.mark.parametrize("fingers, rows, dummies", [
@@ -56,6 +71,59 @@ def test_mirror_pattern(ref_fingers, out_fingers, rows, dummies):
     pattern = placement.mirror_rows(ref_fingers, out_fingers, rows, dummies)
 
     assert_common_centroid(pattern, {"R": ref_fingers, "O": out_fingers}, dummies)
+
+
+@pytest.mark.parametrize("ref_fingers, out_fingers, out2_fingers, rows", [
+    (1, 2, 2, 1), (2, 4, 4, 2), (1, 4, 4, 1), (3, 6, 6, 3), (2, 8, 2, 2),
+])
+def test_two_output_mirror_pattern(ref_fingers, out_fingers, out2_fingers, rows):
+    pattern = placement.mirror_rows(ref_fingers, out_fingers, rows, 1, out2_fingers)
+
+    assert_common_centroid(pattern, {"R": ref_fingers, "O": out_fingers, "Q": out2_fingers}, 1)
+
+
+def test_two_output_mirror_puts_reference_at_centre():
+    assert ["".join(row) for row in placement.mirror_rows(1, 2, 1, 1, 2)] == ["DQOROQD"]
+
+
+@pytest.mark.parametrize("fingers, rows, dummies", [(2, 1, 1), (4, 2, 1), (6, 2, 2)])
+def test_cascode_pattern(fingers, rows, dummies):
+    pattern = placement.cascode_rows(fingers, rows, dummies)
+
+    assert_common_centroid(pattern, {"G": fingers, "C": fingers}, dummies)
+
+
+@pytest.mark.parametrize("units, rows, dummies", [
+    ((2, 2), 2, 1), ((1, 4, 4), 3, 1), ((4, 4), 2, 2), ((2, 4, 2), 2, 1), ((1, 8), 3, 1),
+])
+def test_capacitor_pattern(units, rows, dummies):
+    pattern = placement.capacitor_rows(units, rows, dummies)
+
+    assert_framed_centroid(pattern, {placement.group_letter(i): n for i, n in enumerate(units)}, dummies)
+
+
+def test_capacitor_pair_is_cross_coupled():
+    assert ["".join(row) for row in placement.capacitor_rows((2, 2), 2, 1)] == ["DDDD", "DABD", "DBAD", "DDDD"]
+
+
+@pytest.mark.parametrize("segments, strings, dummies", [(8, 2, 1), (1, 1, 1), (5, 1, 2), (4, 2, 2), (2, 3, 1)])
+def test_string_pattern(segments, strings, dummies):
+    pattern = placement.string_rows(segments, strings, dummies)
+
+    assert len(pattern) == 1
+    assert_common_centroid(pattern, {placement.group_letter(i): segments for i in range(strings)}, dummies)
+
+
+def test_string_pair_is_interleaved():
+    assert "".join(placement.string_rows(4, 2, 1)[0]) == "DABBAABBAD"
+
+
+@pytest.mark.parametrize("counts, rows, columns", [
+    ({"A": 1, "B": 2, "C": 1}, 2, 2), ({"A": 1, "B": 1}, 1, 2), ({"A": 2, "B": 2}, 1, 5),
+])
+def test_point_symmetric_refuses_what_has_no_centroid(counts, rows, columns):
+    with pytest.raises(ValueError, match="cannot be placed point-symmetric"):
+        placement.point_symmetric(counts, rows, columns)
 
 
 def test_pair_rows_alternate():

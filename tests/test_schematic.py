@@ -15,7 +15,9 @@ CASES = Path(__file__).resolve().parent / "cases" / "params"
 # Nets of each pattern letter, in the kit's d g s b order
 NETS = {
     "pair": {"A": ("d1", "g1", "s", "b"), "B": ("d2", "g2", "s", "b"), "D": ("b", "b", "b", "b")},
-    "mirror": {"R": ("ref", "ref", "s", "b"), "O": ("out", "ref", "s", "b"), "D": ("b", "b", "b", "b")},
+    "mirror": {"R": ("ref", "ref", "s", "b"), "O": ("out", "ref", "s", "b"), "Q": ("out2", "ref", "s", "b"),
+               "D": ("b", "b", "b", "b")},
+    "cascode": {"G": ("mid", "g", "s", "b"), "C": ("d", "g_cas", "mid", "b"), "D": ("b", "b", "b", "b")},
 }
 
 
@@ -36,7 +38,6 @@ def read_subckt(text):
 
 
 def check_devices(primitive, instances):
-    expected = {"w": schematic.size(primitive.w), "l": schematic.size(primitive.l), "nf": "1"}
     names = [instance[0] for instance in instances]
     assert len(names) == len(set(names)), "instance names repeat"
 
@@ -44,6 +45,8 @@ def check_devices(primitive, instances):
     for instance in instances:
         assert instance[0].upper().startswith("X"), f"{instance[0]} is not a subcircuit instance"
         assert instance[5] == primitive.model
+        length = primitive.l_cascode if instance[0][1] == "C" and primitive.kind == "cascode" else primitive.l
+        expected = {"w": schematic.size(primitive.w), "l": schematic.size(length), "nf": "1"}
         assert dict(field.split("=") for field in instance[6:]) == expected
         nets[tuple(instance[1:5])] += 1
     return nets
@@ -113,6 +116,11 @@ def test_rendering_is_deterministic(rendered, tmp_path):
      {("d1", "g1", "s", "b"): 2, ("d2", "g2", "s", "b"): 2, ("b", "b", "b", "b"): 4}),
     ("mirror_nmos", "sky130_fd_pr__nfet_g5v0d10v5",
      {("ref", "ref", "s", "b"): 2, ("out", "ref", "s", "b"): 18, ("b", "b", "b", "b"): 4}),
+    ("mirror_pmos", "sky130_fd_pr__pfet_g5v0d10v5",
+     {("ref", "ref", "s", "b"): 1, ("out", "ref", "s", "b"): 2, ("out2", "ref", "s", "b"): 2,
+      ("b", "b", "b", "b"): 2}),
+    ("cascode_nmos", "sky130_fd_pr__nfet_g5v0d10v5",
+     {("mid", "g", "s", "b"): 4, ("d", "g_cas", "mid", "b"): 4, ("b", "b", "b", "b"): 4}),
 ])
 def test_good_case_counts(tmp_path, name, model, nets):
     result = run_schematic(CASES / "good.toml", tmp_path)

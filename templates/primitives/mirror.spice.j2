@@ -1,4 +1,4 @@
-{%- set nets = {"R": "ref ref s b", "O": "out ref s b", "D": "b b b b"} -%}
+{%- set nets = {"R": "ref ref s b", "O": "out ref s b", "Q": "out2 ref s b", "D": "b b b b"} -%}
 .subckt {{ name }} {{ ports | join(" ") }}
 {% for slot in slots -%}
 X{{ slot.name }} {{ nets[slot.label] }} {{ model }} w={{ w }} l={{ l }} nf=1

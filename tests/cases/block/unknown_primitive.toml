@@ -7,7 +7,7 @@ vcm_ref = 1.5
 ibias = 5e-06
 
 [primitives]
-pair = "pair_pmos"
+pair = "pair_hvt"
 tail = "mirror_nmos"
 
 [load]

@@ -1,0 +1,7 @@
+kit = "sky130A"
+
+[guard_ring]
+kind = "guard_ring"
+ring = "n"
+inner_width = 6.0
+inner_height = 6.0

@@ -1,0 +1,247 @@
+import math
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from pistil import layout, params, placement, rings, schematic
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = params.load(ROOT / "params" / "primitives.toml")
+CAP_BENCH = (ROOT / "benches" / "primitives" / "cap_array.sp").read_text()
+RES_BENCH = (ROOT / "benches" / "primitives" / "res_string.sp").read_text()
+CAP_FIGURES = ["c1_ff", "c2_ff", "ratio"]
+RES_FIGURES = ["r1_mohm", "r2_mohm", "ratio"]
+
+# cap_mim_m3_1 at tt: 2 fF/um2 over the drawn plate grown by 0.15 um each way
+MIM_DENSITY_FF = 2.0
+MIM_GROWTH = 0.15
+
+# res_xhigh_po at tt, from models_resistors.spice
+SHEET = 2000.0
+LENGTH_LOSS = 0.0592
+WIDTH_LOSS = 0.056
+CROWDING = 0.0672    # per um of width under 0.69 um
+HEAD = 188.2         # ohm um
+HEAD_WIDTH = 1.41
+SUBSTRATE = (1.2, 41.26e-3, 8.697e-3, 24.0, 39.86)
+
+
+def supplied(deck, cell, library=None):
+    """The deck with what signoff supplies placed under its title line."""
+    title, body = deck.split("\n", 1)
+    header = [f".lib {library} tt"] if library else []
+    return "\n".join([title, *header, cell, body])
+
+
+# HAND FIGURES
+
+def unit_capacitance_ff(primitive):
+    return MIM_DENSITY_FF * (primitive.w + MIM_GROWTH) * (primitive.l + MIM_GROWTH)
+
+
+def substrate_factor(volts):
+    """Body factor of a segment whose r1 end sits at the given voltage above the body."""
+    offset, scale, slope, plateau, shift = SUBSTRATE
+    bias = min(-2 * volts, plateau)
+    return (offset + scale * math.tanh(slope * (bias + shift))) / (offset + scale * math.tanh(slope * shift))
+
+
+def segment_ohms(width, length, volts):
+    effective = width - WIDTH_LOSS - CROWDING * max(0.69 - width, 0)
+    body = SHEET * (length - LENGTH_LOSS) / effective
+    head = HEAD / (effective + HEAD_WIDTH)
+    return body * substrate_factor(volts) + 2 * head
+
+
+def test_hand_figures_by_themselves():
+    cap = PARAMETERS["cap_array"]
+    assert unit_capacitance_ff(cap) == pytest.approx(76.632, abs=1e-3)
+    assert segment_ohms(0.35, 200.0, 0.0) == pytest.approx(1474750.7 + 223.9, rel=1e-6)
+    assert substrate_factor(1.5) == pytest.approx(0.99921, abs=1e-5)
+
+
+# SCHEMATICS
+
+def instances(primitive):
+    lines = schematic.render(primitive).splitlines()
+    assert lines[0].split() == [".subckt", primitive.name, *primitive.ports]
+    assert lines[-1].split() == [".ends", primitive.name]
+    return [line.split() for line in lines[1:-1]]
+
+
+def test_cap_array_schematic_has_one_unit_per_slot():
+    primitive = PARAMETERS["cap_array"]
+    found = instances(primitive)
+    slots = schematic.slots(primitive)
+
+    assert [fields[0] for fields in found] == [f"X{slot.name}" for slot in slots]
+    nets = {"A": ["top1", "bottom"], "B": ["top2", "bottom"], "D": ["b", "b"]}
+    for fields, slot in zip(found, slots):
+        assert fields[1:3] == nets[slot.label]
+        assert fields[3:] == ["sky130_fd_pr__cap_mim_m3_1", "w=6.04", "l=6.04"]
+    assert Counter(slot.label for slot in slots) == {"A": 2, "B": 2, "D": 12}
+
+
+def test_res_string_schematic_runs_each_string_in_slot_order():
+    primitive = PARAMETERS["res_string"]
+    found = instances(primitive)
+    slots = schematic.slots(primitive)
+
+    assert [fields[0] for fields in found] == [f"X{slot.name}" for slot in slots]
+    for fields in found:
+        assert fields[3:] == ["b", "sky130_fd_pr__res_xhigh_po_0p35", "l=200"]
+    dummies = [fields[1:3] for fields, slot in zip(found, slots) if slot.label == placement.DUMMY]
+    assert dummies == [["b", "b"]] * 2
+
+    for index, letter in enumerate("AB", start=1):
+        chain = [fields[1:3] for fields, slot in zip(found, slots) if slot.label == letter]
+        assert len(chain) == primitive.segments
+        assert chain[0][0] == f"r{index}p" and chain[-1][1] == f"r{index}n"
+        for before, after in zip(chain, chain[1:]):
+            assert before[1] == after[0]
+        inner = [net for pair in chain for net in pair][1:-1]
+        assert len(set(inner)) == primitive.segments - 1
+
+
+# BENCH KNOWN ANSWERS
+
+def test_cap_bench_reads_the_kit_formula(ngspice, kit_library):
+    primitive = PARAMETERS["cap_array"]
+    found = ngspice(supplied(CAP_BENCH, schematic.render(primitive), kit_library), CAP_FIGURES)
+
+    expected = 2 * unit_capacitance_ff(primitive)
+    assert found["c1_ff"] == pytest.approx(expected, rel=1e-5)
+    assert found["c2_ff"] == pytest.approx(expected, rel=1e-5)
+    assert found["ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_cap_bench_sense(ngspice):
+    """Unequal stand-in capacitors, with capacitance to b that must not show."""
+    cell = """\
+.subckt cap_array top1 top2 bottom b
+C1 top1 bottom 100f
+C2 top2 bottom 50f
+Cbottom bottom b 1p
+Ctop top1 b 1p
+.ends cap_array
+"""
+    found = ngspice(supplied(CAP_BENCH, cell), CAP_FIGURES)
+
+    assert found["c1_ff"] == pytest.approx(100.0, rel=1e-6)
+    assert found["c2_ff"] == pytest.approx(50.0, rel=1e-6)
+    assert found["ratio"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_res_bench_reads_the_model_by_hand(ngspice, kit_library):
+    # ngspice turns the model's body into a behavioural resistor, which drops
+    # its tc1 and tc2, so the figure at 27 C carries no temperature term.
+    primitive = PARAMETERS["res_string"]
+    found = ngspice(supplied(RES_BENCH, schematic.render(primitive), kit_library), RES_FIGURES)
+
+    expected = primitive.segments * segment_ohms(0.35, primitive.l, 1.5) / 1e6
+    assert found["r1_mohm"] == pytest.approx(expected, rel=1e-5)
+    assert found["r2_mohm"] == pytest.approx(expected, rel=1e-5)
+    assert found["ratio"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_res_bench_sense(ngspice):
+    cell = """\
+.subckt res_string r1p r1n r2p r2n b
+R1 r1p r1n 10Meg
+R2 r2p r2n 5Meg
+.ends res_string
+"""
+    found = ngspice(supplied(RES_BENCH, cell), RES_FIGURES)
+
+    assert found["r1_mohm"] == pytest.approx(10.0, rel=1e-6)
+    assert found["r2_mohm"] == pytest.approx(5.0, rel=1e-6)
+    assert found["ratio"] == pytest.approx(2.0, rel=1e-6)
+
+
+# LAYOUTS
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("passives")
+    for name in ("cap_array", "res_string"):
+        layout.build(PARAMETERS[name], root / "mag", root / "gds")
+    return root
+
+
+def extracted(root, name):
+    """Flat Magic extraction with coupling capacitance: (devices, capacitors) as net tuples."""
+    script = root / "mag" / f"extract_{name}.tcl"
+    script.write_text(f"load {name}\nflatten {name}_flat\nload {name}_flat\nselect top cell\n"
+                      f"extract no resistance\nextract all\next2spice lvs\next2spice cthresh 0\n"
+                      f"ext2spice -o {name}_flat.spice\nquit -noprompt\n")
+    result = subprocess.run(layout.magic_command() + [str(script)], cwd=root / "mag", capture_output=True,
+                            text=True, timeout=300, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout[-2000:]
+    devices, capacitors = [], {}
+    for line in (root / "mag" / f"{name}_flat.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            devices.append(fields[1:])
+        elif fields and fields[0].startswith("C"):
+            capacitors[frozenset(fields[1:3])] = float(fields[3].rstrip("f"))
+    return devices, capacitors
+
+
+def placed_units(mag_path):
+    """(row, column, letter) of every unit, from the instance names C<row>_<column>_<letter> or R..."""
+    return re.findall(r"^use \S+\s+[CR](\d+)_(\d+)_(\w)\s*$", mag_path.read_text(), re.MULTILINE)
+
+
+@pytest.mark.parametrize("name", ["cap_array", "res_string"])
+def test_one_instance_per_slot(built, name):
+    pattern = placement.rows_for(PARAMETERS[name])
+    units = placed_units(built / "mag" / f"{name}.mag")
+
+    assert sorted((int(row), int(column), letter) for row, column, letter in units) == sorted(
+        (row, column, letter) for row, labels in enumerate(pattern) for column, letter in enumerate(labels))
+
+
+@pytest.mark.parametrize("name", ["cap_array", "res_string"])
+def test_ring_closed_round_the_devices(built, name):
+    results = rings.check(built / "gds" / f"{name}.gds", PARAMETERS)
+
+    assert [result.line for result in results] == [f"PASS {name}: closed p ring"]
+
+
+def test_cap_array_extracts_to_its_schematic(built):
+    devices, _ = extracted(built, "cap_array")
+
+    nets = Counter(tuple(device[:2]) for device in devices)
+    assert nets == {("top1", "bottom"): 2, ("top2", "bottom"): 2, ("b", "b"): 12}
+    assert {tuple(device[2:]) for device in devices} == {("sky130_fd_pr__cap_mim_m3_1", "l=6.04", "w=6.04")}
+
+
+def test_top_plates_see_the_same_bottom_wiring(built):
+    """The crossing at the centre is the only part of the wiring that top1 and top2 do not share."""
+    _, capacitors = extracted(built, "cap_array")
+
+    first = capacitors[frozenset(("top1", "bottom"))]
+    second = capacitors[frozenset(("top2", "bottom"))]
+    assert first > 1.0
+    assert first == pytest.approx(second, abs=0.02)
+
+
+def test_res_string_extracts_to_its_schematic(built):
+    devices, _ = extracted(built, "res_string")
+
+    assert len(devices) == 18
+    assert all(device[2:] == ["b", "sky130_fd_pr__res_xhigh_po_0p35", "l=200"] for device in devices)
+    assert sum(device[:2] == ["b", "b"] for device in devices) == 2
+    for index in (1, 2):
+        node, used = f"r{index}p", 0
+        remaining = [device[:2] for device in devices if device[:2] != ["b", "b"]]
+        while node != f"r{index}n":
+            step = [pair for pair in remaining if node in pair]
+            assert len(step) == 1, f"{node} joins {len(step)} segments"
+            remaining.remove(step[0])
+            node = step[0][1] if step[0][0] == node else step[0][0]
+            used += 1
+        assert used == PARAMETERS["res_string"].segments

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
+`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, runs our two layout checks (`make check-guard-rings` and `make check-centroids`, doc/primitives.rst) on every primitive, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
 
 The oscillator core (doc/oscillator_core.rst) is sized in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block` and its benches from benches/oscillator_core by `python -m pistil.benches`, both through `make`. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
 
