@@ -373,14 +373,10 @@ def main(argv=None):
         return 2
     try:
         parameter_set = parameters.load(argv[0])
+        names = parameter_set.named(argv[2:])
     except parameters.ParameterError as error:
         sys.stderr.write(f"error: {error}\n")
         return 1
-    names = argv[2:] or list(parameter_set.primitives)
-    for name in names:
-        if name not in parameter_set.primitives:
-            sys.stderr.write(f"error: no primitive named {name}\n")
-            return 1
 
     failed = False
     for name in names:

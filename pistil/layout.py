@@ -108,19 +108,25 @@ def device_cell(name, mag_path):
     return DeviceCell(name=name, bbox=_bounds(paint), gate=gate, left=left, right=right)
 
 
-def generate_device(primitive, length, magdir):
-    """Run the kit's generator for one finger of the given length; return the cell."""
-    device = parameters.DEVICES[primitive.device]
+def gencell(model, arguments, magdir):
+    """Run the kit's generator for one device, save its cell in magdir and return the cell's name."""
     script = f"""
 drc off
-set name [magic::gencell_makecell sky130::{device['model']} w {primitive.w:g} l {length:g} nf 1 guard 0 topc 1 botc 0 full_metal 1]
+set name [magic::gencell_makecell sky130::{model} {arguments}]
 load $name
 save $name
 puts "PISTIL CELL $name"
 puts "PISTIL DONE"
 """
     output = run_magic(script, magdir)
-    name = re.search(r"PISTIL CELL (\S+)", output).group(1)
+    return re.search(r"PISTIL CELL (\S+)", output).group(1)
+
+
+def generate_device(primitive, length, magdir):
+    """One finger of the given length."""
+    model = parameters.DEVICES[primitive.device]["model"]
+    arguments = f"w {primitive.w:g} l {length:g} nf 1 guard 0 topc 1 botc 0 full_metal 1"
+    name = gencell(model, arguments, magdir)
     return device_cell(name, Path(magdir) / f"{name}.mag")
 
 
@@ -341,14 +347,10 @@ def main(argv=None):
         return 2
     try:
         parameter_set = parameters.load(argv[0])
+        names = parameter_set.named(argv[3:])
     except parameters.ParameterError as error:
         sys.stderr.write(f"error: {error}\n")
         return 1
-    names = argv[3:] or list(parameter_set.primitives)
-    for name in names:
-        if name not in parameter_set.primitives:
-            sys.stderr.write(f"error: no primitive named {name}\n")
-            return 1
     for name in names:
         gds = build(parameter_set[name], argv[1], argv[2])
         print(f"{name}: {gds}")

@@ -97,6 +97,13 @@ class ParameterSet:
     def __getitem__(self, name):
         return self.primitives[name]
 
+    def named(self, names):
+        """The given primitive names, every one of the set when none is given."""
+        for name in names:
+            if name not in self.primitives:
+                raise ParameterError(f"no primitive named {name}")
+        return list(names) or list(self.primitives)
+
     def sizes(self):
         """Distinct (device, w, l) over the set, for the operating-point sweep."""
         sizes = set()

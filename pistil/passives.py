@@ -1,11 +1,10 @@
-import re
 from dataclasses import dataclass
 from functools import reduce
 from pathlib import Path
 
 from pistil import params as parameters
 from pistil import placement
-from pistil.layout import RING_CLEARANCE, RING_TAP, WIRE, Drawing, Rect, draw_ring, read_mag, run_magic
+from pistil.layout import RING_CLEARANCE, RING_TAP, WIRE, Drawing, Rect, draw_ring, gencell, read_mag
 
 # Capacitor array, in internal units
 UNIT_GAP = 300        # clear met3 between neighbouring units
@@ -42,16 +41,7 @@ def touches(first, second):
 
 def generate(model, arguments, magdir):
     """Run the kit's generator for one device and return its cell name and layers."""
-    script = f"""
-drc off
-set name [magic::gencell_makecell sky130::{model} {arguments}]
-load $name
-save $name
-puts "PISTIL CELL $name"
-puts "PISTIL DONE"
-"""
-    output = run_magic(script, magdir)
-    name = re.search(r"PISTIL CELL (\S+)", output).group(1)
+    name = gencell(model, arguments, magdir)
     return Generated(name=name, layers=read_mag(Path(magdir) / f"{name}.mag"))
 
 
