@@ -6,6 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from pistil import layout, params
+
+ROOT = Path(__file__).resolve().parent.parent
+
 # Kit init plus a single solver thread and a fixed seed
 SPICEINIT = """\
 set ngbehavior=hsa
@@ -69,3 +73,16 @@ def ngspice(tmp_path):
 
     run.folders = runs
     return run
+
+
+@pytest.fixture(scope="session")
+def primitive_layouts(tmp_path_factory):
+    """Every primitive of the parameter set, built once: the folder that holds mag/ and gds/.
+
+    Tests read it and never write to it; an edited copy goes to the test's own folder.
+    """
+    root = tmp_path_factory.mktemp("primitives")
+    parameter_set = params.load(ROOT / "params" / "primitives.toml")
+    for name in parameter_set.primitives:
+        layout.build(parameter_set[name], root / "mag", root / "gds")
+    return root

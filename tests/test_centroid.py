@@ -97,13 +97,12 @@ def test_rows_split_past_one_nm(y, lengths):
 # DRAWN LAYOUTS
 
 @pytest.fixture(scope="module")
-def magdir(tmp_path_factory):
-    return tmp_path_factory.mktemp("centroid") / "mag"
+def magdir(primitive_layouts):
+    return primitive_layouts / "mag"
 
 
 def built(magdir, name):
-    if not (magdir / f"{name}.mag").is_file():
-        layout.build(PARAMETER_SET[name], magdir, magdir.parent / "gds")
+    assert (magdir / f"{name}.mag").is_file(), f"{name} was not built"
     return magdir
 
 

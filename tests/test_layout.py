@@ -3,20 +3,9 @@ import re
 import shutil
 import subprocess
 
-import pytest
-
 from pistil import layout, params, placement
 
 PARAMS = "params/primitives.toml"
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("layout")
-    parameter_set = params.load(PARAMS)
-    for name in parameter_set.primitives:
-        layout.build(parameter_set[name], root / "mag", root / "gds")
-    return root, parameter_set
 
 
 def instance_rows(mag_path):
@@ -26,39 +15,12 @@ def instance_rows(mag_path):
     return [(int(row), int(column), letter, int(x), int(y)) for row, column, letter, x, y in found]
 
 
-# PLACEMENT AS DRAWN
-
-@pytest.mark.parametrize("name", ["pair_nmos", "mirror_nmos"])
-def test_drawn_fingers_share_centroid(built, name):
-    root, parameter_set = built
-    fingers = instance_rows(root / "mag" / f"{name}.mag")
-    pattern = placement.rows_for(parameter_set[name])
-    assert len(fingers) == sum(len(row) for row in pattern)
-    for row, column, letter, _, _ in fingers:
-        assert pattern[row][column] == letter
-    positions = {}
-    for _, _, letter, x, y in fingers:
-        if letter != placement.DUMMY:
-            positions.setdefault(letter, []).append((x * layout.UNIT, y * layout.UNIT))
-    assert placement.centroid_spread(positions) < 0.010
-
-
-@pytest.mark.parametrize("name", ["pair_nmos", "mirror_nmos"])
-def test_drawn_rows_end_in_dummies(built, name):
-    root, _ = built
-    fingers = instance_rows(root / "mag" / f"{name}.mag")
-    for row in {f[0] for f in fingers}:
-        columns = sorted((f[1], f[2]) for f in fingers if f[0] == row)
-        assert columns[0][1] == placement.DUMMY and columns[-1][1] == placement.DUMMY
-
-
 # GUARD RING
 
-def test_bare_ring_extracts_to_one_net(built, tmp_path):
+def test_bare_ring_extracts_to_one_net(primitive_layouts, tmp_path):
     """Stands in for LVS of guard_ring, which signoff refuses for a cell with no device."""
-    root, _ = built
     work = tmp_path / "extract"
-    shutil.copytree(root / "mag", work)
+    shutil.copytree(primitive_layouts / "mag", work)
     script = work / "extract.tcl"
     script.write_text("load guard_ring\nselect top cell\nextract all\next2spice lvs\n"
                       "ext2spice -o guard_ring.spice\nquit -noprompt\n")

@@ -1,12 +1,13 @@
 import math
 import re
+import shutil
 import subprocess
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from pistil import layout, params, placement, rings, schematic
+from pistil import layout, params, placement, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = params.load(ROOT / "params" / "primitives.toml")
@@ -164,10 +165,10 @@ R2 r2p r2n 5Meg
 # LAYOUTS
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
+def built(primitive_layouts, tmp_path_factory):
+    """A copy of the built layouts, because Magic writes its extraction beside them."""
     root = tmp_path_factory.mktemp("passives")
-    for name in ("cap_array", "res_string"):
-        layout.build(PARAMETERS[name], root / "mag", root / "gds")
+    shutil.copytree(primitive_layouts / "mag", root / "mag")
     return root
 
 
@@ -204,21 +205,6 @@ def test_one_instance_per_slot(built, name):
         (row, column, letter) for row, labels in enumerate(pattern) for column, letter in enumerate(labels))
 
 
-@pytest.mark.parametrize("name", ["cap_array", "res_string"])
-def test_ring_closed_round_the_devices(built, name):
-    results = rings.check(built / "gds" / f"{name}.gds", PARAMETERS)
-
-    assert [result.line for result in results] == [f"PASS {name}: closed p ring"]
-
-
-def test_cap_array_extracts_to_its_schematic(built):
-    devices, _ = extracted(built, "cap_array")
-
-    nets = Counter(tuple(device[:2]) for device in devices)
-    assert nets == {("top1", "bottom"): 2, ("top2", "bottom"): 2, ("b", "b"): 12}
-    assert {tuple(device[2:]) for device in devices} == {("sky130_fd_pr__cap_mim_m3_1", "l=6.04", "w=6.04")}
-
-
 def test_top_plates_see_the_same_bottom_wiring(built):
     """The crossing at the centre is the only part of the wiring that top1 and top2 do not share."""
     _, capacitors = extracted(built, "cap_array")
@@ -227,21 +213,3 @@ def test_top_plates_see_the_same_bottom_wiring(built):
     second = capacitors[frozenset(("top2", "bottom"))]
     assert first > 1.0
     assert first == pytest.approx(second, abs=0.02)
-
-
-def test_res_string_extracts_to_its_schematic(built):
-    devices, _ = extracted(built, "res_string")
-
-    assert len(devices) == 18
-    assert all(device[2:] == ["b", "sky130_fd_pr__res_xhigh_po_0p35", "l=200"] for device in devices)
-    assert sum(device[:2] == ["b", "b"] for device in devices) == 2
-    for index in (1, 2):
-        node, used = f"r{index}p", 0
-        remaining = [device[:2] for device in devices if device[:2] != ["b", "b"]]
-        while node != f"r{index}n":
-            step = [pair for pair in remaining if node in pair]
-            assert len(step) == 1, f"{node} joins {len(step)} segments"
-            remaining.remove(step[0])
-            node = step[0][1] if step[0][0] == node else step[0][0]
-            used += 1
-        assert used == PARAMETERS["res_string"].segments

@@ -29,12 +29,14 @@ def rendered(tmp_path, primitive):
 
 # LOAD MIRROR
 
+# Both outputs held at the reference's own voltage
+HELD = [("Vout out 0 dc 1.5", "Eout outx 0 ref 0 1\nVout out outx dc 0"),
+        ("Vout2 out2 0 dc 1.5", "Eout2 out2x 0 ref 0 1\nVout2 out2 out2x dc 0")]
+
 def test_mirror_pmos_ratio_is_two_with_outputs_at_the_reference(ngspice, kit_library, tmp_path):
     cell = rendered(tmp_path, PARAMETER_SET["mirror_pmos"])
-    held = [("Vout out 0 dc 1.5", "Eout outx 0 ref 0 1\nVout out outx dc 0"),
-            ("Vout2 out2 0 dc 1.5", "Eout2 out2x 0 ref 0 1\nVout2 out2 out2x dc 0")]
 
-    values = ngspice(bench_deck("mirror_pmos", [cell], kit_library, held), ["ratio", "ratio2"])
+    values = ngspice(bench_deck("mirror_pmos", [cell], kit_library, HELD), ["ratio", "ratio2"])
 
     assert values["ratio"] == pytest.approx(2.0, abs=1e-3)
     assert values["ratio2"] == pytest.approx(2.0, abs=1e-3)
@@ -44,10 +46,8 @@ def test_mirror_pmos_ratio_follows_the_output_units(ngspice, kit_library, tmp_pa
     # A third unit on out alone gives 3 there and keeps 2 on out2.
     cell = rendered(tmp_path, PARAMETER_SET["mirror_pmos"])
     cell.write_text(cell.read_text().replace(".ends", "XO3 out ref s b sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 nf=1\n.ends"))
-    held = [("Vout out 0 dc 1.5", "Eout outx 0 ref 0 1\nVout out outx dc 0"),
-            ("Vout2 out2 0 dc 1.5", "Eout2 out2x 0 ref 0 1\nVout2 out2 out2x dc 0")]
 
-    values = ngspice(bench_deck("mirror_pmos", [cell], kit_library, held), ["ratio", "ratio2"])
+    values = ngspice(bench_deck("mirror_pmos", [cell], kit_library, HELD), ["ratio", "ratio2"])
 
     assert values["ratio"] == pytest.approx(3.0, abs=1e-3)
     assert values["ratio2"] == pytest.approx(2.0, abs=1e-3)

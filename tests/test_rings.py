@@ -19,16 +19,9 @@ def root(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def drawn(root):
-    """Build a primitive on first use and return its GDS."""
-    built = {}
-
-    def build(name):
-        if name not in built:
-            built[name] = layout.build(PARAMETER_SET[name], root / "mag", root / "gds")
-        return built[name]
-
-    return build
+def drawn(primitive_layouts):
+    """The GDS of a primitive."""
+    return lambda name: primitive_layouts / "gds" / f"{name}.gds"
 
 
 def build_guard_ring(root, folder, **changes):
