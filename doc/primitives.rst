@@ -63,7 +63,7 @@ Layout
 
 The cascode's two levels have different lengths, so each finger is centred on a column of one pitch, set by the longer finger. The middle node (mid) has its own track and spine but no port. Sharing the middle diffusion between a G and a C finger is not drawn yet and stands in signoff/pending.
 
-No primitive has more than two device rows. Two rows keep every n diffusion within 15 um of the ring's p tap (LU.2), and the parameter loader refuses a third row, because the generator does not yet draw tap rows inside the ring.
+Two rows keep every n diffusion within 15 um of the ring's tap (LU.2). A pair, mirror or cascode of more than two rows gets a tap row between every two neighbouring rows, joined to the ring's sides and contacted up to li. It carries no met1, because the spines cross it, and one between every pair of rows keeps the rows evenly spaced, so the pattern keeps its centroid. No primitive of the set has more than two rows yet, so signoff does not see a tap row. A 4-row pair_nmos, 3-row mirror_nmos, pair_pmos and cascode_nmos built from copies of the set were clean in DRC and matched in LVS (``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration, 2026-12-22), and tests/test_layout.py builds three of them and runs both layout checks on them.
 
 **Rings.** The ring is 0.6 um of tap with licon, li, mcon and met1 all round, drawn in the cell's own top cell with at least 1.2 um of clearance to the devices. nfet, capacitor and resistor cells sit in a p+ tap ring in the substrate. pfet cells sit in an n+ tap ring, and the n-well covers the ring and everything inside it, 0.35 um past the tap (diff/tap.19 asks for 0.33 um).
 

@@ -20,6 +20,11 @@ RING_TAP = 120      # tap width
 RING_CONTACT = 68   # licon and mcon band inside the tap
 RING_CLEARANCE = 240
 
+# Two rows keep every n diffusion within 15 um of the ring's tap (LU.2); more
+# rows get a tap row between every two neighbours, which keeps the rows evenly
+# spaced and so keeps their centroid.
+ROWS_WITHOUT_TAPS = 2
+
 
 def um(value):
     return int(round(value / UNIT))
@@ -223,13 +228,14 @@ def draw_array(drawing, primitive, cells):
     gate_channel = CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH
     finger_height = y2 - y1
     row_height = diffusion_channel + finger_height + gate_channel
+    tap_row = RING_CLEARANCE + RING_TAP + RING_CLEARANCE if len(rows) > ROWS_WITHOUT_TAPS else 0
 
     tracks = []    # (net, y)
     columns = len(rows[0])
     array_x1 = array_x0 + (columns - 1) * pitch + x2
 
     for row_index, labels in enumerate(rows):
-        base = RING_CLEARANCE + row_index * row_height
+        base = RING_CLEARANCE + row_index * (row_height + tap_row)
         finger_y = base + diffusion_channel - y1
         diffusion_tracks = {net: base + diffusion_channel - CHANNEL_MARGIN - (i + 1) * TRACK_PITCH + TRACK_PITCH // 2
                             for i, net in enumerate(diffusion_nets)}
@@ -272,13 +278,29 @@ def draw_array(drawing, primitive, cells):
         else:
             drawing.via(spines[net], y)
 
-    height = RING_CLEARANCE + len(rows) * row_height + RING_CLEARANCE
+    height = RING_CLEARANCE + len(rows) * row_height + (len(rows) - 1) * tap_row + RING_CLEARANCE
+    if tap_row:
+        for index in range(len(rows) - 1):
+            y = RING_CLEARANCE + (index + 1) * row_height + index * tap_row + RING_CLEARANCE
+            draw_tap_row(drawing, primitive.ring, ring_inner_x2, y)
+
     ports = {}
     for net, x in spines.items():
         ys = [y for n, y in tracks if n == net]
         drawing.paint("metal1", x - WIRE // 2, min(ys) - WIRE // 2 - 20, x + WIRE // 2, max(ys) + WIRE // 2 + 20)
         ports[net] = Rect(x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, min(ys) + WIRE // 2)
     return Plan(width=ring_inner_x2, height=height, ports=ports)
+
+
+def draw_tap_row(drawing, kind, width, y):
+    """Tap across the ring's opening, joined to its sides, contacted up to li only.
+
+    The met1 spines cross it, so it carries no met1 of its own.
+    """
+    tap, contact = ("mvpsubdiff", "mvpsubdiffcont") if kind == "p" else ("mvnsubdiff", "mvnsubdiffcont")
+    inset = (RING_TAP - RING_CONTACT) // 2
+    drawing.paint(tap, 0, y, width, y + RING_TAP)
+    drawing.paint(contact, -RING_TAP + inset, y + inset, width + RING_TAP - inset, y + inset + RING_CONTACT)
 
 
 def draw_ring(drawing, kind, x1, y1, x2, y2):

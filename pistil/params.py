@@ -132,9 +132,6 @@ OPTIONAL = {"mirror": {"out2_fingers": 0}}
 # Most groups in one cap_array or res_string
 MAX_GROUPS = 8
 
-# Two rows keep every n diffusion within 15 um of the ring's p tap (LU.2)
-MAX_DEVICE_ROWS = 2
-
 
 def _field(name, table, key, kind):
     if key not in table:
@@ -215,9 +212,6 @@ def _primitive(name, table):
         if values["ring"] != ring:
             raise ParameterError(f"{name}.ring: a {values['device']} sits in a '{ring}' ring, got {values['ring']!r}")
 
-    if kind in ("pair", "mirror", "cascode") and values["rows"] > MAX_DEVICE_ROWS:
-        raise ParameterError(f"{name}.rows: {values['rows']} device rows would need tap rows inside the ring "
-                             f"(LU.2), which are not drawn; at most {MAX_DEVICE_ROWS}")
     if kind == "pair" and values["fingers"] % values["rows"]:
         raise ParameterError(f"{name}: {values['fingers']} fingers do not split evenly over {values['rows']} rows")
     if kind == "cascode" and values["fingers"] % values["rows"]:

@@ -3,7 +3,10 @@ import re
 import shutil
 import subprocess
 
-from pistil import layout, params, placement
+import klayout.db as kdb
+import pytest
+
+from pistil import centroid, layout, params, placement, rings
 
 PARAMS = "params/primitives.toml"
 
@@ -53,3 +56,32 @@ def test_rebuild_replaces_the_earlier_cell(tmp_path):
 
     fingers = instance_rows(tmp_path / "mag" / "pair_nmos.mag")
     assert len(fingers) == sum(len(row) for row in placement.rows_for(smaller))
+
+
+# TAP ROWS
+
+@pytest.mark.parametrize("name, changes", [
+    ("pair_nmos", {"fingers": 8, "rows": 4}),
+    ("mirror_nmos", {"ref_fingers": 3, "out_fingers": 24, "rows": 3}),
+    ("pair_pmos", {"fingers": 6, "rows": 3}),
+])
+def test_rows_past_two_get_tap_rows(tmp_path, name, changes):
+    parameter_set = params.load(PARAMS)
+    primitive = dataclasses.replace(parameter_set[name], **changes)
+    gds = layout.build(primitive, tmp_path / "mag", tmp_path / "gds")
+
+    drawn = kdb.Layout()
+    drawn.read(str(gds))
+    tap = kdb.Region(drawn.top_cell().shapes(drawn.find_layer(*rings.LAYERS["tap"]))).merged()
+    assert [polygon.holes() for polygon in tap.each()] == [primitive.rows]
+    assert [result.line for result in rings.check(gds, parameter_set)] == [
+        f"PASS {name}: closed {primitive.ring} ring"]
+    verdict = centroid.check_cell(name, tmp_path / "mag", len(primitive.counts))
+    assert verdict.problems == [] and verdict.spread < 0.001
+
+
+def test_two_rows_get_no_tap_row(primitive_layouts):
+    drawn = kdb.Layout()
+    drawn.read(str(primitive_layouts / "gds" / "mirror_nmos.gds"))
+    tap = kdb.Region(drawn.top_cell().shapes(drawn.find_layer(*rings.LAYERS["tap"]))).merged()
+    assert [polygon.holes() for polygon in tap.each()] == [1]

@@ -88,7 +88,6 @@ def test_size_at_device_minimum_loads():
     ("cascode_short.toml", "cascode_nmos.l_cascode: 0.49 um is below the device minimum of 0.5 um"),
     ("too_many_strings.toml", "res_string.strings: expected 1 to 8 strings, got 9"),
     ("negative_out2.toml", "mirror_pmos.out2_fingers: must be 0 or more, got -1"),
-    ("three_rows.toml", "pair_nmos.rows: 3 device rows would need tap rows inside the ring (LU.2)"),
 ])
 def test_bad_file_is_refused(case, message):
     with pytest.raises(params.ParameterError, match=re.escape(message)):
