@@ -2,7 +2,8 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 PARAMS := params/primitives.toml
-PRIMITIVES := pair_nmos mirror_nmos guard_ring pair_pmos mirror_pmos cascode_nmos cascode_pmos cap_array res_string
+PRIMITIVES := pair_nmos mirror_nmos guard_ring pair_pmos mirror_pmos cascode_nmos cascode_pmos cap_array res_string \
+	a1_pair a1_tail bias_resistor filter_cap bias_cap
 BLOCK := params/oscillator_core.toml
 LINKS := params/links.toml
 CONFIGS := primitives oscillator_core readout_ota
@@ -10,6 +11,7 @@ CONFIGS := primitives oscillator_core readout_ota
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 CELLS := $(PRIMITIVES:%=build/cells/%.spice)
 BLOCK_CELL := build/cells/oscillator_core.spice
+BLOCK_GDS := build/gds/oscillator_core.gds
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
@@ -26,10 +28,13 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-layouts: $(GDS)
+layouts: $(GDS) $(BLOCK_GDS)
 
 $(GDS) &: $(SOURCES) $(VENV)/.done
 	$(PYTHON) -m pistil.layout $(PARAMS) build/mag build/gds $(PRIMITIVES)
+
+$(BLOCK_GDS): $(GDS) $(BLOCK_CELL) $(BLOCK)
+	$(PYTHON) -m pistil.block_layout $(BLOCK) $(BLOCK_CELL) build/mag build/gds
 
 schematics: $(CELLS) $(BLOCK_CELL)
 
@@ -47,8 +52,8 @@ $(BENCH_DECKS) &: $(SOURCES) $(BLOCK) $(LINKS) signoff/oscillator_core.limits.to
 # OWN LAYOUT CHECKS
 checks: check-guard-rings check-centroids
 
-check-guard-rings: $(GDS)
-	$(PYTHON) -m pistil.rings $(PARAMS) $(GDS)
+check-guard-rings: $(GDS) $(BLOCK_GDS)
+	$(PYTHON) -m pistil.rings $(PARAMS) $(GDS) $(BLOCK_GDS)
 
 check-centroids: $(GDS)
 	$(PYTHON) -m pistil.centroid $(PARAMS) build/mag $(PRIMITIVES)

@@ -3,7 +3,7 @@ Design review findings
 
 The oscillator core is a cross-coupled 5 V nfet pair with a mirrored tail, pfet loads and a continuous-time CMFB, built from the pistil primitives. "Design review of the first plan" found seven faults in the plan, and the fixes are now part of "the pistil architecture". This note keeps one row for each finding with the test or run that covers it.
 
-The oscillator core now exists as a schematic (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup and pushing benches, at schematic level only. What else exists is the primitive parameter set and every primitive of it (doc/primitives.rst: Jinja2 schematics with each finger, unit or segment its own instance, Magic layouts, signoff, and the common-centroid and guard-ring checks), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
+The oscillator core now exists as a schematic and a layout (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup and pushing benches, and signoff judges its rows on the extracted cell. What else exists is the primitive parameter set and every primitive of it (doc/primitives.rst: Jinja2 schematics with each finger, unit or segment its own instance, Magic layouts, signoff, and the common-centroid and guard-ring checks), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
 
 Findings of the first review
 ----------------------------
@@ -26,12 +26,12 @@ Findings of the first review
      - With Rs1 opened, the mean tank common mode moves by only 0.1 to 11 mV against the 75 mV limit, because L1 shorts the tank nodes at DC and the remaining resistor still senses the true mean. A bench kicked by a differential ``.ic`` fakes a catch, because A1 then starts railed.
      - high
      - None, because a path added only to expose the fault would weaken the design. The opened_sense_resistor fault stays, is run and is listed as a miss with this reason. Benches kick the oscillator with a short current pulse into one tank node.
-     - The fault run at schematic level, run in step 3 (doc/oscillator_core.rst, section Faults), and after extraction in step 6, listed in signoff/pending as a miss. Pending until step 6.
+     - The fault run on the extracted cell (doc/oscillator_core.rst, section Faults): -13.5 mV at worst against -8.4 mV for the intact cell, listed in signoff/pending as a miss.
    * - R3
      - The deleted_guard_ring patch removes the outer ring of oscillator_core, but each device still lies inside the ring of its primitive, so a check over devices passes.
      - high
      - The check works per cell. A checked cell must have a closed tap ring of its well type, drawn in its top cell, contacted up to met1 and enclosing all its devices and sub-rings. Otherwise the check prints "no guard ring".
-     - The check's cases in tests/test_rings.py, added in step 5: a deleted ring on every primitive, a deleted primitive ring under a kept top ring, a top cell whose only ring is in a sub-cell, gaps, missing contacts, a wrong well type and a device outside the ring. ``make check-guard-rings`` runs on every primitive in CI, and the primitives' deleted_guard_ring fault is caught (doc/primitives.rst, section Figures). The fault on the block's own ring comes with the core layout in step 6.
+     - The check's cases in tests/test_rings.py, added in step 5: a deleted ring on every primitive, a deleted primitive ring under a kept top ring, a top cell whose only ring is in a sub-cell, gaps, missing contacts, a wrong well type and a device outside the ring. ``make check-guard-rings`` runs on every primitive in CI, and the primitives' deleted_guard_ring fault is caught (doc/primitives.rst, section Figures). The fault on the block's own ring comes with the core layout in step 6. The block's own deleted_guard_ring fault removes the ring of oscillator_core alone and is caught by ``make check-guard-rings`` on the extracted run of doc/oscillator_core.rst, section Faults.
    * - R4
      - The first admittance bench held both tank nodes with DC sources and drove tank_p alone, so the CMFB answered the common-mode half of the drive. It read -145 fF at tt against +83 fF with pgate at AC ground, and 5 mV on vcm_ref moved it to -506 fF.
      - high
@@ -127,3 +127,33 @@ A third review read the plan after the fixes of R8 and R9 and ran short schemati
      - medium
      - A1's tail is tied to Md's current at balance with room to correct. A1's tail copies ibias at 9:2, 22.5 uA, so each side carries Md's 11.25 uA when cm_sense equals vcm_ref.
      - The operating-point bench at tt, slow and fast, where A1's output side carries 0.494 to 0.505 of its tail and all of Md's current, and the common-mode rows, met at schematic level (doc/oscillator_core.rst).
+
+Review of the core layout plan
+------------------------------
+
+A fourth review read the layout plan and ran the schematic decks with planted coupling and an extracted pair_nmos. It found the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - signoff's RC netlists name a net's pieces after labels and terminals, such as d2__label1xt2, while the splice accepted only NET__ followed by digits, so it found no drain of A1 in an extracted pair_nmos.
+     - high
+     - The splice accepts NET__ with any suffix and follows A1's output drains into the pair's instance in a hierarchical netlist.
+     - ``tests/test_cmfb_loop.py``: the splice on the drawn block and on pair_nmos, each extracted with resistance by ``signoff extract`` at test time, moves exactly two drains that are NET__ pieces, beside the hand-written cases. The signed-off block is extracted with capacitance only (doc/oscillator_core.rst, section Layout), and the cmfb_loop rows pass on it.
+   * - R13
+     - At fast with 5 pF on both tank nodes, 2 fF from each tank node to a1_bias took cmfb_phase_margin_loaded from 66.9 to 51.1 degrees.
+     - high
+     - Cf of 2.53 pF from a1_bias to avss and Rf cut to one 40 um segment, so that A1's tail current still comes up in time at power-up. a1_bias is routed away from every tank wire.
+     - ``tests/test_bias_coupling.py``, which plants 2 fF per node on the schematic and asks for 55 degrees. cmfb_phase_margin_loaded on the extracted cell, 69.0 degrees at worst, and startup_time, 8.8 to 10.5 us, from the signoff run of doc/oscillator_core.rst, section Results. The extracted netlist holds no capacitance from either tank node to a1_bias.
+   * - R14
+     - Under a layout fault signoff keeps only the names labelled in the top cell, so a bench that reads pgate, tail or another inner net would crash.
+     - medium
+     - pgate, tail, a1_tail, a1_bias and cm_sense are labelled on their buses in the top cell, beside the ports.
+     - ``tests/test_block_layout.py`` extracts the drawn block with Magic and finds every port and inner name, and a copy with one label deleted loses that name. Every layout fault was run once on the extracted cell and gave a verdict (doc/oscillator_core.rst, section Faults).

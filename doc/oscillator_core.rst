@@ -3,7 +3,7 @@ Oscillator core
 
 The oscillator core is the negative-conductance cell that keeps the Table I link of "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link" oscillating between 12 and 14 MHz. An nfet cross-coupled pair with a mirrored tail switches the tail current between the tank nodes, pfet current-source loads return it, and a continuous-time CMFB sets the tank common mode to vcm_ref through the gates of the loads. L1 of the link is a DC short between tank_p and tank_n, so the loads and the CMFB alone set the common mode.
 
-This note covers the schematic and its benches. The layout and the extracted rows come in later steps of "the pistil architecture", section "Order of work".
+This note covers the schematic, its benches and the layout. signoff judges every row on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ This note covers the schematic and its benches. The layout and the extracted row
 Circuit
 -------
 
-The sizing is in params/oscillator_core.toml and the schematic is the template templates/blocks/oscillator_core.spice.j2, rendered by ``python -m pistil.block`` into build/cells/oscillator_core.spice together with the primitive subcircuits it uses. Each finger and each unit is its own instance, and no subcircuit carries m=.
+params/oscillator_core.toml names the primitive of each role, and the schematic is the template templates/blocks/oscillator_core.spice.j2, rendered by ``python -m pistil.block`` into build/cells/oscillator_core.spice together with the primitive subcircuits it uses. Every device of the core sits in one of the primitive instances below, so LVS compares each device with its size. Each finger and each unit is its own instance, and no subcircuit carries m=.
 
 .. list-table::
    :header-rows: 1
@@ -40,49 +40,47 @@ The sizing is in params/oscillator_core.toml and the schematic is the template t
      - Size
      - Role
    * - M1, M2
-     - pair_nmos
+     - pair_nmos (Xpair)
      - 4 fingers of 5 um / 1 um per side
      - cross-coupled pair, source on net tail
    * - Mref, M0
-     - mirror_nmos
+     - mirror_nmos (Xtail)
      - 2:18 units of 4 um / 4 um
      - tail, 45 uA from ibias
-   * - M3, M4
-     - kit pfet_g5v0d10v5
-     - 2 fingers of 5 um / 2 um per side
-     - loads, gates on pgate
-   * - Md
-     - kit pfet_g5v0d10v5
-     - 1 finger of 5 um / 2 um
-     - diode on pgate, mirrored 2:1 by each load
-   * - A1 (XA1S, XA1R)
-     - kit nfet_g5v0d10v5
+   * - M3, M4, Md
+     - mirror_pmos (Xloads)
+     - 2 fingers of 5 um / 2 um per load, 1 for Md
+     - loads with gates on pgate, Md the diode on pgate, mirrored 2:1 by each load
+   * - A1
+     - a1_pair (Xa1_pair)
      - 2 fingers of 4 um / 2 um per side
      - CMFB amplifier, cm_sense against vcm_ref
-   * - A1 tail (XA1T)
-     - kit nfet_g5v0d10v5
+   * - A1 tail
+     - a1_tail (Xa1_tail)
      - 9 units of 4 um / 4 um
      - 22.5 uA, gate on a1_bias
-   * - Rf (XRF)
-     - kit res_xhigh_po_0p35
-     - 2 segments of 200 um, 2.95 Mohm
+   * - Rf
+     - bias_resistor (Xbias_resistor)
+     - one segment of 40 um, about 0.3 Mohm
      - gate resistor from ibias to a1_bias
-   * - Rs1, Rs2 (XRSP, XRSN)
-     - kit res_xhigh_po_0p35
+   * - Cf
+     - bias_cap (Xbias_cap)
+     - 2 units of 25 um by 25 um, 2.53 pF
+     - from a1_bias to avss
+   * - Rs1, Rs2
+     - res_string (Xsense)
      - 8 segments of 200 um per side, 11.8 Mohm
      - common-mode sense from each tank node to cm_sense
-   * - Cb (XCBP, XCBN)
-     - kit cap_mim_m3_1
-     - 8.6 um by 8.6 um, 153 fF
+   * - Cb
+     - cap_array (Xbypass)
+     - 2 units of 6.04 um by 6.04 um per side, 161 fF
      - across each sense string
-   * - Cs (XCS)
-     - kit cap_mim_m3_1
+   * - Cs
+     - filter_cap (Xfilter)
      - 16 units of 25 um by 25 um, 20.2 pF
      - from cm_sense to vcm_ref
 
-The reference side of A1 (XA1R, gate on vcm_ref) has its drains on pgate, so A1's output current flows in Md, and the loads mirror it. Md makes pgate a low-impedance node (about 24 kohm at tt). The sense side (XA1S) has its drains on avdd. When the tank common mode rises, cm_sense rises, the current of the reference side falls, pgate rises and the loads give less current, so the loop is negative.
-
-The pfet pair, the sense strings and the capacitors are kit devices until their primitives are drawn (pair_pmos, res_string and cap_array, step 5). A1's pair and tail will become pair_nmos and mirror instances of their own in the same step.
+The reference side of A1 (gate on vcm_ref) has its drains on pgate, so A1's output current flows in Md, and the loads mirror it. Md makes pgate a low-impedance node (about 24 kohm at tt). The sense side has its drains on avdd. When the tank common mode rises, cm_sense rises, the current of the reference side falls, pgate rises and the loads give less current, so the loop is negative.
 
 Sizing
 ------
@@ -92,7 +90,7 @@ The tail copies ibias at 9:1 and each load carries half of it, 22.5 uA. Each loa
 - Negative conductance. Each pair side carries 22 uA with a gm of 279 uS at tt, so the cell shows about -gm/2, or -139 uS, between the tank nodes. The worst band state (C1 21.5 pF, C2 15 pF) peaks at 53.5 kohm, a loss conductance of 18.7 uS, which gives a ratio of 7.4.
 - Amplitude. The pair switches the tail current, so the differential peak is about (2/pi) I_T R_p, 1.53 V for 45 uA into 53.5 kohm. The bench reads 1.49 V at that state at tt.
 - Supply current. The loads carry 44 uA, A1 22 uA (Md's 11 uA among it) and the reference 5 uA, about 71 uA against 400 uA.
-- Node capacitance. Cb puts 153 fF on each tank node in the differential mode, and the devices and sense strings about 90 fF more.
+- Node capacitance. Cb puts 161 fF on each tank node in the differential mode, and the devices and sense strings about 90 fF more.
 - Sense strings. At 11.8 Mohm each, the two strings load the tank with 23.6 Mohm differentially, against the 53.5 kohm of the link.
 
 Operating point
@@ -160,9 +158,10 @@ The sense network is a lag-lead. Cs sets a pole at 1/(2 pi (Rs/2)(Cs + 2 Cb)), a
 Two effects of the first sizing are worth noting.
 
 - With 1 Mohm strings and 50 fF across them, as in the plan, the zero sits at 3.2 MHz and returns little phase at the 0.3 MHz crossover that 5 pF per node gives. A linear model of that loop gave 20 to 24 degrees with 5 or 10 pF of ground capacitance, close to the 30 degrees estimated in design review R9. Raising the strings to 11.8 Mohm moves the zero to 88 kHz, with a Cb small enough for row 6.
-- A1's tail first shared the gate of the tail mirror. The pair's source node follows the tank common mode and couples through the mirror's gate-drain capacitance into ibias, and from there into A1's tail current, a path that bypasses cm_sense. At the first sizing, with 305 fF across each string, it held the loop gain at 13 MHz at -17.6 dB at tt, and doubling Cs left it at -15.7 dB. The 2.95 Mohm gate resistor Rf with the gate capacitance of A1's tail filters that path at about 0.2 MHz and brought the gain down to -24.3 dB.
+- A1's tail first shared the gate of the tail mirror. The pair's source node follows the tank common mode and couples through the mirror's gate-drain capacitance into ibias, and from there into A1's tail current, a path that bypasses cm_sense. At the first sizing, with 305 fF across each string, it held the loop gain at 13 MHz at -17.6 dB at tt, and doubling Cs left it at -15.7 dB. A 2.95 Mohm gate resistor Rf with the gate capacitance of A1's tail filtered that path at about 0.2 MHz and brought the gain down to -24.3 dB.
+- a1_bias is a high-impedance node, and a few fF from the tank reach A1's tail through it (design review R13). On the fast cmfb_loop deck with 5 pF on both tank nodes, 2 fF from each tank node to a1_bias took the loaded margin from 66.9 to 51.1 degrees. Cf from a1_bias to avss mends it, but Rf and Cf also delay A1's tail current at power-up, and with 2.95 Mohm and 5 pF the start-up bench ended with the common mode about 600 mV off. Rf is therefore one 40 um segment, about 0.3 Mohm, and Cf is 2.53 pF. Schematic runs of 2026-12-22 gave 68.9 degrees with no coupling and 67.3 degrees with 2 fF per node, and start-up in 9.3 to 9.7 us. ``tests/test_bias_coupling.py`` plants 2 fF per node on the schematic at fast with 5 pF on both nodes and asks for 55 degrees or more. Its run of 2026-12-22 reads 68.70 degrees with no coupling, 67.14 degrees with 2 fF and 60.57 degrees with 10 fF per node.
 
-The cmfb_loop bench (section Benches) reads the loop gain with a double-injection probe between the joined drains of A1's output side and pgate, with the link in place. The table is from ``signoff run signoff/oscillator_core.toml -j 4`` on 2026-12-22 (section Results), schematic only. The loop gain at DC is 33.0 dB at tt, 28.5 dB at slow and 35.5 dB at fast, whatever the ground capacitance.
+The cmfb_loop bench (section Benches) reads the loop gain with a double-injection probe between the joined drains of A1's output side and pgate, with the link in place. The table is from ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22 (section Results), on the extracted cell. The loop gain at DC is 33.0 dB at tt, 28.5 dB at slow and 35.5 dB at fast, whatever the ground capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -174,56 +173,56 @@ The cmfb_loop bench (section Benches) reads the loop gain with a double-injectio
      - Loop gain at 13 MHz
    * - tt
      - 0, 0
-     - 69.6 kHz
-     - 118.0 degrees
-     - -26.5 dB
+     - 68.9 kHz
+     - 118.6 degrees
+     - -28.6 dB
    * - tt
      - 5 pF, 0 and 0, 5 pF
-     - 58.9 kHz
-     - 92.1 degrees
-     - -46.8 dB
+     - 57.4 kHz
+     - 93.6 degrees
+     - -41.8 dB
    * - tt
      - 5 pF, 5 pF
-     - 49.5 kHz
-     - 77.2 degrees
-     - -51.5 dB
+     - 48.1 kHz
+     - 79.2 degrees
+     - -44.4 dB
    * - slow
      - 0, 0
-     - 28.5 kHz
-     - 110.1 degrees
-     - -28.5 dB
+     - 27.6 kHz
+     - 111.0 degrees
+     - -30.3 dB
    * - slow
      - 5 pF, 0 and 0, 5 pF
-     - 27.8 kHz
-     - 100.3 degrees
-     - -49.5 dB
+     - 26.9 kHz
+     - 101.5 degrees
+     - -42.7 dB
    * - slow
      - 5 pF, 5 pF
-     - 26.6 kHz
-     - 91.6 degrees
-     - -53.7 dB
+     - 25.8 kHz
+     - 93.0 degrees
+     - -44.4 dB
    * - fast
      - 0, 0
-     - 138.2 kHz
-     - 121.5 degrees
-     - -24.8 dB
+     - 139.5 kHz
+     - 119.7 degrees
+     - -27.1 dB
    * - fast
      - 5 pF, 0 and 0, 5 pF
-     - 92.4 kHz
-     - 82.5 degrees
-     - -44.6 dB
+     - 90.0 kHz
+     - 83.8 degrees
+     - -40.9 dB
    * - fast
      - 5 pF, 5 pF
-     - 71.7 kHz
-     - 66.9 degrees
-     - -49.6 dB
+     - 69.8 kHz
+     - 69.0 degrees
+     - -44.2 dB
    * - tt, 40 samples
      - 0, 0
-     - 62.6 to 76.9 kHz
-     - 116.1 to 119.9 degrees
-     - -26.9 to -26.1 dB
+     - 61.1 to 74.1 kHz
+     - 116.9 to 119.7 degrees
+     - -28.9 to -28.4 dB
 
-The least margin is at fast with 5 pF on both nodes, 11.9 degrees above the 55 of the specification, and the highest loop gain at 13 MHz is at fast with no ground capacitance, 4.8 dB under the -20 dB of our own row cmfb_gain_13mhz. Ground capacitance lowers the margin and the loop gain at 13 MHz together, because it lowers the tank common-mode pole, so the two rows bind at opposite ends of the range. Both sides of the tank are symmetric in the schematic, and 5 pF on either node alone reads the same to every printed digit. The worst mismatch sample (sample 40) reads 116.1 degrees. The sizing probe of 2026-12-21, a script of its own with the same probe on a sweep from 10 Hz, gave the same margins to 0.1 degree and unity-gain frequencies within 0.1 kHz.
+The least margin is at fast with 5 pF on both nodes, 14.0 degrees above the 55 of the specification, and the highest loop gain at 13 MHz is at fast with no ground capacitance, 7.1 dB under the -20 dB of our own row cmfb_gain_13mhz. The schematic with the same Rf and Cf reads 68.7 degrees and -24.4 dB there (``signoff run``, 2026-12-22, before the layout). The extracted tank nodes carry some 160 fF more each, which lowers the tank common-mode pole, so the loop gain at 13 MHz falls by 2.7 dB while the margin holds. Ground capacitance lowers the margin and the loop gain at 13 MHz together, because it lowers the tank common-mode pole, so the two rows bind at opposite ends of the range. In the extracted cell 5 pF on tank_p alone and on tank_n alone agree within 0.02 dB at 13 MHz and to every printed digit of the margin. The sizing probe of 2026-12-21, a script of its own with the same probe on a sweep from 10 Hz, gave the same margins to 0.1 degree and unity-gain frequencies within 0.1 kHz on the schematic of that day.
 
 The loop is slow, with unity gain at 27 to 140 kHz. The oscillation bench measures over 22 to 30 us, and a 60 us run at slow shows how far the common mode has settled by then. With no ground capacitance it reads -9.3 mV at 30 us and -7.9 mV at 60 us, and with 5 pF on tank_p -14.6 mV and -8.5 mV. The 30 us figures lie further from vcm_ref in both cases.
 
@@ -241,12 +240,81 @@ The benches are Jinja2 decks in benches/oscillator_core, rendered by ``python -m
 
 The known-answer tests of the two measuring benches are in ``tests/test_oscillator_benches.py``. The admittance bench reads a stand-in cell of 123 fF and 234 fF to ground, 45 fF between the nodes and a -345 uS conductance as 18.473 against 18.4732 by hand, with the tank loss conductance computed apart from ngspice by ``pistil.link`` (18.6757 uS, the deck 18.6762 uS on its 1 kHz grid). The same cell with +345 uS reads -18.473, and the node figures read 213.1 fF and 323.8 fF against 213 fF and 324 fF. Two stand-ins whose conductance falls or rises with frequency put the least value at 14 MHz and at 12 MHz in turn. The oscillation bench reads a sine stand-in of 13.07 MHz, 1.234 V differential peak and 23.4 mV of common-mode offset as 13.06999899 MHz, 1.2339995 V and 23.4 mV, with each node taking the larger swing in turn. With pgate held at AC ground by 1 F to avdd, the real cell at tt reads the same gneg_ratio (7.427249) and node capacitance (244.6723 fF) to seven digits, because the drive is purely differential and pgate carries 1.2e-17 of the tank swing. These figures are from the test run of 2026-12-21.
 
-The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it moves XA1R1 and XA1R2 and nothing else, and on a netlist written in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source. It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz from the closed form, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as the closed form gives. On the real cell at tt, the spliced reading equals that of a probe drawn into the schematic at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz, the test editing the two XA1R lines by name), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.59999997 and -0.030000012 percent against 0.6 and -0.03, and one of 1e-3 percent per volt as 6.0006e-4 percent against 6e-4, 0.01 percent of itself off (``tests/test_startup_pushing.py``). Its crossing search finds the zero crossings of a sine sampled at uneven steps of 0.5 to 2 ns within 1e-14 s, where straight-line interpolation errs by up to about 2 ps (``tests/test_frequency.py``). These figures are from the test runs of 2026-12-22.
+The loop bench's own tests are in ``tests/test_cmfb_loop.py``. The splice is run on the rendered schematic, where it follows Xa1_pair into a copy of the a1_pair subcircuit that takes a1_out as one more port and moves the two fingers on pgate and nothing else. It is also run on a flat schematic, on a netlist written in the shape of an RC extraction, with continuation lines, pieces of pgate and vcm_ref and one finger's drain listed as its source, and on the drawn block and pair_nmos as ``signoff extract`` writes them with resistance at test time, where the two drains it moves are pieces named after labels (design review R12). It refuses no finger found, one or three found, a netlist without the cell or its .ends, a device with three nodes, an unreadable line, a drain net present only as pieces and a name a1_out already in use. A behavioural two-pole loop, 100/((1 + s/2 pi 10 kHz)(1 + s/2 pi 1 MHz)), reads 52.558 degrees at 786.09 kHz against 52.558 degrees at 786.11 kHz from the closed form, and the same loop with its sign flipped is refused as positive. The two-path loop of design review R8, 4/(jx(1 + jx)) with f0 = 1 MHz, reads 28.02 degrees at x = 1.879 with both fingers joined, as the closed form gives. On the real cell at tt, the spliced reading equals that of a probe drawn into the schematic at the joined node (117.981 degrees, 69.555 kHz, -26.526 dB at 13 MHz, the test editing the two XA1R lines by name), and a splice of one finger alone reads (T/2)/(1 + T/2) of it to 0.5 percent up to 1 MHz, stays under 0 dB and is refused. The start-up measure reads a stand-in envelope A(1 - exp(-(t - t0)/tau)) as t0 + tau ln 10 within the bounds that the 2 ns step and half a period allow, and the first crossing of an envelope that dips and rises again. It withholds the figure when the final common mode is 1 mV outside the common_mode row and prints it 1 mV inside. The pushing measure reads stand-ins whose frequency moves by +1 and -0.05 percent per volt as 0.59999997 and -0.030000012 percent against 0.6 and -0.03, and one of 1e-3 percent per volt as 6.0006e-4 percent against 6e-4, 0.01 percent of itself off (``tests/test_startup_pushing.py``). Its crossing search finds the zero crossings of a sine sampled at uneven steps of 0.5 to 2 ns within 1e-14 s, where straight-line interpolation errs by up to about 2 ps (``tests/test_frequency.py``). These figures are from the test runs of 2026-12-22.
+
+Layout
+------
+
+.. image:: oscillator_core_layout.png
+   :alt: Oscillator core layout, metal and via layers, the channel of buses on the left and the column of cells on the right
+
+``python -m pistil.block_layout params/oscillator_core.toml build/cells/oscillator_core.spice build/mag build/gds`` (``make layouts``) places the primitive cells from the [layout] table of params/oscillator_core.toml and routes them in the block's own top cell, which it writes as Magic Tcl. The picture shows the metal and via layers of build/gds/oscillator_core.gds, rendered by ``$PYTHON_EXE -m pistil.picture build/gds/oscillator_core.gds doc/oscillator_core_layout.png --width 300 --height 1150`` on 2026-12-22.
+
+The cells stand in one column, from the top: the loads (mirror_pmos, with its own n-tap ring), the pair, the tail, Cb, the sense strings, A1's pair, Cs, A1's tail, Cf and Rf. Every port of every cell is brought up to met3 at its label and runs left on a met3 stub to a met4 bus of its net in a channel beside the column. From left to right the buses are a1_bias, ibias, vcm_ref, cm_sense, pgate, tail, a1_tail, avss, tank_p, tank_n and avdd, each 0.6 um wide at a 1.2 um pitch.
+
+- The tank buses stand next to the cells, between avss and avdd, and both span the height from the highest to the lowest tank stub. Every stub of another net that passes them crosses both, and the two buses have an AC ground on their outer side.
+- a1_bias is the bus farthest from the tank, and its three stubs (A1's tail, Cf and Rf) lie below the lowest tank stub, so no a1_bias wire crosses or runs beside a tank wire. The extracted netlist holds no capacitance from either tank node to a1_bias.
+- The passive cells bring their ports out to pads in a column left of their own rings, so no stub crosses a capacitor plate or a resistor body.
+- A p-tap ring round the column and the channel, in the block's top cell, is tied to avss through a via stack under the avss bus. Every primitive keeps its own ring inside it (n-tap for mirror_pmos, p-tap for the rest), which holds LU.2 within each cell. ``make check-guard-rings`` checks the block's ring and every primitive's.
+- tank_p, tank_n and avdd leave at the top edge, and ibias, vcm_ref and avss at the bottom. Each port is labelled on its bus at the edge, and pgate, tail, a1_tail, a1_bias and cm_sense are labelled on the middle of their buses, so a layout fault keeps every net that a bench reads (design review R14).
+
+The floorplan is not mirror-symmetric about the tank axis, as "the pistil architecture", section "Oscillator core layout", asks. The tank nodes see the same bus length and the same neighbours in kind, but the tank_p stubs cross the tank_n bus, and the cells themselves are not mirrored. The extracted tank nodes read 416.6 and 403.1 fF at tt (section Results), 13.5 fF or 3.3 percent apart, and the schematic's are equal. The symmetric floorplan stays open in signoff/pending.
+
+From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22, drc, lvs and pex pass. LVS matches 115 devices and 6 ports, each device with its size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area (oscillator_core.area_um2)
+     - 77784 um2, 137.5 um by 565.7 um
+   * - Wiring capacitance, every net (oscillator_core.wiring_fF)
+     - 1844.8 fF, 77 capacitors
+   * - Wiring capacitance on tank_p
+     - 110.5 fF, 45.8 fF of it to tank_n
+   * - Wiring capacitance on tank_n
+     - 113.1 fF
+   * - tank_p or tank_n to a1_bias
+     - none extracted
+
+The cells fill about a third of the area. The column is as tall as the 209 um sense strings and the other cells stacked, and as wide as Cs, so most of the area beside the narrow cells is empty.
+
+Extraction
+~~~~~~~~~~
+
+The block is signed off on the capacitance-only extraction (``parasitics = "c"`` in signoff/oscillator_core.toml), with ngspice's KLU solver. Magic's resistance extraction, as signoff runs it, writes 77,651 resistors. 76,616 of them are on avss, about half of those along the sides of the block's own ring, and 29 are on each tank net. The timings below are from 2026-12-22. The tt oscillation deck of the signoff run was run again with ngspice in four scratch folders at once, and the RC run is ``signoff sim`` of the same bench at tt on a scratch configuration with ``parasitics = "rc"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - ``signoff extract``
+     - Elements
+     - Oscillation deck at tt, KLU
+     - Without KLU
+   * - Schematic
+     -
+     - 115 devices
+     - 23.4 s
+     - 24.4 s
+   * - Extracted, capacitance
+     - 6.6 s
+     - 115 devices, 77 capacitors
+     - 22.9 s
+     - 24.2 s
+   * - Extracted, resistance and capacitance
+     - 35.1 s
+     - 115 devices, 306 capacitors, 77,651 resistors
+     - not finished after 30 minutes, signoff's time-out
+     -
+
+With and without KLU the two extracted capacitance runs print the same figures to every digit, and so do the two schematic runs. At more than 75 times the time of a capacitance run, the RC netlist would take CI far past its 60 minutes, and no shortening of the benches that keeps what a row measures would bring it back, so no bench was shortened. Wire resistance on the tank is small against the cell. The tank buses are met4 at about 0.05 ohm per square and some 320 um long, about 25 ohm from end to end, against the 53.5 kohm of the link at resonance. The splice of the cmfb_loop bench is still tested on the RC netlist (design review R12).
 
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 with Cs returned to vcm_ref, schematic only. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
+From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 on the extracted cell (capacitance only, section Layout). Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. The last column is the least and greatest figure over the three corners from the same command on the schematic with the same Rf and Cf, run on 2026-12-22 before the layout was added to the configuration. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -257,104 +325,116 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 wit
      - slow
      - fast
      - 40 samples at tt
+     - Schematic, three corners
    * - negative_conductance
      - 3 or more
      - 7.43
      - 5.72
      - 9.33
-     - 7.25 to 7.56
+     - 7.28 to 7.54
+     - 5.72 to 9.33
    * - supply_current
      - 0 to 400 uA
      - 71.57
      - 71.54
-     - 71.63
-     - 69.15 to 73.18
+     - 71.62
+     - 69.63 to 73.05
+     - 71.54 to 71.63
    * - amplitude
      - 1.0 to 2.5 V
-     - 1.816
-     - 1.774
-     - 1.822
-     - 1.755 to 1.866
+     - 1.811
+     - 1.769
+     - 1.817
+     - 1.759 to 1.854
+     - 1.774 to 1.822
    * - amplitude_band
      - 1.0 to 2.5 V
-     - 1.495 to 1.950
-     - 1.466 to 1.900
-     - 1.500 to 1.957
+     - 1.496 to 1.942
+     - 1.466 to 1.893
+     - 1.501 to 1.947
      -
+     - 1.466 to 1.957
    * - amplitude_ground
      - 1.0 to 2.5 V
-     - 1.251 to 1.495
-     - 1.203 to 1.466
-     - 1.258 to 1.500
+     - 1.230 to 1.496
+     - 1.192 to 1.466
+     - 1.233 to 1.501
      -
+     - 1.204 to 1.499
    * - frequency_band
      - 12 to 14 MHz
-     - 12.114 to 13.910
-     - 12.111 to 13.906
-     - 12.117 to 13.914
+     - 12.097 to 13.880
+     - 12.094 to 13.875
+     - 12.101 to 13.885
      -
+     - 12.111 to 13.915
    * - common_mode
      - -75 to 75 mV
-     - -5.04
-     - -8.02
-     - -1.53
-     - -14.10 to 8.07
+     - -5.26
+     - -8.44
+     - -1.70
+     - -15.90 to 5.18
+     - -8.07 to -1.53
    * - common_mode_band
      - -75 to 75 mV
-     - -5.19 to -4.94
-     - -9.29 to -7.94
-     - -1.62 to -1.44
+     - -5.42 to -5.16
+     - -9.71 to -8.44
+     - -1.76 to -1.64
      -
+     - -9.37 to -1.46
    * - cmfb_phase_margin, _mismatch
      - 55 deg or more
-     - 118.0
-     - 110.1
-     - 121.5
-     - 116.1 to 119.9
+     - 118.6
+     - 111.0
+     - 119.7
+     - 116.9 to 119.7
+     - 111.7 to 124.8
    * - cmfb_phase_margin_loaded
      - 55 deg or more
-     - 77.2 to 118.0
-     - 91.6 to 110.1
-     - 66.9 to 121.5
+     - 79.2 to 118.6
+     - 93.0 to 111.0
+     - 69.0 to 119.7
      -
+     - 68.7 to 124.8
    * - cmfb_gain_13mhz
      - -20 dB or less
-     - -51.5 to -26.5
-     - -53.7 to -28.5
-     - -49.6 to -24.8
+     - -44.4 to -28.6
+     - -44.4 to -30.3
+     - -44.2 to -27.1
      -
+     - -53.0 to -24.4
    * - tank_capacitance_p
      - 0 to 600 fF
-     - 244.7
-     - 264.1
-     - 226.5
-     - 242.4 to 246.7
+     - 416.6
+     - 438.3
+     - 396.4
+     - 414.5 to 419.3
+     - 225.4 to 265.8
    * - tank_capacitance_n
      - 0 to 600 fF
-     - 244.7
-     - 264.1
-     - 226.5
-     - 242.4 to 246.8
+     - 403.1
+     - 425.6
+     - 382.3
+     - 400.0 to 405.0
+     - 225.4 to 265.8
    * - startup_time (stretch)
      - 0 to 50 us
-     - 9.39
-     - 9.88
-     - 8.86
+     - 9.55
+     - 10.46
+     - 8.84
      -
+     - 8.82 to 10.29
    * - supply_pushing (stretch)
      - -0.05 to 0.05 %
-     - -0.00039
-     - 0.00100
-     - -0.00041
+     - -0.00032
+     - 0.00189
+     - -0.00036
      -
+     - -0.00041 to 0.00102
 
-The AC figures are the same to every digit as in the run of 2026-12-21 with Cs on avss, before the change. The transient figures moved by at most 0.07 percent (amplitude_ground at fast), 0.013 mV (common mode) and 2 nA (supply current). In the benches vcm_ref is an ideal source, so the circuit is the same, and these are differences in the solver's time steps.
+Every row but c2_inversion, which waits for the proof, is met on the extracted cell at every corner, sample, band state and ground combination. Extraction adds some 170 fF to each tank node in the admittance bench's differential mode, about half of it the met3 and met4 between the two tank nets, which the antiphase drive counts twice. The tank nodes then differ by 13.5 fF at tt, where the schematic's are equal (section Layout). The frequency band keeps 94 kHz at the 12 MHz state and 115 kHz at the 14 MHz state, against 111 and 85 kHz on the schematic. The 12 MHz end moved down by only 17 kHz, because the node capacitance sits in series with C1 and C2 and adds about 85 fF to a tank of some 20 pF. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
 
-The frequency band has 0.11 MHz of margin at the 12 MHz state and 0.09 MHz at the 14 MHz state. The ideal link alone resonates at 12.164 and 13.994 MHz there, and the cell's own capacitance pulls it down by 50 and 80 kHz. Wiring after extraction will pull it further, so the layout must keep the tank nodes short.
-
-c2_inversion waits for the proof. Every row is open for the layout, and signoff/pending says so row by row.
-
-The supply_pushing row of the table comes from a later run of the same command (``-j 5``) on 2026-12-22, after the pushing bench joined the signoff configuration. That run gave the same worst, least and greatest figure as the earlier one for every other row. signoff now judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
+The pushing table below is from a schematic run of the same command (``-j 5``) on 2026-12-22, with the earlier Rf of 2.95 Mohm and no Cf, when the pushing bench joined the signoff configuration. signoff judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +467,11 @@ A second simulation bounds the figure's own error. The tt deck of that run was r
 Faults
 ------
 
-The faults are patches in tests/faults that signoff plants in a copy of the project. While the block has no layout, each names the schematic item of its row. The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-21 in a copy of the working tree with the sizing of commit 26041da, and the CI run of commit bfeb5c3 gave the same verdicts. The full run of 2026-12-22, with Cs returned to vcm_ref, ran each fault on its own row and gave the same verdicts: gneg_ratio 0.854 to 1.711 under undersized_pair, and a common-mode error of -8.55, -12.71 and -1.98 mV at tt, slow and fast under opened_sense_resistor.
+The faults are patches in tests/faults that signoff plants in a copy of the project, where it builds the layouts, schematics and benches again. Each names the row or check that must catch it. The figures are from ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22, on the extracted cell, where every fault was run once.
 
-- undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um. gneg_ratio falls to 0.854 at slow, 1.247 at tt and 1.711 at fast, and spec:negative_conductance catches it. The oscillation then stops at slow (0.009 V) and the common-mode error there reaches +117 mV.
-- removed_sense_bypass leaves Cb out of both sense strings, so the sense network keeps its pole at cm_sense and loses the zero that Cb sets with the strings. With 5 pF on both tank nodes the margin falls to 51.1 degrees at tt and 39.0 degrees at fast, and with 5 pF on one node to 50.1 degrees at fast, while with no ground capacitance it stays at 79 to 88 degrees. spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees). The figures are from ``signoff run signoff/oscillator_core.toml --only faults -v`` on 2026-12-22, which also gave the verdicts of the other two faults as above.
-- opened_sense_resistor moves the first segment of Rs1 off tank_p. The common-mode error moves by 0.4 to 10.2 mV over the 27 corner runs, and its worst value is -12.7 mV at slow against 75 mV, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
+- undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um in the parameter set, so the schematic and the layout shrink together. gneg_ratio falls to 0.853 at slow and 1.710 at fast, and spec:negative_conductance catches it at all three corners.
+- removed_sense_bypass leaves Cb out of the schematic and out of the layout's column, so the sense network keeps its pole at cm_sense and loses the zero that Cb sets with the strings. With 5 pF on both tank nodes the margin falls to 40.8 degrees at fast, and spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees).
+- opened_sense_resistor moves the tank_p end of Rs1 onto a net of its own, rsp_open, in the schematic and in the layout, where the pad of r1p reaches a bus that nothing else touches. The common-mode error is then -13.5 mV at slow and -2.3 mV at fast, against -8.4 and -1.7 mV for the intact cell, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
+- shorted_tank draws a met1 strap in the block's top cell from the pair's d1 label (tank_p) to its d2 label (tank_n). LVS fails with "the ports tank_p and tank_n are shorted".
+- deleted_guard_ring draws the block without its own p-tap ring. The primitives keep theirs, and ``make check-guard-rings`` prints "no guard ring" for oscillator_core alone and exits non-zero.
+- cut_spacing is the primitives' fault of the same name: two via1 cuts 0.15 um apart on the ring of every array primitive. Inside the block, DRC fails on via.2 at five places, one in each transistor primitive.

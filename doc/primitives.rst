@@ -1,7 +1,7 @@
 Primitives
 ==========
 
-The oscillator core and the read-out OTA are built from matched structures: nfet and pfet pairs, mirrors, cascodes, MIM capacitor arrays and xhigh_po resistor strings. Every device is drawn by Magic's device generator (``magic::gencell``, one nf=1 device per finger, one unit per capacitor or resistor segment, no device-level ring). pistil places the devices in a common-centroid pattern, routes them and closes a tap ring round the whole cell. The parameter set is params/primitives.toml, and the same set renders the schematics from templates/primitives.
+The oscillator core and the read-out OTA are built from matched structures: nfet and pfet pairs, mirrors, cascodes, plain transistor arrays, MIM capacitor arrays and xhigh_po resistor strings. Every device is drawn by Magic's device generator (``magic::gencell``, one nf=1 device per finger, one unit per capacitor or resistor segment, no device-level ring). pistil places the devices in a common-centroid pattern, routes them and closes a tap ring round the whole cell. The parameter set is params/primitives.toml, and the same set renders the schematics from templates/primitives.
 
 Cells
 -----
@@ -51,32 +51,94 @@ Each primitive is drawn at the size the oscillator core uses. The cascodes are f
      - none, a bare p+ tap ring with a 6 um by 6 um opening
      - none
      - ring
+   * - a1_pair
+     - A and B, 2 fingers of nfet 4 um / 2 um each (A1, cm_sense against vcm_ref)
+     - ``D A B B A D``
+     - d1 d2 g1 g2 s b
+   * - a1_tail
+     - A, 9 fingers of nfet 4 um / 4 um (A1's tail)
+     - ``D A A A A A A A A A D``
+     - d g s b
+   * - bias_resistor
+     - A, one segment of res_xhigh_po_0p35, 40 um long (Rf)
+     - ``D A D``
+     - r1p r1n b
+   * - filter_cap
+     - A, 16 units of cap_mim_m3_1 25 um x 25 um, 20.2 pF (Cs)
+     - ``A A A A`` in each of 4 rows
+     - top1 bottom b
+   * - bias_cap
+     - A, 2 units of cap_mim_m3_1 25 um x 25 um, 2.53 pF (Cf)
+     - ``A A``
+     - top1 bottom b
 
 D is a dummy whose terminals are all tied to b. In a transistor primitive b is the body and the ring, which is the substrate for nfets and the n-well for pfets. The mirrors place their reference units at the centre of the array and every output point-symmetric about it. The reference of mirror_nmos has two units, because a single unit cannot share the centroid of nine output units. In mirror_pmos the single reference unit sits at the centre of an odd row.
 
 Cb is one 8.6 um unit per side in the core's schematic today (153.1 fF at tt). In cap_array each side is split into two 6.04 um units (153.3 fF together), so that the two capacitors can share a centroid. The core takes its Cb from this cell when it is laid out.
+
+The last five cells are the CMFB amplifier A1 and its bias filter in the core. a1_pair is A1's input pair, with cm_sense on one side and vcm_ref on the other. Each side has two fingers, so the CMFB loop splice counts two drains on pgate. a1_tail is a cell of the array kind, one group of identical fingers with ports d, g, s and b. Its 9 units are the tail mirror's 4 um / 4 um unit, so it copies the mirror's 2-unit reference at 9:2 and each side of A1 carries the diode's current at balance. bias_resistor (Rf, ibias to a1_bias) and bias_cap (Cf, a1_bias to avss) filter A1's tail bias against tank coupling. filter_cap is Cs from cm_sense to vcm_ref, the dominant pole of the CMFB loop. The capacitances in the table follow from 2 fF/um2 over the plate grown by 0.15 um each way, 1.265 pF per 25 um unit.
+
+A lone capacitor matches nothing, so filter_cap and bias_cap have no dummies. The parameter set allows this for cap_array alone, and every other kind keeps a dummy at each end of every row. bias_resistor is a single string too, but keeps its two dummies.
 
 Layout
 ------
 
 **Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
 
+The array kind is drawn the same way, with one finger group and its spines d, g and s.
+
 The cascode's two levels have different lengths, so each finger is centred on a column of one pitch, set by the longer finger. The middle node (mid) has its own track and spine but no port. Sharing the middle diffusion between a G and a C finger is not drawn yet and stands in signoff/pending.
 
-Two rows keep every n diffusion within 15 um of the ring's tap (LU.2). A pair, mirror or cascode of more than two rows gets a tap row between every two neighbouring rows, joined to the ring's sides and contacted up to li. It carries no met1, because the spines cross it, and one between every pair of rows keeps the rows evenly spaced, so the pattern keeps its centroid. No primitive of the set has more than two rows yet, so signoff does not see a tap row. A 4-row pair_nmos, 3-row mirror_nmos, pair_pmos and cascode_nmos built from copies of the set were clean in DRC and matched in LVS (``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration, 2026-12-22), and tests/test_layout.py builds three of them and runs both layout checks on them.
+Two rows keep every n diffusion within 15 um of the ring's tap (LU.2). A transistor cell of more than two rows gets a tap row between every two neighbouring rows, joined to the ring's sides and contacted up to li. It carries no met1, because the spines cross it, and one between every pair of rows keeps the rows evenly spaced, so the pattern keeps its centroid. No transistor primitive of the set has more than two rows yet, so signoff does not see a tap row. A 4-row pair_nmos, 3-row mirror_nmos, pair_pmos and cascode_nmos built from copies of the set were clean in DRC and matched in LVS (``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration, 2026-12-22), and tests/test_layout.py builds three of them and runs both layout checks on them.
 
 **Rings.** The ring is 0.6 um of tap with licon, li, mcon and met1 all round, drawn in the cell's own top cell with at least 1.2 um of clearance to the devices. nfet, capacitor and resistor cells sit in a p+ tap ring in the substrate. pfet cells sit in an n+ tap ring, and the n-well covers the ring and everything inside it, 0.35 um past the tap (diff/tap.19 asks for 0.33 um).
 
-**Capacitor array.** The left half of the core is mirrored, so every top plate faces the centre lines and each capacitor has one plain and one mirrored unit. The two top plates cross at the centre of the core, top1 on met4 and top2 on the same path turned a quarter, hopping over top1 on met5. The bottom plates (met3) are joined by bridges round the core and form the common port, because the tank nodes on the top plates should see the least parasitic capacitance. The gap between units is 4 um across the centre lines and 1.5 um elsewhere, which evens out the two plates' wiring. Each dummy has its plates tied together on met4 and a met3 stub down to the ring. The routing is written for this cross-coupled pair of capacitors, and any other pattern is refused.
+**Capacitor array.** The left half of the core is mirrored, so every top plate faces the centre lines and each capacitor has one plain and one mirrored unit. The two top plates cross at the centre of the core, top1 on met4 and top2 on the same path turned a quarter, hopping over top1 on met5. The bottom plates (met3) are joined by bridges round the core and form the common port, because the tank nodes on the top plates should see the least parasitic capacitance. The gap between units is 4 um across the centre lines and 1.5 um elsewhere, which evens out the two plates' wiring. Each dummy has its plates tied together on met4 and a met3 stub down to the ring. The routing is written for this cross-coupled pair of capacitors and for a single capacitor, and any other pattern is refused.
+
+A single capacitor (filter_cap, bias_cap) needs no crossing. Its units stand on a grid with 1.5 um between them, none mirrored. A met4 link runs down each column over the top plates to a met4 bus in the gap above the core. The bottom plates are joined by met3 bridges along each row, and between rows at the plates' far side from the links. The generator's bottom-plate strips stop short of the plate edges, which keeps the gaps between rows clear on met4.
 
 **Resistor string.** The segments stand side by side at the generator's own 0.83 um pitch, and each string runs in series through its segments in placement order, starting at the lower head of its first segment. Links between neighbouring segments run at head level, and longer links run on one met1 track beyond the heads, A above and B below. The dummy heads run out to the ring.
+
+**Port pads.** Every capacitor and resistor cell brings its ports out to pads in one column left of its ring, where the block reaches them on met3 from the left. Each pad is a 1 um by 1 um met3 square, its right edge 0.8 um left of the ring's outer edge, and pad centres are at least 2 um apart. b has no pad. It is labelled on the ring's met1 on the left side, at the lowest height that is at least 2 um from every pad centre, so that a wire can leave it to the left between the pads. A cell whose pads come closer, or whose ring has no such height, is refused.
+
+- cap_array: each top plate climbs on a via4 at the centre of its left-hand core unit and runs left on met5, over the units and the ring, to a via4 and via3 stack on its pad. bottom leaves the left bridge on met3 along the core's horizontal centre line, between the two dummies.
+- filter_cap, bias_cap: the top bus runs left on met4 over the ring to a via3 on its pad. bottom drops from the lower-left plate into the gap below the core and runs left on met3.
+- res_string, bias_resistor: each port's head takes a via1 and runs on met2 along its segment to its pad's height, then on met3 left to the pad. Pads of lower-end ports stand above the lower heads and climb from left to right, and pads of upper-end ports stand below the upper heads and fall from left to right, so no port's met3 crosses another port's met2. A segment too short for its pads at 2 um pitch is refused.
+
+.. list-table:: Pads in each cell's own coordinates (um), from the build of the sign-off run below
+   :header-rows: 1
+
+   * - Cell
+     - Pad column (x)
+     - Pad centres (y)
+     - b label centre (y)
+   * - cap_array
+     - -3.6 to -2.6
+     - top1 21.6, bottom 16.38, top2 11.16
+     - -1.5
+   * - res_string
+     - -3.775 to -2.775
+     - r1n -91.945, r2n -93.945, r2p -95.945, r1p -97.945
+     - -104.15
+   * - bias_resistor
+     - -3.775 to -2.775
+     - r1n 17.945, r1p -17.945
+     - -24.15
+   * - filter_cap
+     - -3.6 to -2.6
+     - top1 106.85, bottom -0.75
+     - 1.25
+   * - bias_cap
+     - -3.6 to -2.6
+     - top1 26.15, bottom -0.75
+     - 1.25
 
 Layout checks
 -------------
 
 Two properties that signoff does not judge are checked by our own commands, and ``make`` runs both on every primitive (``make checks``).
 
-``make check-centroids`` (``python -m pistil.centroid``) flattens each cell in Magic, extracts it and reads the device lines of the .ext file. Each device is placed at the centre of its gate, body or plate, from the corner that Magic writes and the drawn length and width. MOS devices are grouped by gate, source and drain nets, capacitors by their plate nets, and resistors by their series chain. A device whose terminals are all on one net is a dummy. Every live group of one device kind must share one centroid within 10 nm, and every row (devices with the same y centre) must start and end with a dummy. On every primitive the spread is 0.0 nm and every row ends in dummies.
+``make check-centroids`` (``python -m pistil.centroid``) flattens each cell in Magic, extracts it and reads the device lines of the .ext file. Each device is placed at the centre of its gate, body or plate, from the corner that Magic writes and the drawn length and width. MOS devices are grouped by gate, source and drain nets, capacitors by their plate nets, and resistors by their series chain. A device whose terminals are all on one net is a dummy. Every live group of one device kind must share one centroid within 10 nm, and every row (devices with the same y centre) must start and end with a dummy. A cell that the parameter set draws without dummies is let off the row ends, but only while it holds a single group, and two or more groups without dummies fail. On every primitive the spread is 0.0 nm, and every row ends in dummies except in filter_cap and bias_cap, which have none.
 
 ``make check-guard-rings`` (``python -m pistil.rings``) reads the GDS with KLayout. It checks the top cell and every sub-cell that is a primitive of the parameter set, each on its own shapes alone. A p ring is tap under psdm outside n-well, and an n ring is tap under nsdm inside n-well. The tap, li1 and met1 must each close round the cell, the licon and mcon cuts must run all round it, and every device of the cell's hierarchy and every ring of a checked sub-cell must lie inside it. A cell with no tap ring of its type prints "no guard ring". A ring in a sub-cell does not count for the cell above, so a block whose own ring is deleted fails although its primitives keep theirs.
 
@@ -121,7 +183,7 @@ The limits of the new rows follow from what the core needs. A ratio error d in m
 Figures
 -------
 
-The rows of our own configuration (signoff/primitives.toml) are measured on the extracted netlists at tt, slow and fast, and over 40 mismatch samples at tt. The transistor cells are extracted with "rc", and the capacitor and resistor cells with "c". Each cell has no supply pin, so each bench holds its terminals where the core holds them.
+The rows of our own configuration (signoff/primitives.toml) are measured on the extracted netlists at tt, slow and fast, and over 40 mismatch samples at tt. The transistor cells are extracted with "rc", and the capacitor and resistor cells with "c". Each cell has no supply pin, so each bench holds its terminals where the core holds them. a1_pair, a1_tail, bias_resistor, filter_cap and bias_cap have no bench and no row of their own, so signoff judges them in drc, lvs and pex only.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -151,7 +213,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 50 mV across each string about 1.5 V, body at 0 V
      - r1_mohm, r2_mohm, ratio
 
-.. list-table:: ``signoff run signoff/primitives.toml -v -j 4`` (2026-12-22, signoff 1.6c, the working tree of this issue)
+.. list-table:: ``signoff run signoff/primitives.toml -j 3 -v`` (2026-12-22, signoff 1.6c, with the five core cells and the pad column)
    :header-rows: 1
 
    * - Row
@@ -225,12 +287,12 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      -
      -
      -
-     - 0.99805 (0.99805 to 1.0014)
+     - 0.99806 (0.99806 to 1.0014)
    * - cap_top1, cap_top2 (fF)
      - 135 to 190
-     - 160.9
-     - 183.8
-     - 139.9
+     - 161.3
+     - 184.3
+     - 140.3
      -
    * - string_r1, string_r2 (Mohm)
      - 9.5 to 14
@@ -276,16 +338,35 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 487.6
      - 89.8
    * - cap_array
-     - 1563.6
-     - 28.2
+     - 1633.9
+     - 38.1
    * - res_string
-     - 3856.8
-     - 16.1
+     - 4194.8
+     - 21.8
    * - guard_ring
      - 57.3
      - 0
+   * - a1_pair
+     - 403.7
+     - 22.7
+   * - a1_tail
+     - 858.4
+     - 45.2
+   * - bias_resistor
+     - 374.2
+     - 3.4
+   * - filter_cap
+     - 12936
+     - 1105.6
+   * - bias_cap
+     - 1785.8
+     - 148.1
 
-In the same run every cell was clean in DRC (Magic and the KLayout deck), every cell but guard_ring matched its schematic in LVS, and both faults were caught. cut_spacing draws two via1 cuts 0.15 um apart on each transistor cell's ring and fails drc (via.2). deleted_guard_ring leaves out the ring of every transistor cell, and ``make check-guard-rings`` then prints "no guard ring".
+In the same run every cell was clean in DRC (Magic and the KLayout deck), every cell but guard_ring matched its schematic in LVS, and both faults were caught. cut_spacing draws two via1 cuts 0.15 um apart on each transistor cell's ring and fails drc (via.2, first reported on a1_pair). deleted_guard_ring leaves out the ring of every transistor cell, and ``make check-guard-rings`` then prints "no guard ring". The run ended in SIGNOFF OPEN, because the LVS item of guard_ring stands open in signoff/pending. Every other group passed: drc, pex, spec, faults and lock. lef, rebuilt and goals have nothing to judge in this configuration.
+
+The pad column made cap_array 70 um2 and res_string 338 um2 larger than in the run before it (1563.6 and 3856.8 um2), and raised their wiring from 28.2 and 16.1 fF. The pad routes added 0.4 fF to each top plate of cap_array, so the ratio stayed at 0.99999. Every other figure of the table above is the same as in that run to the digits shown, but for the worst cap_ratio_mismatch sample, which moved from 0.99805 to 0.99806.
+
+Almost all of the wiring of filter_cap and bias_cap lies between top1 and bottom (902.7 fF and 112.7 fF). Magic books metal4-over-metal3 overlap capacitance (84 aF/um2) under each unit's top-plate contact, about 51 fF for a 25 um unit, although the field there should end on the capm plate, which belongs to the capacitor. If that booking is spurious, the extracted Cs and Cf read about 4.5 percent high. It has not been checked against the kit's documentation or a field solver. cap_array carries the same booking, about 2.7 fF per 6.04 um unit, inside its cap_top1 and cap_top2 figures.
 
 The extracted mirror_pmos reads 2.017 at tt, as the schematic does (2.018). Its systematic error comes from the drains: the reference sits 1.50 V from the source at tt and the outputs 1.80 V.
 

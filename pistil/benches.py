@@ -88,18 +88,19 @@ def device_current(instance, model):
     return f"@m.xdut.{instance.lower()}.m{model}[id]"
 
 
+# Fingers of each device group that the design note tabulates: role and pattern letter
+GROUPS = {"load_p": ("loads", "O"), "load_n": ("loads", "Q"), "diode": ("loads", "R"),
+          "a1_output": ("a1_pair", "B"), "a1_sense": ("a1_pair", "A"), "a1_tail": ("a1_tail", "A")}
+
+
 def currents(design):
-    """Drain current expressions of each device group that the design note tabulates."""
-    groups = design.groups
-    load, diode, pair, tail = groups["load"], groups["diode"], groups["a1_pair"], groups["a1_tail"]
-    return {
-        "load_p": [device_current(f"XM3_{index}", load.model) for index in range(1, load.fingers + 1)],
-        "load_n": [device_current(f"XM4_{index}", load.model) for index in range(1, load.fingers + 1)],
-        "diode": [device_current(f"XMD{index}", diode.model) for index in range(1, diode.fingers + 1)],
-        "a1_output": [device_current(f"XA1R{index}", pair.model) for index in range(1, pair.fingers + 1)],
-        "a1_sense": [device_current(f"XA1S{index}", pair.model) for index in range(1, pair.fingers + 1)],
-        "a1_tail": [device_current(f"XA1T{index}", tail.model) for index in range(1, tail.fingers + 1)],
-    }
+    """Drain current expressions of each device group, finger by finger inside its primitive instance."""
+    result = {}
+    for group, (role, letter) in GROUPS.items():
+        part = design.parts[role]
+        result[group] = [device_current(f"{block.instance(role)}.X{slot.name}", part.model)
+                         for slot in schematic.slots(part) if slot.label == letter]
+    return result
 
 
 def render(design, links, limits_path):

@@ -55,6 +55,7 @@ class Verdict:
     spread: float    # nm, worst over the device kinds; None with fewer than two groups of every kind
     rows: int
     problems: list
+    end_dummies: bool = True    # False for a cell that the parameter set draws without dummies
 
 
 # EXTRACTION FILE
@@ -319,7 +320,7 @@ def rows(devices):
     return [sorted(row, key=lambda device: device.x) for row in result]
 
 
-def judge(devices, ports, expected_groups=None, limit=LIMIT):
+def judge(devices, ports, expected_groups=None, limit=LIMIT, end_dummies=True):
     if not devices:
         return Verdict(groups=0, spread=None, rows=0, problems=["no devices extracted"])
     problems, worst = [], None
@@ -338,23 +339,28 @@ def judge(devices, ports, expected_groups=None, limit=LIMIT):
         if spread > limit + ROUNDING:
             problems.append(f"centroids of {first} and {second} are {spread:.1f} nm apart, over {limit:g} nm")
 
+    # A cell that the parameter set draws without dummies is let off the row
+    # ends only while it holds one group, because a lone group matches nothing.
     found = rows(devices)
-    for index, row in enumerate(found):
-        for end, device in (("first", row[0]), ("last", row[-1])):
-            if not device.dummy:
-                problems.append(f"row {index} at y {row[0].y:.3f} um: {end} device is live "
-                                f"({label(device)} at x {device.x:.3f} um), not a tied-off dummy")
-    return Verdict(groups=count, spread=worst, rows=len(found), problems=problems)
+    if not end_dummies and count > 1:
+        problems.append(f"{count} matched groups drawn without dummies, which only a single group may be")
+    elif end_dummies:
+        for index, row in enumerate(found):
+            for end, device in (("first", row[0]), ("last", row[-1])):
+                if not device.dummy:
+                    problems.append(f"row {index} at y {row[0].y:.3f} um: {end} device is live "
+                                    f"({label(device)} at x {device.x:.3f} um), not a tied-off dummy")
+    return Verdict(groups=count, spread=worst, rows=len(found), problems=problems, end_dummies=end_dummies)
 
 
-def check_ext(path, expected_groups=None):
+def check_ext(path, expected_groups=None, end_dummies=True):
     extraction = read_ext(path)
-    return judge(extraction.devices, extraction.ports, expected_groups)
+    return judge(extraction.devices, extraction.ports, expected_groups, end_dummies=end_dummies)
 
 
-def check_cell(cell, magdir, expected_groups=None):
+def check_cell(cell, magdir, expected_groups=None, end_dummies=True):
     with tempfile.TemporaryDirectory(prefix=f"centroid_{cell}_") as workdir:
-        return check_ext(extract(cell, magdir, workdir), expected_groups)
+        return check_ext(extract(cell, magdir, workdir), expected_groups, end_dummies)
 
 
 def summary(cell, verdict):
@@ -362,6 +368,9 @@ def summary(cell, verdict):
         return f"FAIL {cell}: " + "; ".join(verdict.problems)
     groups = f"{verdict.groups} group" + ("" if verdict.groups == 1 else "s")
     spread = "no two groups of one kind" if verdict.spread is None else f"spread {verdict.spread:.1f} nm"
+    if not verdict.end_dummies:
+        rows = "1 row" if verdict.rows == 1 else f"{verdict.rows} rows"
+        return f"PASS {cell}: {groups}, {spread}, {rows} without dummies"
     rows = "1 row ends" if verdict.rows == 1 else f"{verdict.rows} rows end"
     return f"PASS {cell}: {groups}, {spread}, {rows} in dummies"
 
@@ -385,7 +394,8 @@ def main(argv=None):
             print(f"SKIP {name}: a guard ring has no devices to match")
             continue
         try:
-            verdict = check_cell(name, argv[1], expected_groups=len(primitive.counts))
+            verdict = check_cell(name, argv[1], expected_groups=len(primitive.counts),
+                                 end_dummies=primitive.dummies > 0)
             line = summary(name, verdict)
         except CentroidError as error:
             line = f"FAIL {name}: {error}"

@@ -10,9 +10,9 @@ import numpy
 from pistil import benches, block, link, params, schematic, spice
 
 # Where A1's output correction enters the loop, per block: the gate net of the
-# devices that carry it, the net their drains feed, and the groups whose
-# fingers they are.
-CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "groups": ("a1_pair",)}}
+# devices that carry it, the net their drains feed, and the primitive role whose
+# fingers they are. The splice finds the devices wherever the netlist draws them.
+CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "role": "a1_pair"}}
 
 JOINED = "a1_out"
 
@@ -49,17 +49,136 @@ def logical_lines(text):
 
 
 def piece_of(node, net):
-    """True for the net itself and for the pieces that RC extraction splits from it."""
+    """True for the net itself and for the pieces that RC extraction splits from it (NET__ and any suffix)."""
     node, net = node.lower(), net.lower()
-    return node == net or re.fullmatch(re.escape(net) + r"__\d+", node) is not None
+    return node == net or re.fullmatch(re.escape(net) + r"__.+", node) is not None
 
 
 def terminals(tokens):
-    """Split an X or M line into its nodes and its model, the last token before any parameter."""
-    names = [token for token in tokens[1:] if "=" not in token]
+    """Nodes, model and the model's position on an X or M line, the model being the last name before any parameter."""
+    names = []
+    for position, token in enumerate(tokens[1:], start=1):
+        if token.lower() == "params:":
+            break
+        if "=" not in token:
+            names.append((position, token))
     if len(names) < 2:
         raise LoopError(f"{tokens[0]}: no model or nodes")
-    return names[:-1], names[-1]
+    position, model = names[-1]
+    return [token for _, token in names[:-1]], model, position
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    start: int    # index of the .subckt line
+    end: int      # index of the .ends line
+    ports: list
+    tail: list    # header tokens after the ports
+
+
+def subcircuits(lines):
+    """Every subcircuit of a netlist by lower-case name, each name with all its definitions."""
+    found = {}
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if start is not None:
+                raise LoopError(f"subcircuit {lines[start].split()[1]} holds another .subckt before its .ends")
+            if len(words) < 2:
+                raise LoopError(f"a .subckt line with no name: {line[:60]!r}")
+            start = index
+        elif keyword.startswith(".ends"):
+            if start is None:
+                raise LoopError(f"an .ends with no .subckt before it: {line[:60]!r}")
+            header = lines[start].split()
+            ports = []
+            for token in header[2:]:
+                if "=" in token or token.lower() == "params:":
+                    break
+                ports.append(token)
+            circuit = Subcircuit(header[1], start, index, ports, header[2 + len(ports):])
+            found.setdefault(circuit.name.lower(), []).append(circuit)
+            start = None
+    if start is not None:
+        raise LoopError(f"subcircuit {lines[start].split()[1]} has no .ends")
+    return found
+
+
+def one(table, name):
+    definitions = table.get(name.lower(), [])
+    if len(definitions) != 1:
+        raise LoopError(f"expected one subcircuit {name}, found {len(definitions)}")
+    return definitions[0]
+
+
+def names_in(lines, circuit):
+    return {token.lower() for line in lines[circuit.start:circuit.end] for token in line.split()}
+
+
+@dataclass(frozen=True)
+class Move:
+    chain: tuple    # line index of each instance passed on the way down from the cell
+    line: int
+    position: int
+    name: str
+
+
+def carriers(lines, table, cell, gate, drain, models):
+    """Every device that carries the correction, found in the cell and in the subcircuits it instantiates.
+
+    A device counts when its model is one of models, its gate is on gate and
+    one of its channel terminals is on drain. An X line whose model is a
+    subcircuit of the netlist, and not one of models, is followed into that
+    subcircuit with its nodes mapped onto the ports. Inner nets of an instance
+    get the instance's path, so they never pass for a net of the cell.
+    """
+    moves = []
+
+    def visit(circuit, nets, chain, path, stack):
+        def net(node):
+            return nets.get(node.lower(), ".".join(path + [node]))
+
+        for index in range(circuit.start + 1, circuit.end):
+            line = lines[index]
+            if not line or line.startswith(("*", ".")):
+                continue
+            if not ELEMENT.match(line):
+                raise LoopError(f"unreadable line in {circuit.name}: {line[:60]!r}")
+            tokens = line.split()
+            if tokens[0][0].lower() not in "xm":
+                continue
+            nodes, model, _ = terminals(tokens)
+            name = ".".join(path + [tokens[0]])
+
+            if model.lower() in models:
+                if len(nodes) != 4:
+                    raise LoopError(f"{name}: a {model} needs 4 nodes, found {len(nodes)}")
+                if not piece_of(net(nodes[1]), gate):
+                    continue
+                on_drain = [position for position in (0, 2) if piece_of(net(nodes[position]), drain)]
+                if len(on_drain) == 2:
+                    raise LoopError(f"{name}: both channel terminals are on {drain}")
+                if on_drain:
+                    moves.append(Move(chain, index, 1 + on_drain[0], name))
+                continue
+
+            if tokens[0][0].lower() != "x" or model.lower() not in table:
+                continue
+            inner = one(table, model)
+            if inner.name.lower() in stack:
+                raise LoopError(f"{name}: subcircuit {inner.name} instantiates itself")
+            if len(nodes) != len(inner.ports):
+                raise LoopError(f"{name}: subcircuit {inner.name} has {len(inner.ports)} ports, "
+                                f"found {len(nodes)} nodes")
+            mapped = {port.lower(): net(node) for port, node in zip(inner.ports, nodes)}
+            visit(inner, mapped, chain + (index,), path + [tokens[0]], stack | {inner.name.lower()})
+
+    top = one(table, cell)
+    visit(top, {}, (), [], {top.name.lower()})
+    return moves
 
 
 @dataclass(frozen=True)
@@ -72,97 +191,90 @@ class Spliced:
 def splice(text, cell, gate, drain, count, models, joined=JOINED):
     """The cell's netlist with the drains that carry the correction moved to a node of their own.
 
-    A device counts when its model is one of models, its gate is on gate and
-    one of its channel terminals is on drain. The joined node and the drain net
-    become ports of the cell, so a bench can place the probe between them.
+    The joined node and the drain net become ports of the cell, so a bench can
+    place the probe between them. A device found inside an instance is moved in
+    a copy of its subcircuit that takes the joined node as one more port, and
+    only the instances on the way down use the copies, so other instances of
+    the same subcircuit stay as drawn.
     """
     if count < 1:
         raise LoopError(f"expected count must be 1 or more, got {count}")
     models = {model.lower() for model in models}
     lines = logical_lines(text)
-
-    starts = [index for index, line in enumerate(lines)
-              if line.lower().split()[:2] == [".subckt", cell.lower()]]
-    if len(starts) != 1:
-        raise LoopError(f"expected one subcircuit {cell}, found {len(starts)}")
-    start = starts[0]
-    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")]
-    if not ends:
-        raise LoopError(f"subcircuit {cell} has no .ends")
-    end = ends[0]
-    if any(lines[index].lower().startswith(".subckt") for index in range(start + 1, end)):
-        raise LoopError(f"subcircuit {cell} holds another .subckt before its .ends")
-
-    # Ports end at the first parameter or at ngspice's params: keyword
-    header = lines[start].split()
-    ports = []
-    for token in header[2:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        ports.append(token)
-    tail = header[2 + len(ports):]
-    if not ports:
+    table = subcircuits(lines)
+    top = one(table, cell)
+    if not top.ports:
         raise LoopError(f"subcircuit {cell} has no ports")
-    names = {token.lower() for line in lines[start:end] for token in line.split()}
-    if joined.lower() in names:
+    if joined.lower() in names_in(lines, top):
         raise LoopError(f"subcircuit {cell} already uses the name {joined}")
 
     # The probe lands on the drain net itself, so RC pieces alone will not do
-    if drain.lower() not in names:
+    if drain.lower() not in names_in(lines, top):
         raise LoopError(f"subcircuit {cell} has no node named {drain}, only pieces of it or none")
 
-    moved = []
-    body = []
-    for line in lines[start + 1:end]:
-        if not line or line.startswith("*"):
-            body.append(line)
-            continue
-        if line.startswith("."):
-            body.append(line)
-            continue
-        if not ELEMENT.match(line):
-            raise LoopError(f"unreadable line in {cell}: {line[:60]!r}")
-        tokens = line.split()
-        if tokens[0][0].lower() not in "xm":
-            body.append(line)
-            continue
-        nodes, model = terminals(tokens)
-        if model.lower() not in models:
-            body.append(line)
-            continue
-        if len(nodes) != 4:
-            raise LoopError(f"{tokens[0]}: a {model} needs 4 nodes, found {len(nodes)}")
-        if not piece_of(nodes[1], gate):
-            body.append(line)
-            continue
-        on_drain = [position for position in (0, 2) if piece_of(nodes[position], drain)]
-        if not on_drain:
-            body.append(line)
-            continue
-        if len(on_drain) == 2:
-            raise LoopError(f"{tokens[0]}: both channel terminals are on {drain}")
-        position = 1 + on_drain[0]
-        tokens[position] = joined
-        moved.append(tokens[0])
-        body.append(" ".join(tokens))
+    moves = carriers(lines, table, cell, gate, drain, models)
+    if len(moves) != count:
+        found = ", ".join(move.name for move in moves) if moves else "none"
+        raise LoopError(f"expected {count} drains on {drain} with gate {gate} in {cell}, found {len(moves)} ({found})")
 
-    if len(moved) != count:
-        found = ", ".join(moved) if moved else "none"
-        raise LoopError(f"expected {count} drains on {drain} with gate {gate} in {cell}, found {len(moved)} ({found})")
+    taken = set(table)
+    copies = []
 
-    new_ports = ports + [joined] + ([] if any(port.lower() == drain.lower() for port in ports) else [drain])
-    new_header = " ".join([header[0], header[1], *new_ports, *tail])
-    spliced = lines[:start] + [new_header] + body + lines[end:]
-    return Spliced("\n".join(spliced) + "\n", new_ports, moved)
+    def fresh(base):
+        for suffix in [""] + [f"_{number}" for number in range(2, len(taken) + 3)]:
+            if (base + suffix).lower() not in taken:
+                taken.add((base + suffix).lower())
+                return base + suffix
+        raise LoopError(f"no free name for a copy of {base}")
+
+    def rewrite(circuit, chain, name, ports):
+        body = []
+        for index in range(circuit.start + 1, circuit.end):
+            line = lines[index]
+            here = [move for move in moves if move.chain == chain and move.line == index]
+            below = [move for move in moves if move.chain[:len(chain) + 1] == chain + (index,)]
+            if here:
+                tokens = line.split()
+                tokens[here[0].position] = joined
+                line = " ".join(tokens)
+            elif below:
+                tokens = line.split()
+                _, model, position = terminals(tokens)
+                inner = one(table, model)
+                if joined.lower() in names_in(lines, inner):
+                    raise LoopError(f"subcircuit {inner.name} already uses the name {joined}")
+                copy = fresh(f"{inner.name}_{joined}")
+                copies.append(rewrite(inner, chain + (index,), copy, inner.ports + [joined]))
+                line = " ".join(tokens[:position] + [joined, copy] + tokens[position + 1:])
+            body.append(line)
+        header = lines[circuit.start].split()
+        ends = lines[circuit.end].split()
+        if len(ends) > 1:
+            ends[1] = name
+        return [" ".join([header[0], name, *ports, *circuit.tail])] + body + [" ".join(ends)]
+
+    new_ports = top.ports + [joined] + ([] if any(port.lower() == drain.lower() for port in top.ports) else [drain])
+    rewritten = rewrite(top, (), top.name, new_ports)
+    spliced = lines[:top.start] + rewritten + [line for copy in copies for line in [""] + copy] + lines[top.end + 1:]
+    return Spliced("\n".join(spliced) + "\n", new_ports, [move.name for move in moves])
 
 
-def expected(design):
-    """Gate net, drain net and finger count of the devices that carry A1's output correction."""
+def expected(design, primitives):
+    """Gate net, drain net, finger count and models of the devices that carry A1's output correction.
+
+    The count is the fingers per side of the pair primitive that the block's
+    role of that name draws.
+    """
     if design.name not in CORRECTION:
         raise LoopError(f"no correction path is known for block {design.name}")
     path = CORRECTION[design.name]
-    groups = [design.groups[name] for name in path["groups"]]
-    return path["gate"], path["drain"], sum(group.fingers for group in groups), {group.model for group in groups}
+    role = path["role"]
+    if role not in design.primitives:
+        raise LoopError(f"{design.name}: no primitive role {role}")
+    primitive = primitives[design.primitives[role]]
+    if primitive.kind != "pair":
+        raise LoopError(f"{design.name}: {role} must be a pair, but {primitive.name} is a {primitive.kind}")
+    return path["gate"], path["drain"], primitive.fingers, {primitive.model}
 
 
 # MARGINS
@@ -285,7 +397,8 @@ def main(argv=None):
     parser.add_argument("links", type=Path, help="link values (TOML)")
     arguments = parser.parse_args(argv)
     try:
-        design = block.load(arguments.block, params.load(arguments.primitives))
+        primitives = params.load(arguments.primitives)
+        design = block.load(arguments.block, primitives)
         links = link.load(arguments.links)
         if design.link not in links:
             raise LoopError(f"{arguments.links}: no link named {design.link!r}")
@@ -299,7 +412,7 @@ def main(argv=None):
         if not header.is_file():
             raise LoopError(f"no header at {header}")
 
-        gate, drain, count, models = expected(design)
+        gate, drain, count, models = expected(design, primitives)
         spliced = splice(text, design.name, gate, drain, count, models)
         (folder / "spliced.spice").write_text(spliced.text)
         text = deck(design.name, spliced.ports, header.resolve(), (folder / "spliced.spice").resolve(),

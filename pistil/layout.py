@@ -185,6 +185,7 @@ FINGER_NETS = {
     "pair": {"A": ("g1", "s", "d1"), "B": ("g2", "s", "d2")},
     "mirror": {"R": ("ref", "s", "ref"), "O": ("ref", "s", "out"), "Q": ("ref", "s", "out2")},
     "cascode": {"G": ("g", "s", "mid"), "C": ("g_cas", "mid", "d")},
+    "array": {"A": ("g", "s", "d")},
 }
 
 # Nets inside a cell that have no port

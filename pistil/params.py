@@ -17,10 +17,15 @@ DEVICES = {
 }
 
 # Device types that each kind accepts
-KIND_TYPES = {"pair": ("n", "p"), "mirror": ("n", "p"), "cascode": ("n", "p"), "cap_array": ("cap",),
-              "res_string": ("res",)}
+KIND_TYPES = {"pair": ("n", "p"), "mirror": ("n", "p"), "cascode": ("n", "p"), "array": ("n", "p"),
+              "cap_array": ("cap",), "res_string": ("res",)}
+
+TRANSISTOR_KINDS = ("pair", "mirror", "cascode", "array")
 
 RINGS = ("p", "n")
+
+# Kinds that may leave out the end dummies, because a lone filter capacitor matches nothing
+KINDS_WITHOUT_DUMMIES = ("cap_array",)
 
 # Pattern letters of each kind's matched devices
 MIRROR_OUTPUTS = ("O", "Q")
@@ -60,6 +65,8 @@ class Primitive:
             return ("ref", "out", "out2", "s", "b") if self.out2_fingers else ("ref", "out", "s", "b")
         if self.kind == "cascode":
             return ("d", "g_cas", "g", "s", "b")
+        if self.kind == "array":
+            return ("d", "g", "s", "b")
         if self.kind == "cap_array":
             return tuple(f"top{index}" for index in range(1, len(self.units) + 1)) + ("bottom", "b")
         if self.kind == "res_string":
@@ -82,6 +89,8 @@ class Primitive:
             return counts
         if self.kind == "cascode":
             return {"G": self.fingers, "C": self.fingers}
+        if self.kind == "array":
+            return {"A": self.fingers}
         if self.kind == "cap_array":
             return {placement.group_letter(index): count for index, count in enumerate(self.units)}
         if self.kind == "res_string":
@@ -108,7 +117,7 @@ class ParameterSet:
         """Distinct (device, w, l) over the set, for the operating-point sweep."""
         sizes = set()
         for primitive in self.primitives.values():
-            if primitive.kind in ("pair", "mirror", "cascode"):
+            if primitive.kind in TRANSISTOR_KINDS:
                 sizes.add((primitive.device, primitive.w, primitive.l))
             if primitive.kind == "cascode":
                 sizes.add((primitive.device, primitive.w, primitive.l_cascode))
@@ -121,6 +130,7 @@ FIELDS = {
                "rows": int, "dummies": int, "ring": str},
     "cascode": {"device": str, "w": float, "l": float, "l_cascode": float, "fingers": int, "rows": int,
                 "dummies": int, "ring": str},
+    "array": {"device": str, "w": float, "l": float, "fingers": int, "rows": int, "dummies": int, "ring": str},
     "cap_array": {"device": str, "w": float, "l": float, "units": list, "rows": int, "dummies": int, "ring": str},
     "res_string": {"device": str, "l": float, "segments": int, "strings": int, "dummies": int, "ring": str},
     "guard_ring": {"ring": str, "inner_width": float, "inner_height": float},
@@ -191,7 +201,9 @@ def _primitive(name, table):
             raise ParameterError(f"{name}.units: every capacitor needs 1 unit or more, got {list(values['units'])}")
     if values.get("strings", 1) > MAX_GROUPS:
         raise ParameterError(f"{name}.strings: expected 1 to {MAX_GROUPS} strings, got {values['strings']}")
-    if "dummies" in values and values["dummies"] < 1:
+    if "dummies" in values and values["dummies"] < 0:
+        raise ParameterError(f"{name}.dummies: must be 0 or more, got {values['dummies']}")
+    if "dummies" in values and values["dummies"] < 1 and kind not in KINDS_WITHOUT_DUMMIES:
         raise ParameterError(f"{name}.dummies: every row needs a dummy at each end, got {values['dummies']}")
 
     if "device" in values:
@@ -214,7 +226,7 @@ def _primitive(name, table):
 
     if kind == "pair" and values["fingers"] % values["rows"]:
         raise ParameterError(f"{name}: {values['fingers']} fingers do not split evenly over {values['rows']} rows")
-    if kind == "cascode" and values["fingers"] % values["rows"]:
+    if kind in ("cascode", "array") and values["fingers"] % values["rows"]:
         raise ParameterError(f"{name}: {values['fingers']} fingers do not split evenly over {values['rows']} rows")
     if kind == "mirror":
         total = values["ref_fingers"] + values["out_fingers"] + values["out2_fingers"]

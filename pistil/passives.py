@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from functools import reduce
 from pathlib import Path
@@ -18,6 +19,13 @@ METAL5_WIDTH = 320
 METAL5_ENCLOSURE = 24
 VIA2 = 80
 LANDING = 160         # met2 pad under via2, over via1
+VIA3 = 64
+
+# Port pads, in one column left of the ring, in internal units
+PAD = 200             # met3 square that the block's channel wires reach
+PAD_CLEARANCE = 160   # from the ring's outer edge
+PAD_PITCH = 400       # least distance between pad centres
+ROUTE_WIRE = 80       # met2 and met3 from a resistor port out to its pad
 
 # Resistor string, in internal units
 SEGMENT_PITCH = 166   # the generator's own pitch for an nx array
@@ -64,10 +72,63 @@ def ring_landing(drawing, x, y):
     contact(drawing, "via2", x, y, VIA2)
 
 
-def label_ports(drawing, primitive, boxes):
+def pad_rect(outer, y):
+    """Pad centred at height y in the column left of the ring."""
+    x2 = outer.x1 - PAD_CLEARANCE
+    return Rect(x2 - PAD, y - PAD // 2, x2, y + PAD // 2)
+
+
+def stack_to_metal5(drawing, pad):
+    """Met3 pad with a via3 and a via4 on it, up to a met5 landing."""
+    drawing.paint("metal3", pad.x1, pad.y1, pad.x2, pad.y2)
+    contact(drawing, "via3", pad.cx, (pad.y1 + pad.y2) // 2, VIA3)
+    contact(drawing, "via4", pad.cx, (pad.y1 + pad.y2) // 2, VIA4)
+    contact(drawing, "metal5", pad.cx, (pad.y1 + pad.y2) // 2, METAL5_WIDTH)
+
+
+def label_ports(drawing, primitive, pads, outer):
+    """Pads of every port but b, and b on the ring's left side clear of every pad."""
+    heights = sorted((rect.y1 + rect.y2) // 2 for _, rect in pads.values())
+    if any(upper - lower < PAD_PITCH for lower, upper in zip(heights, heights[1:])):
+        raise ValueError(f"{primitive.name}: port pads closer than {PAD_PITCH} apart at {heights}")
+
+    # A wire that leaves b to the left must pass the pad column between pads.
+    half = RING_TAP // 2
+    candidates = [outer.y1 + half] + [height + PAD_PITCH for height in heights]
+    free = [y for y in candidates
+            if y + half <= outer.y2 and all(abs(y - height) >= PAD_PITCH for height in heights)]
+    if not free:
+        raise ValueError(f"{primitive.name}: no height on the ring's left side is clear of the pads at {heights}")
+    boxes = dict(pads)
+    boxes["b"] = ("metal1", Rect(outer.x1, free[0] - half, outer.x1 + RING_TAP, free[0] + half))
     for index, net in enumerate(primitive.ports, start=1):
         layer, rect = boxes[net]
+        if net != "b":
+            drawing.paint(layer, rect.x1, rect.y1, rect.x2, rect.y2)
         drawing.label(net, layer, rect, index)
+
+
+@dataclass(frozen=True)
+class Pad:
+    layer: str
+    rect: Rect       # internal units, in the cell's own coordinates
+
+
+LABEL = re.compile(r"^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$", re.MULTILINE)
+
+
+def port_pads(primitive, magdir):
+    """Pad of every port but b, from the labels of the saved cell: {net: Pad}, in port order."""
+    path = Path(magdir) / f"{primitive.name}.mag"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no built cell")
+    found = {}
+    for layer, x1, y1, x2, y2, net in LABEL.findall(path.read_text()):
+        found[net] = Pad(layer, Rect(int(x1), int(y1), int(x2), int(y2)))
+    missing = [net for net in primitive.ports if net != "b" and net not in found]
+    if missing:
+        raise ValueError(f"{path}: no label for {', '.join(missing)}")
+    return {net: found[net] for net in primitive.ports if net != "b"}
 
 
 # CAPACITOR ARRAY
@@ -105,11 +166,11 @@ def capacitor_unit(primitive, magdir):
 
 
 def capacitor_core(rows, dummies):
-    """Pattern letters of the 2 x 2 core, which is the one arrangement routed here."""
-    core = [row[dummies:-dummies] for row in rows[dummies:-dummies]]
+    """Pattern letters of the 2 x 2 core of two cross-coupled capacitors."""
+    core = [row[dummies:len(row) - dummies] for row in rows[dummies:len(rows) - dummies]]
     if len(core) != 2 or any(len(row) != 2 for row in core) or core[0][0] != core[1][1] \
             or core[0][1] != core[1][0] or core[0][0] == core[0][1]:
-        raise ValueError(f"cap_array routing is drawn for two capacitors of two units each, "
+        raise ValueError(f"cap_array routing is drawn for one capacitor, or for two capacitors of two units each "
                          f"cross-coupled in a 2 x 2 core; the pattern is {rows}")
     return core
 
@@ -140,22 +201,19 @@ def tie_outward(drawing, plate, direction, neighbour, outer):
         drawing.paint("metal3", edge, y - stub, end, y + stub)
 
 
-def draw_capacitors(primitive, magdir):
-    drawing = Drawing()
-    unit = capacitor_unit(primitive, magdir)
-    rows = placement.rows_for(primitive)
-    dummies = primitive.dummies
-    core = capacitor_core(rows, dummies)
+def place_units(drawing, unit, rows, gap_after, mirrored):
+    """Every unit on a grid, its bottom plate at the grid slot; gap_after(index, count) spaces rows and columns.
+
+    Units in the left half are mirrored when mirrored is set. Returns {(row, column): (letter, unit)}.
+    """
     columns = len(rows[0])
     width = unit.bottom.x2 - unit.bottom.x1
     height = unit.bottom.y2 - unit.bottom.y1
 
-    # Units on a grid, the left half mirrored so that every top plate faces
-    # the array's vertical centre line.
     def edges(count, size):
         starts = [0]
         for index in range(1, count):
-            starts.append(starts[-1] + size + (CROSSING_GAP if index == count // 2 else UNIT_GAP))
+            starts.append(starts[-1] + size + gap_after(index, count))
         return starts
 
     lefts = edges(columns, width)
@@ -163,12 +221,57 @@ def draw_capacitors(primitive, magdir):
     placed = {}
     for row_index, labels in enumerate(rows):
         for column, letter in enumerate(labels):
-            flip = column < columns // 2
+            flip = mirrored and column < columns // 2
             shape = unit.flipped() if flip else unit
             left, bottom = lefts[column], bottoms[row_index]
             x, y = left - shape.bottom.x1, bottom - shape.bottom.y1
             place(drawing, unit.name, x, y, f"C{row_index}_{column}_{letter}", flip)
             placed[row_index, column] = (letter, shape.moved(x, y))
+    return placed
+
+
+def ring_round(drawing, primitive, placed):
+    array = bounds([shape.bottom for _, shape in placed.values()])
+    inner = Rect(array.x1 - RING_CLEARANCE, array.y1 - RING_CLEARANCE,
+                 array.x2 + RING_CLEARANCE, array.y2 + RING_CLEARANCE)
+    return draw_ring(drawing, primitive.ring, inner.x1, inner.y1, inner.x2, inner.y2)
+
+
+def tie_dummies(drawing, placed, rows, outer):
+    """Each dummy's top plate to its bottom plate, then outward to the next dummy or the ring."""
+    columns = len(rows[0])
+    half = PLATE_WIRE // 2
+    steps = {"up": (-1, 0), "down": (1, 0), "left": (0, -1), "right": (0, 1)}
+    for (row_index, column), (letter, shape) in placed.items():
+        if letter != placement.DUMMY:
+            continue
+        middle = (shape.top.y1 + shape.top.y2) // 2
+        far = shape.strip.x2 if shape.strip.x1 > shape.top.x2 else shape.strip.x1
+        drawing.paint("metal4", shape.top.cx, middle - half, far, middle + half)
+
+        depth = {"up": row_index, "down": len(rows) - 1 - row_index, "left": column, "right": columns - 1 - column}
+        direction = min(steps, key=lambda side: depth[side])
+        neighbour = placed.get((row_index + steps[direction][0], column + steps[direction][1]))
+        tie_outward(drawing, shape.bottom, direction, neighbour[1].bottom if neighbour else None, outer)
+
+
+def draw_capacitors(primitive, magdir):
+    unit = capacitor_unit(primitive, magdir)
+    if len(primitive.units) == 1:
+        return draw_single_capacitor(primitive, unit)
+    return draw_cross_coupled(primitive, unit)
+
+
+def draw_cross_coupled(primitive, unit):
+    drawing = Drawing()
+    rows = placement.rows_for(primitive)
+    dummies = primitive.dummies
+    core = capacitor_core(rows, dummies)
+
+    # Units on a grid, the left half mirrored so that every top plate faces
+    # the array's vertical centre line.
+    placed = place_units(drawing, unit, rows, lambda index, count: CROSSING_GAP if index == count // 2 else UNIT_GAP,
+                         mirrored=True)
 
     first = dummies
     upper_left = placed[first, first][1]
@@ -225,34 +328,95 @@ def draw_capacitors(primitive, magdir):
     for rect in bridges:
         drawing.paint("metal3", rect.x1, rect.y1, rect.x2, rect.y2)
 
-    # Ring round the array
-    array = bounds([shape.bottom for _, shape in placed.values()])
-    inner = Rect(array.x1 - RING_CLEARANCE, array.y1 - RING_CLEARANCE,
-                 array.x2 + RING_CLEARANCE, array.y2 + RING_CLEARANCE)
-    outer = draw_ring(drawing, primitive.ring, inner.x1, inner.y1, inner.x2, inner.y2)
+    outer = ring_round(drawing, primitive, placed)
+    tie_dummies(drawing, placed, rows, outer)
 
-    # Dummies: top plate to bottom plate, then outward to the next dummy or the ring
-    steps = {"up": (-1, 0), "down": (1, 0), "left": (0, -1), "right": (0, 1)}
-    for (row_index, column), (letter, shape) in placed.items():
-        if letter != placement.DUMMY:
-            continue
-        middle = (shape.top.y1 + shape.top.y2) // 2
-        far = shape.strip.x2 if shape.strip.x1 > shape.top.x2 else shape.strip.x1
-        drawing.paint("metal4", shape.top.cx, middle - half, far, middle + half)
+    # PADS
+    # The two top plates leave from the two left-hand units of the core, which
+    # mirror each other about the core's horizontal centre line, and so does
+    # everything of the bottom net. Each climbs on a via4 at its plate's centre
+    # and runs left on met5 over the units and the ring to a via4 and via3
+    # stack on its pad. The bottom net leaves on met3 from the left bridge,
+    # along that centre line between the two dummies.
+    pads = {}
+    for shape in (upper_left, lower_left):
+        y = (shape.top.y1 + shape.top.y2) // 2
+        pad = pad_rect(outer, y)
+        stack_to_metal5(drawing, pad)
+        contact(drawing, "via4", shape.top.cx, y, VIA4)
+        drawing.paint("metal5", pad.cx - METAL5_WIDTH // 2, y - METAL5_WIDTH // 2,
+                      shape.top.cx + METAL5_WIDTH // 2, y + METAL5_WIDTH // 2)
+        letter = core[0][0] if shape is upper_left else core[1][0]
+        pads[nets[letter]] = ("metal3", pad)
 
-        depth = {"up": row_index, "down": len(rows) - 1 - row_index, "left": column, "right": columns - 1 - column}
-        direction = min(steps, key=lambda side: depth[side])
-        neighbour = placed.get((row_index + steps[direction][0], column + steps[direction][1]))
-        tie_outward(drawing, shape.bottom, direction, neighbour[1].bottom if neighbour else None, outer)
+    pad = pad_rect(outer, centre_y)
+    drawing.paint("metal3", pad.x1, centre_y - PAD // 2, bridges[2].x2, centre_y + PAD // 2)
+    pads["bottom"] = ("metal3", pad)
 
-    corner = Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP)
-    boxes = {
-        nets[core[0][0]]: ("metal4", across[1]),
-        nets[core[0][1]]: ("metal4", down[2]),
-        "bottom": ("metal3", bridges[0]),
-        "b": ("metal1", corner),
-    }
-    label_ports(drawing, primitive, boxes)
+    label_ports(drawing, primitive, pads, outer)
+    return drawing.tcl()
+
+
+def draw_single_capacitor(primitive, unit):
+    """One capacitor over rows x columns: top plates joined on met4, bottom plates on met3."""
+    drawing = Drawing()
+    rows = placement.rows_for(primitive)
+    dummies = primitive.dummies
+    placed = place_units(drawing, unit, rows, lambda index, count: UNIT_GAP, mirrored=False)
+    core_rows = range(dummies, len(rows) - dummies)
+    core_columns = range(dummies, len(rows[0]) - dummies)
+    if any(placed[row, column][0] == placement.DUMMY for row in core_rows for column in core_columns):
+        raise ValueError(f"cap_array: a dummy inside the core of {rows}")
+    half = PLATE_WIRE // 2
+
+    def shape(row, column):
+        return placed[row, column][1]
+
+    first_row, last_row = core_rows[0], core_rows[-1]
+    first_column, last_column = core_columns[0], core_columns[-1]
+
+    # Top plates: a met4 bus in the gap above the core, a met4 link down each
+    # column over the plates. The generator's bottom-plate strips stop short
+    # of the plate edges, so the gaps between rows are clear on met4.
+    bus_y = shape(first_row, first_column).bottom.y2 + UNIT_GAP // 2
+    for column in core_columns:
+        top = shape(first_row, column).top
+        lowest = shape(last_row, column).top
+        drawing.paint("metal4", top.cx - BOTTOM_WIRE // 2, lowest.y1, top.cx + BOTTOM_WIRE // 2, bus_y + half)
+
+    # Bottom plates: met3 bridges between neighbours along each row, and
+    # between rows at the plates' far side from the top-plate links.
+    for row in core_rows:
+        for column in core_columns[:-1]:
+            left, right = shape(row, column).bottom, shape(row, column + 1).bottom
+            middle = (left.y1 + left.y2) // 2
+            drawing.paint("metal3", left.x2, middle - BOTTOM_WIRE // 2, right.x1, middle + BOTTOM_WIRE // 2)
+    for row in core_rows[:-1]:
+        for column in core_columns:
+            upper, lower = shape(row, column).bottom, shape(row + 1, column).bottom
+            drawing.paint("metal3", upper.x2 - BOTTOM_WIRE, lower.y2, upper.x2, upper.y1)
+
+    outer = ring_round(drawing, primitive, placed)
+    tie_dummies(drawing, placed, rows, outer)
+
+    # PADS
+    # The top bus runs on left over the dummies and the ring to a via3 on its
+    # pad. The bottom net drops from the lower-left plate into the gap below
+    # the core and runs left on met3 in the middle of that gap.
+    pads = {}
+    pad = pad_rect(outer, bus_y)
+    drawing.paint("metal4", pad.cx - half, bus_y - half, shape(first_row, last_column).top.cx, bus_y + half)
+    contact(drawing, "via3", pad.cx, bus_y, VIA3)
+    pads["top1"] = ("metal3", pad)
+
+    corner = shape(last_row, first_column).bottom
+    bottom_y = corner.y1 - UNIT_GAP // 2
+    pad = pad_rect(outer, bottom_y)
+    drawing.paint("metal3", corner.x1, bottom_y - half, corner.x1 + BOTTOM_WIRE, corner.y1)
+    drawing.paint("metal3", pad.cx, bottom_y - half, corner.x1 + BOTTOM_WIRE, bottom_y + half)
+    pads["bottom"] = ("metal3", pad)
+
+    label_ports(drawing, primitive, pads, outer)
     return drawing.tcl()
 
 
@@ -340,7 +504,7 @@ def draw_resistors(primitive, magdir):
                       (right.x1 + right.x2) // 2 + half, track[end] + LINK_WIRE)
 
     # Port legs, as long as a link's legs
-    boxes = {}
+    heads = {}
     for index in range(primitive.strings):
         letter = placement.group_letter(index)
         first, last, end = ends[letter]
@@ -352,7 +516,7 @@ def draw_resistors(primitive, magdir):
             else:
                 leg = Rect(x - half, track["bottom"], x + half, rect.y2)
             drawing.paint("metal1", leg.x1, leg.y1, leg.x2, leg.y2)
-            boxes[net] = ("metal1", leg)
+            heads[net] = (column, side, rect)
 
     # Ring, with each dummy's heads run out to it
     inner = Rect(segment.body.x1 - RING_CLEARANCE, track["bottom"] - RING_CLEARANCE,
@@ -366,9 +530,44 @@ def draw_resistors(primitive, magdir):
         drawing.paint("metal1", x - half, segment.top.y1, x + half, inner.y2 + RING_TAP // 2)
         drawing.paint("metal1", x - half, inner.y1 - RING_TAP // 2, x + half, segment.bottom.y2)
 
-    boxes["b"] = ("metal1", Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP))
-    label_ports(drawing, primitive, boxes)
+    pads = {}
+    for net, height in pad_heights(primitive, heads, segment).items():
+        column, side, rect = heads[net]
+        pads[net] = ("metal3", route_to_pad(drawing, rect, height, outer))
+    label_ports(drawing, primitive, pads, outer)
     return drawing.tcl()
+
+
+def pad_heights(primitive, heads, segment):
+    """Height of each port's pad: lower-end ports above the lower heads, upper-end ports below the upper heads.
+
+    Heights climb from left to right at the lower end and fall from left to
+    right at the upper end, so no port's met3 crosses another port's met2.
+    """
+    heights = {}
+    lower = sorted((column, net) for net, (column, side, _) in heads.items() if side == "bottom")
+    upper = sorted((column, net) for net, (column, side, _) in heads.items() if side == "top")
+    for order, (_, net) in enumerate(lower, start=1):
+        heights[net] = segment.bottom.y2 + order * PAD_PITCH
+    for order, (_, net) in enumerate(upper, start=1):
+        heights[net] = segment.top.y1 - order * PAD_PITCH
+    if lower and upper and heights[lower[-1][1]] + PAD_PITCH > heights[upper[-1][1]]:
+        raise ValueError(f"{primitive.name}: segments of {primitive.l:g} um are too short for "
+                         f"{len(heads)} port pads {PAD_PITCH} apart")
+    return heights
+
+
+def route_to_pad(drawing, head, height, outer):
+    """Via1 on a port's head, met2 along its segment to the given height, met3 left to the pad."""
+    x = (head.x1 + head.x2) // 2
+    y = (head.y1 + head.y2) // 2
+    half = ROUTE_WIRE // 2
+    contact(drawing, "via1", x, y, WIRE)
+    drawing.paint("metal2", x - WIRE // 2, y, x + WIRE // 2, height)
+    contact(drawing, "via2", x, height, VIA2)
+    pad = pad_rect(outer, height)
+    drawing.paint("metal3", pad.cx, height - half, x + half, height + half)
+    return pad
 
 
 def primitive_script(primitive, magdir):

@@ -93,6 +93,12 @@ def cascode_rows(fingers, rows, dummies):
     return [[relabel[label] for label in row] for row in pair_rows(fingers, rows, dummies)]
 
 
+def array_rows(fingers, rows, dummies):
+    """One group of identical fingers, split evenly over the rows, dummies at both ends of each."""
+    per_row = fingers // rows
+    return [[DUMMY] * dummies + ["A"] * per_row + [DUMMY] * dummies for _ in range(rows)]
+
+
 def capacitor_rows(units, rows, dummies):
     """Capacitor units point-symmetric in the core, framed by a ring of dummy units."""
     counts = {group_letter(index): count for index, count in enumerate(units)}
@@ -123,6 +129,8 @@ def rows_for(primitive):
                            primitive.out2_fingers)
     if primitive.kind == "cascode":
         return cascode_rows(primitive.fingers, primitive.rows, primitive.dummies)
+    if primitive.kind == "array":
+        return array_rows(primitive.fingers, primitive.rows, primitive.dummies)
     if primitive.kind == "cap_array":
         return capacitor_rows(primitive.units, primitive.rows, primitive.dummies)
     if primitive.kind == "res_string":

@@ -6,9 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from pistil import layout, params
+from pistil import block, block_layout, layout, params
 
 ROOT = Path(__file__).resolve().parent.parent
+BLOCK = ROOT / "params" / "oscillator_core.toml"
 
 # Kit init plus a single solver thread and a fixed seed
 SPICEINIT = """\
@@ -86,3 +87,70 @@ def primitive_layouts(tmp_path_factory):
     for name in parameter_set.primitives:
         layout.build(parameter_set[name], root / "mag", root / "gds")
     return root
+
+
+@pytest.fixture(scope="session")
+def drawn_block(primitive_layouts, tmp_path_factory):
+    """The oscillator core laid out from the current sources: the folder that holds cells/, mag/ and gds/.
+
+    The primitive cells are copied in, because the block's own cell is written beside them.
+    """
+    root = tmp_path_factory.mktemp("block")
+    parameter_set = params.load(ROOT / "params" / "primitives.toml")
+    design = block.load(BLOCK, parameter_set)
+    netlist = root / "cells" / f"{design.name}.spice"
+    netlist.parent.mkdir()
+    netlist.write_text(block.render(design, parameter_set))
+    shutil.copytree(primitive_layouts / "mag", root / "mag")
+    block_layout.build(BLOCK, netlist, root / "mag", root / "gds")
+    return root
+
+
+@pytest.fixture(scope="session")
+def signoff_extract():
+    """Run `signoff extract` on one cell of a signoff configuration, drawn and rendered elsewhere.
+
+    The scratch configuration takes the limits file and the cell's parasitics from
+    signoff/CONFIG.toml and names both views by absolute path. signoff runs from
+    the folder, so nothing it writes lands in the repository. Returns the netlist.
+    """
+    def extract(config, cell, gds, netlist, folder, parasitics=None):
+        program = shutil.which("signoff")
+        if program is None:
+            pytest.fail("signoff is not on PATH")
+        settings = params.read_toml(ROOT / "signoff" / f"{config}.toml")
+        entries = [entry for entry in settings.get("cell", []) if entry.get("name") == cell]
+        if parasitics is None:
+            parasitics = (entries[0] if entries else {}).get("parasitics",
+                                                             settings.get("library", {}).get("parasitics"))
+
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f'include = "{ROOT / settings["include"]}"', "", "[[cell]]", f'name = "{cell}"',
+                 f'layout = "{gds}"', f'schematic = "{netlist}"']
+        if parasitics:
+            lines.append(f'parasitics = "{parasitics}"')
+        (folder / f"{cell}.toml").write_text("\n".join(lines) + "\n")
+        try:
+            result = subprocess.run([program, "extract", f"{cell}.toml", cell], cwd=folder, capture_output=True,
+                                    text=True, timeout=600, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            pytest.fail(f"signoff extract {cell} ran past 600 s")
+        output = result.stdout + result.stderr
+        extracted = folder / "build" / "extracted" / f"{cell}.spice"
+        assert result.returncode == 0, f"signoff extract {cell} exited {result.returncode}:\n{output[-2000:]}"
+        assert extracted.is_file(), f"signoff extract {cell} wrote no netlist:\n{output[-2000:]}"
+        return extracted
+
+    return extract
+
+
+@pytest.fixture(scope="session")
+def extracted_block(drawn_block, signoff_extract, tmp_path_factory):
+    """The drawn oscillator core as `signoff extract` writes it, with resistance.
+
+    The sign-off configuration extracts capacitance only, but the splice must
+    also find A1's drains among the pieces of an RC netlist (design review R12).
+    """
+    return signoff_extract("oscillator_core", "oscillator_core", drawn_block / "gds" / "oscillator_core.gds",
+                           drawn_block / "cells" / "oscillator_core.spice", tmp_path_factory.mktemp("extracted_block"),
+                           parasitics="rc")

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import re
 import subprocess
 import sys
@@ -14,27 +15,50 @@ CASES = Path(__file__).resolve().parent / "cases" / "block"
 SIZING = ROOT / "params" / "oscillator_core.toml"
 PRIMITIVES = params.load(ROOT / "params" / "primitives.toml")
 DESIGN = block.load(SIZING, PRIMITIVES)
+ROLES = block.STRUCTURE["oscillator_core"]
 
 PORTS = ("tank_p", "tank_n", "ibias", "vcm_ref", "avdd", "avss")
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
+KIT_MODELS = {device["model"] for device in params.DEVICES.values()}
+SMALLEST = repr(math.ulp(0.0))    # least positive float, 5e-324
 
-# Nets of every finger or unit in each group, in d g s b order for a transistor
-CONNECTIONS = {
-    "load": [("tank_p", "pgate", "avdd", "avdd"), ("tank_n", "pgate", "avdd", "avdd")],
-    "diode": [("pgate", "pgate", "avdd", "avdd")],
-    "a1_pair": [("avdd", "cm_sense", "a1_tail", "avss"), ("pgate", "vcm_ref", "a1_tail", "avss")],
-    "a1_tail": [("a1_tail", "a1_bias", "avss", "avss")],
-    "bypass": [("tank_p", "cm_sense"), ("tank_n", "cm_sense")],
-    "filter": [("cm_sense", "vcm_ref")],
+# Primitive of each role as params/primitives.toml sizes it, with its fingers,
+# units or segments by pattern letter
+Part = namedtuple("Part", "primitive kind device w l counts")
+PARTS = {
+    "pair": Part("pair_nmos", "pair", "nfet_g5v0d10v5", 5.0, 1.0, {"A": 4, "B": 4}),
+    "tail": Part("mirror_nmos", "mirror", "nfet_g5v0d10v5", 4.0, 4.0, {"R": 2, "O": 18}),
+    "loads": Part("mirror_pmos", "mirror", "pfet_g5v0d10v5", 5.0, 2.0, {"R": 1, "O": 2, "Q": 2}),
+    "a1_pair": Part("a1_pair", "pair", "nfet_g5v0d10v5", 4.0, 2.0, {"A": 2, "B": 2}),
+    "a1_tail": Part("a1_tail", "array", "nfet_g5v0d10v5", 4.0, 4.0, {"A": 9}),
+    "bias_resistor": Part("bias_resistor", "res_string", "res_xhigh_po_0p35", 0.0, 40.0, {"A": 1}),
+    "bias_cap": Part("bias_cap", "cap_array", "cap_mim_m3_1", 25.0, 25.0, {"A": 2}),
+    "sense": Part("res_string", "res_string", "res_xhigh_po_0p35", 0.0, 200.0, {"A": 8, "B": 8}),
+    "bypass": Part("cap_array", "cap_array", "cap_mim_m3_1", 6.04, 6.04, {"A": 2, "B": 2}),
+    "filter": Part("filter_cap", "cap_array", "cap_mim_m3_1", 25.0, 25.0, {"A": 16}),
 }
 
-# First and last node of every resistor string, by group
+# Block nets of every finger or unit of a role, by pattern letter, in d g s b
+# order for a transistor and top bottom for a capacitor
+CONNECTIONS = {
+    # The pair's gates cross to the opposite drains.
+    "pair": {"A": ("tank_p", "tank_n", "tail", "avss"), "B": ("tank_n", "tank_p", "tail", "avss")},
+    "tail": {"R": ("ibias", "ibias", "avss", "avss"), "O": ("tail", "ibias", "avss", "avss")},
+    "loads": {"R": ("pgate", "pgate", "avdd", "avdd"), "O": ("tank_p", "pgate", "avdd", "avdd"),
+              "Q": ("tank_n", "pgate", "avdd", "avdd")},
+    "a1_pair": {"A": ("avdd", "cm_sense", "a1_tail", "avss"), "B": ("pgate", "vcm_ref", "a1_tail", "avss")},
+    "a1_tail": {"A": ("a1_tail", "a1_bias", "avss", "avss")},
+    "bias_cap": {"A": ("a1_bias", "avss")},
+    "bypass": {"A": ("tank_p", "cm_sense"), "B": ("tank_n", "cm_sense")},
+    "filter": {"A": ("cm_sense", "vcm_ref")},
+}
+
+# First and last block node of every resistor string, by role
 STRINGS = {
     "sense": [("tank_p", "cm_sense"), ("tank_n", "cm_sense")],
-    "bias_filter": [("ibias", "a1_bias")],
+    "bias_resistor": [("ibias", "a1_bias")],
 }
 
 
@@ -43,69 +67,138 @@ def run_block(sizing, outdir):
                            str(outdir)], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
+def edited_case(folder, case, old, new):
+    """A copy of a case file with one line changed, under the same name."""
+    text = (CASES / case).read_text()
+    assert text.count(old) == 1, f"{old!r} appears {text.count(old)} times in {case}"
+    path = folder / case
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def with_parts(**changes):
+    """The project design with roles replaced, or dropped where the change is None."""
+    parts = {**DESIGN.parts, **changes}
+    return dataclasses.replace(DESIGN, parts={role: part for role, part in parts.items() if part is not None})
+
+
 # LOADING
 
 def test_project_sizing_loads():
     assert (DESIGN.name, DESIGN.kit) == ("oscillator_core", "sky130A")
     assert (DESIGN.link, DESIGN.vcm_ref, DESIGN.ibias) == ("table1_passive", 1.5, 5e-6)
-    assert DESIGN.primitives == {"pair": "pair_nmos", "tail": "mirror_nmos"}
-    assert DESIGN.groups == {
-        "load": block.Transistors("pfet_g5v0d10v5", PFET, 5.0, 2.0, 2),
-        "diode": block.Transistors("pfet_g5v0d10v5", PFET, 5.0, 2.0, 1),
-        "a1_pair": block.Transistors("nfet_g5v0d10v5", NFET, 4.0, 2.0, 2),
-        "a1_tail": block.Transistors("nfet_g5v0d10v5", NFET, 4.0, 4.0, 9),
-        "bias_filter": block.Resistors("res_xhigh_po_0p35", RESISTOR, 200.0, 2),
-        "sense": block.Resistors("res_xhigh_po_0p35", RESISTOR, 200.0, 8),
-        "bypass": block.Capacitors("cap_mim_m3_1", MIM, 8.6, 8.6, 1),
-        "filter": block.Capacitors("cap_mim_m3_1", MIM, 25.0, 25.0, 16),
-    }
+    assert DESIGN.primitives == {role: part.primitive for role, part in PARTS.items()}
     assert DESIGN.sizes() == [("nfet_g5v0d10v5", 4.0, 2.0), ("nfet_g5v0d10v5", 4.0, 4.0),
-                              ("pfet_g5v0d10v5", 5.0, 2.0)]
+                              ("nfet_g5v0d10v5", 5.0, 1.0), ("pfet_g5v0d10v5", 5.0, 2.0)]
 
 
-def test_transistors_at_device_minimum_load():
-    groups = block.load(CASES / "at_minimum.toml", PRIMITIVES).groups
+@pytest.mark.parametrize("role", PARTS)
+def test_role_is_sized_by_its_primitive(role):
+    part, expected = DESIGN.parts[role], PARTS[role]
 
-    assert (groups["load"].w, groups["load"].l) == (0.42, 0.5)
-    assert (groups["a1_pair"].w, groups["a1_pair"].l) == (0.42, 0.5)
-
-
-def test_mim_at_its_limits_loads():
-    groups = block.load(CASES / "mim_at_limits.toml", PRIMITIVES).groups
-
-    assert (groups["filter"].w, groups["filter"].l) == (30.0, 30.0)
-    assert (groups["bypass"].w, groups["bypass"].l) == (2.0, 2.0)
+    assert part == PRIMITIVES[expected.primitive]
+    assert (part.name, part.kind, part.device, part.w, part.l) == expected[:5]
+    assert part.counts == expected.counts
 
 
-def test_resistor_at_minimum_loads():
-    assert block.load(CASES / "resistor_at_minimum.toml", PRIMITIVES).groups["sense"].l == 0.5
+def test_every_role_is_drawn():
+    assert set(DESIGN.parts) == set(ROLES) == set(PARTS)
+    block.check(DESIGN, PRIMITIVES)
 
 
+def test_layout_table_is_ignored(tmp_path):
+    text = SIZING.read_text()
+    assert "layout" in params.read_toml(SIZING)
+    bare = tmp_path / "oscillator_core.toml"
+    bare.write_text(text[:text.index("\n[layout]")] + "\n")
+
+    assert block.load(bare, PRIMITIVES) == DESIGN
+
+
+# The block takes any link name, because pistil.benches looks it up in params/links.toml.
+def test_unknown_link_loads():
+    design = block.load(CASES / "unknown_link.toml", PRIMITIVES)
+
+    assert design.link == "no_such_link"
+    assert design.parts == DESIGN.parts
+
+
+@pytest.mark.parametrize("case, old, new, field, value", [
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = {SMALLEST}", "vcm_ref", math.ulp(0.0)),
+    ("boolean_ibias.toml", "ibias = true", f"ibias = {SMALLEST}", "ibias", math.ulp(0.0)),
+])
+def test_condition_just_above_zero_loads(tmp_path, case, old, new, field, value):
+    design = block.load(edited_case(tmp_path, case, old, new), PRIMITIVES)
+
+    assert getattr(design, field) == value
+
+
+# {path} is the case file as given to load()
 @pytest.mark.parametrize("case, message", [
-    ("no_such_file.toml", "no_such_file.toml: no such parameter file"),
-    ("garbled.toml", "garbled.toml: not readable as TOML"),
-    ("nokit.toml", "kit 'nokit' is not supported"),
-    ("missing_field.toml", "load: missing field 'l'"),
-    ("unknown_field.toml", "load: unknown field(s) width"),
-    ("unknown_device.toml", "load.device: unknown device 'pfet_01v8'"),
-    ("unknown_primitive.toml", "primitives.pair names 'pair_hvt', which the primitive parameter set does not hold"),
-    ("no_conditions.toml", "no [conditions] table"),
-    ("below_minimum_w.toml", "load: 0.41/2.0 um is below the device minimum"),
-    ("below_minimum_l.toml", "a1_pair: 4.0/0.49 um is below the device minimum"),
-    ("mim_too_wide.toml", "filter: side 30.01 um is outside"),
-    ("mim_too_short.toml", "bypass: side 1.99 um is outside"),
-    ("resistor_too_short.toml", "sense.l: 0.49 um is below the device minimum"),
-    ("zero_size.toml", "load.w: size must be positive, got 0.0"),
-    ("negative_size.toml", "bias_filter.l: size must be positive, got -200.0"),
-    ("fractional_fingers.toml", "a1_tail.fingers: expected a whole number from 1 to 1000, got 4.5"),
-    ("too_many_units.toml", "filter.units: expected a whole number from 1 to 1000, got 1001"),
-    ("wrong_kind.toml", "primitives.tail must be a mirror, but pair_nmos is a pair"),
-    ("extra_group.toml", "device groups differ from the schematic's (missing [], not drawn ['spare'])"),
-    ("boolean_size.toml", "diode.w: expected a finite number, got True"),
+    ("no_such_file.toml", "{path}: no such parameter file"),
+    ("nokit.toml", "{path}: kit 'nokit' is not supported, only 'sky130A'"),
+    ("device_group.toml", "{path}: unknown table(s) load; every device is a primitive named in [primitives]"),
+    ("no_primitives.toml", "{path}: no [primitives] table"),
+    ("not_a_name.toml", "{path}: primitives.pair names 3, which the primitive parameter set does not hold"),
+    ("unknown_primitive.toml",
+     "{path}: primitives.pair names 'pair_hvt', which the primitive parameter set does not hold"),
+    ("no_conditions.toml", "{path}: no [conditions] table"),
+    ("unknown_condition.toml", "conditions: unknown field(s) vdd"),
+    ("zero_vcm_ref.toml", "conditions.vcm_ref: must be positive, got 0"),
+    ("boolean_ibias.toml", "conditions.ibias: expected a finite number, got True"),
+    ("extra_role.toml",
+     "oscillator_core: primitives differ from the schematic's roles (missing [], not drawn ['spare'])"),
+    ("no_filter_role.toml",
+     "oscillator_core: primitives differ from the schematic's roles (missing ['filter'], not drawn [])"),
+    ("wrong_kind.toml", "oscillator_core: primitives.tail must be a mirror, but pair_nmos is a pair"),
+    ("loads_without_second_output.toml",
+     "oscillator_core: primitives.loads must have the ports ref out out2 s b, but mirror_nmos has ref out s b"),
+    ("filter_of_two_capacitors.toml",
+     "oscillator_core: primitives.filter must have the ports top1 bottom b, but cap_array has top1 top2 bottom b"),
 ])
 def test_bad_sizing_is_refused(case, message):
-    with pytest.raises(params.ParameterError, match=re.escape(message)):
-        block.load(CASES / case, PRIMITIVES)
+    path = CASES / case
+    with pytest.raises(params.ParameterError) as caught:
+        block.load(path, PRIMITIVES)
+
+    assert str(caught.value) == message.format(path=path)
+
+
+# The reason after the parenthesis is tomllib's own wording.
+def test_garbled_sizing_is_refused():
+    path = CASES / "garbled.toml"
+    with pytest.raises(params.ParameterError) as caught:
+        block.load(path, PRIMITIVES)
+
+    assert str(caught.value).startswith(f"{path}: not readable as TOML (")
+    assert "line 9" in str(caught.value)
+
+
+@pytest.mark.parametrize("case, old, new, message", [
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = -{SMALLEST}",
+     f"conditions.vcm_ref: must be positive, got -{SMALLEST}"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0\n", "", "conditions: missing field 'vcm_ref'"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = 0", "conditions.ibias: must be positive, got 0"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = 0.0", "conditions.ibias: must be positive, got 0.0"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = inf", "conditions.ibias: expected a finite number, got inf"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = nan", "conditions.ibias: expected a finite number, got nan"),
+    ("boolean_ibias.toml", "ibias = true", 'ibias = "5u"', "conditions.ibias: expected a finite number, got '5u'"),
+    ("unknown_link.toml", 'link = "no_such_link"', 'link = ""', "conditions.link: expected the name of a link, got ''"),
+    ("unknown_link.toml", 'link = "no_such_link"\n', "", "conditions.link: expected the name of a link, got None"),
+    ("unknown_link.toml", 'name = "oscillator_core"', 'name = "oscillator core"',
+     "{path}: expected a cell name, got 'oscillator core'"),
+    ("unknown_link.toml", 'name = "oscillator_core"\n', "", "{path}: expected a cell name, got None"),
+    ("unknown_link.toml", 'name = "oscillator_core"', 'name = "other_core"',
+     "other_core: no block of that name, expected one of ['oscillator_core']"),
+    ("nokit.toml", 'kit = "nokit"\n', "", "{path}: kit None is not supported, only 'sky130A'"),
+    ("no_primitives.toml", "ibias = 5e-06\n", "ibias = 5e-06\n\n[primitives]\n", "{path}: no [primitives] table"),
+])
+def test_edited_sizing_is_refused(tmp_path, case, old, new, message):
+    path = edited_case(tmp_path, case, old, new)
+    with pytest.raises(params.ParameterError) as caught:
+        block.load(path, PRIMITIVES)
+
+    assert str(caught.value) == message.format(path=path)
 
 
 # RENDERING
@@ -142,10 +235,43 @@ def read_cells(text):
     return cells
 
 
-def follow(instances, first, last):
+def bare_devices(cells):
+    """Instances of the block's own subcircuit that are not an X line of a subcircuit in the netlist."""
+    _, instances = cells["oscillator_core"]
+    return [item.name for item in instances
+            if not item.name.upper().startswith("X") or item.model not in cells or item.model in KIT_MODELS]
+
+
+def flatten(cells):
+    """Every device of the block, named role instance.device, with its nets on block nodes.
+
+    A net inside a primitive that is not one of its ports is named after the instance.
+    """
+    flat = []
+    for item in cells["oscillator_core"][1]:
+        ports, devices = cells[item.model]
+        assert len(item.nets) == len(ports), f"{item.name} gives {len(item.nets)} nets to {len(ports)} ports"
+        nodes = dict(zip(ports, item.nets))
+        for device in devices:
+            assert device.model in KIT_MODELS, f"{item.model}.{device.name} is not a kit device"
+            nets = tuple(nodes.get(net, f"{item.name}.{net}") for net in device.nets)
+            flat.append(Instance(f"{item.name}.{device.name}", nets, device.model, device.values))
+    return flat
+
+
+def live(devices):
+    """Devices other than dummies, which have every terminal on one node."""
+    return [item for item in devices if len(set(item.nets)) > 1]
+
+
+def of_role(devices, role):
+    return [item for item in devices if item.name.startswith(block.instance(role) + ".")]
+
+
+def follow(devices, first, last):
     """Segments of the resistor string from first to last, in order."""
-    resistors = [item for item in instances if item.model == RESISTOR]
-    wired = {net for item in instances if item.model != RESISTOR for net in item.nets} | set(PORTS)
+    resistors = [item for item in live(devices) if item.model == RESISTOR]
+    wired = {net for item in live(devices) if item.model != RESISTOR for net in item.nets} | set(PORTS)
     chain, node = [], first
     for _ in range(len(resistors)):
         steps = [item for item in resistors if node in item.nets[:2] and item not in chain]
@@ -170,16 +296,60 @@ def cells(netlist):
     return read_cells(netlist)
 
 
+@pytest.fixture(scope="module")
+def devices(cells):
+    return flatten(cells)
+
+
 def test_block_subckt_comes_first(netlist, cells):
     assert netlist.splitlines()[0] == ".subckt oscillator_core " + " ".join(PORTS)
     assert cells["oscillator_core"][0] == PORTS
 
 
+def test_one_instance_per_role(cells):
+    _, instances = cells["oscillator_core"]
+
+    assert Counter(item.name for item in instances) == Counter(block.instance(role) for role in ROLES)
+    for item in instances:
+        role = item.name[1:]
+        assert item.name == block.instance(role)
+        assert item.model == DESIGN.primitives[role]
+        assert len(item.nets) == len(ROLES[role][1])
+
+
+def test_no_bare_device_in_the_block(cells):
+    assert bare_devices(cells) == []
+
+
+@pytest.mark.parametrize("line", [
+    f"XM0 tail ibias avss avss {NFET} w=4 l=4 nf=1",
+    f"M0 tail ibias avss avss {NFET} w=4 l=4",
+    "R1 ibias a1_bias 100k",
+    "C1 a1_bias avss 2.5p",
+])
+def test_bare_device_is_caught(netlist, line):
+    anchor = "Xtail ibias tail avss avss mirror_nmos\n"
+    assert netlist.count(anchor) == 1
+
+    assert bare_devices(read_cells(netlist.replace(anchor, anchor + line + "\n"))) == [line.split()[0]]
+
+
 def test_one_subckt_per_primitive(netlist, cells):
-    assert list(cells) == ["oscillator_core", "pair_nmos", "mirror_nmos"]
-    assert len(re.findall(r"^\s*\.subckt\b", netlist, re.IGNORECASE | re.MULTILINE)) == 3
-    for primitive in ("pair_nmos", "mirror_nmos"):
+    used = ["pair_nmos", "mirror_nmos", "mirror_pmos", "a1_pair", "a1_tail", "bias_resistor", "bias_cap",
+            "res_string", "cap_array", "filter_cap"]
+
+    assert list(cells) == ["oscillator_core"] + used
+    assert len(re.findall(r"^\s*\.subckt\b", netlist, re.IGNORECASE | re.MULTILINE)) == len(used) + 1
+    for primitive in used:
         assert cells[primitive][0] == PRIMITIVES[primitive].ports
+
+
+def test_shared_primitive_is_written_once():
+    design = with_parts(bias_cap=PRIMITIVES["filter_cap"])
+    cells = read_cells(block.render(design, PRIMITIVES))
+
+    assert "bias_cap" not in cells
+    assert [item.model for item in cells["oscillator_core"][1]].count("filter_cap") == 2
 
 
 def test_no_multiplier(netlist):
@@ -187,71 +357,65 @@ def test_no_multiplier(netlist):
 
 
 def test_every_transistor_is_one_finger(cells):
+    holding = set()
     for cell, (_, instances) in cells.items():
-        transistors = [item for item in instances if item.model in (NFET, PFET)]
-        assert transistors, f"{cell} holds no transistor"
-        for item in transistors:
-            assert item.values.get("nf") == "1", f"{cell}.{item.name} has nf={item.values.get('nf')}"
+        for item in instances:
+            if item.model in (NFET, PFET):
+                holding.add(cell)
+                assert item.values.get("nf") == "1", f"{cell}.{item.name} has nf={item.values.get('nf')}"
+
+    assert holding == {part.name for part in DESIGN.parts.values() if part.kind in params.TRANSISTOR_KINDS}
 
 
-def test_primitive_instances(cells):
-    _, instances = cells["oscillator_core"]
-    primitives = [item for item in instances if item.model in PRIMITIVES.primitives]
-
-    # The pair's gates cross to the opposite drains.
-    assert Counter((item.nets, item.model) for item in primitives) == {
-        (("tank_p", "tank_n", "tank_n", "tank_p", "tail", "avss"), "pair_nmos"): 1,
-        (("ibias", "tail", "avss", "avss"), "mirror_nmos"): 1,
-    }
+def test_every_role_is_checked():
+    assert set(CONNECTIONS) | set(STRINGS) == set(ROLES)
+    assert not set(CONNECTIONS) & set(STRINGS)
 
 
-def test_instance_counts_follow_the_sizing(cells):
-    _, instances = cells["oscillator_core"]
+@pytest.mark.parametrize("role", CONNECTIONS)
+def test_fingers_follow_the_sizing(devices, role):
+    part = DESIGN.parts[role]
     found = Counter((item.model, item.nets, float(item.values["w"]), float(item.values["l"]))
-                    for item in instances if item.model in (NFET, PFET, MIM))
+                    for item in live(of_role(devices, role)))
 
-    expected = Counter()
-    for name, connections in CONNECTIONS.items():
-        group = DESIGN.groups[name]
-        count = group.fingers if isinstance(group, block.Transistors) else group.units
-        for nets in connections:
-            expected[(group.model, nets, group.w, group.l)] += count
+    expected = Counter({(part.model, nets, part.w, part.l): part.counts[letter]
+                        for letter, nets in CONNECTIONS[role].items()})
     assert found == expected
 
 
-@pytest.mark.parametrize("group, first, last", [(group, first, last) for group, ends in STRINGS.items()
-                                                 for first, last in ends])
-def test_resistor_string_is_one_chain(cells, group, first, last):
-    _, instances = cells["oscillator_core"]
-    chain = follow(instances, first, last)
+@pytest.mark.parametrize("role, first, last", [(role, first, last) for role, ends in STRINGS.items()
+                                                for first, last in ends])
+def test_resistor_string_is_one_chain(devices, role, first, last):
+    chain = follow(devices, first, last)
 
-    sizing = DESIGN.groups[group]
-    assert len(chain) == sizing.segments
-    assert {float(item.values["l"]) for item in chain} == {sizing.l}
+    part = DESIGN.parts[role]
+    assert len(chain) == part.segments
+    assert {float(item.values["l"]) for item in chain} == {part.l}
+    assert all(item.name.startswith(block.instance(role) + ".") for item in chain)
 
 
-def test_every_resistor_belongs_to_a_string(cells):
-    _, instances = cells["oscillator_core"]
-    chained = [item.name for ends in STRINGS.values() for first, last in ends for item in follow(instances, first, last)]
+def test_every_resistor_belongs_to_a_string(devices):
+    chained = [item.name for ends in STRINGS.values() for first, last in ends for item in follow(devices, first, last)]
 
-    assert sorted(chained) == sorted(item.name for item in instances if item.model == RESISTOR)
-    assert len(chained) == 2 * DESIGN.groups["sense"].segments + DESIGN.groups["bias_filter"].segments
+    assert sorted(chained) == sorted(item.name for item in live(devices) if item.model == RESISTOR)
+    assert len(chained) == sum(DESIGN.parts[role].strings * DESIGN.parts[role].segments for role in STRINGS)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("XRSP1 tank_p rsp1", "XRSP1 tank_x rsp1"),
-    ("XRSN4 rsn3 rsn4", "XRSN4 rsn3 rsn3"),
-    ("XCS1 cm_sense vcm_ref", "XCS1 rsp5 vcm_ref"),
-    ("XRF2 rf1 a1_bias", "XRF2 rf1 a1_tail"),
+    ("XA1 r1p s1_1 b", "XA1 r1p s1_2 b"),
+    ("XB8 s2_7 r2n b", "XB8 s2_6 r2n b"),
+    ("XA3 s1_2 s1_3 b", "XA3 s1_2 s1_3 r1p"),
+    ("Xsense tank_p cm_sense tank_n cm_sense avss", "Xsense tank_p cm_sense tank_n tank_p avss"),
+    ("Xbias_resistor ibias a1_bias avss", "Xbias_resistor ibias a1_tail avss"),
 ])
 def test_broken_string_is_caught(netlist, old, new):
-    assert old in netlist
-    _, instances = read_cells(netlist.replace(old, new))["oscillator_core"]
+    assert netlist.count(old) == 1
+    devices = flatten(read_cells(netlist.replace(old, new)))
 
     with pytest.raises(AssertionError):
         for ends in STRINGS.values():
             for first, last in ends:
-                follow(instances, first, last)
+                follow(devices, first, last)
 
 
 def test_cli_writes_the_rendered_block(tmp_path, netlist):
@@ -262,61 +426,78 @@ def test_cli_writes_the_rendered_block(tmp_path, netlist):
     assert (tmp_path / "oscillator_core.spice").read_text() == netlist
 
 
-# A sizing without a group or primitive that the schematic uses must be
-# refused as a parameter fault, never rendered with a hole or left to crash.
-@pytest.mark.parametrize("change, message", [
-    ({"groups": {name: group for name, group in DESIGN.groups.items() if name != "filter"}}, "filter"),
-    ({"primitives": {"pair": "pair_nmos"}}, "tail"),
-    ({"name": "other_core"}, "other_core"),
+# A sizing that the schematic does not match must be refused as a parameter
+# fault, never rendered with a hole or left to crash.
+@pytest.mark.parametrize("case, message", [
+    ("no_filter_role.toml", "missing ['filter']"),
+    ("nokit.toml", "kit 'nokit' is not supported"),
+    ("garbled.toml", "not readable as TOML"),
+    ("no_such_file.toml", "no such parameter file"),
 ])
-def test_render_refuses_incomplete_sizing(change, message):
-    with pytest.raises(params.ParameterError, match=message):
-        block.render(dataclasses.replace(DESIGN, **change), PRIMITIVES)
-
-
-def test_cli_refuses_incomplete_sizing(tmp_path):
+def test_cli_refuses_bad_sizing(tmp_path, case, message):
     outdir = tmp_path / "cells"
-    result = run_block(CASES / "no_filter_group.toml", outdir)
+    result = run_block(CASES / case, outdir)
 
     assert result.returncode == 1
-    assert result.stderr.startswith("error: ") and "filter" in result.stderr
+    assert result.stderr.startswith("error: ") and message in result.stderr
     assert "Traceback" not in result.stderr
     assert not outdir.exists()
 
 
-def test_unused_group_is_refused():
-    spare = block.Capacitors("cap_mim_m3_1", MIM, 5.0, 5.0, 1)
-
-    with pytest.raises(params.ParameterError):
-        block.render(dataclasses.replace(DESIGN, groups={**DESIGN.groups, "spare": spare}), PRIMITIVES)
+SPARE = PRIMITIVES["pair_pmos"]
+EVERY_ROLE_BUT_PAIR = sorted(set(ROLES) - {"pair"})
 
 
-def test_primitive_of_the_wrong_kind_is_refused():
-    with pytest.raises(params.ParameterError):
-        block.render(dataclasses.replace(DESIGN, primitives={"pair": "mirror_nmos", "tail": "mirror_nmos"}),
-                     PRIMITIVES)
+@pytest.mark.parametrize("design, message", [
+    (with_parts(filter=None),
+     "oscillator_core: primitives differ from the schematic's roles (missing ['filter'], not drawn [])"),
+    (with_parts(spare=SPARE),
+     "oscillator_core: primitives differ from the schematic's roles (missing [], not drawn ['spare'])"),
+    (with_parts(filter=None, spare=SPARE),
+     "oscillator_core: primitives differ from the schematic's roles (missing ['filter'], not drawn ['spare'])"),
+    (dataclasses.replace(DESIGN, parts={"pair": DESIGN.parts["pair"]}),
+     f"oscillator_core: primitives differ from the schematic's roles (missing {EVERY_ROLE_BUT_PAIR}, not drawn [])"),
+    (dataclasses.replace(DESIGN, name="other_core"),
+     "other_core: no block of that name, expected one of ['oscillator_core']"),
+    (with_parts(pair=PRIMITIVES["mirror_nmos"]),
+     "oscillator_core: primitives.pair must be a pair, but mirror_nmos is a mirror"),
+    (with_parts(filter=PRIMITIVES["cap_array"]),
+     "oscillator_core: primitives.filter must have the ports top1 bottom b, but cap_array has top1 top2 bottom b"),
+    (with_parts(pair=dataclasses.replace(PRIMITIVES["pair_nmos"], w=4.0)),
+     "oscillator_core: primitives.pair names 'pair_nmos', which the primitive parameter set does not hold as sized"),
+], ids=["missing", "extra", "missing_and_extra", "only_pair", "name", "kind", "ports", "resized"])
+def test_render_refuses_mismatched_design(design, message):
+    with pytest.raises(params.ParameterError) as caught:
+        block.render(design, PRIMITIVES)
+
+    assert str(caught.value) == message
+
+
+def test_render_refuses_primitive_missing_from_the_set():
+    others = {name: primitive for name, primitive in PRIMITIVES.primitives.items() if name != "filter_cap"}
+
+    with pytest.raises(params.ParameterError) as caught:
+        block.render(DESIGN, dataclasses.replace(PRIMITIVES, primitives=others))
+    assert str(caught.value) == ("oscillator_core: primitives.filter names 'filter_cap', "
+                                 "which the primitive parameter set does not hold as sized")
 
 
 # SIZING BALANCE
 
 def test_cmfb_balance():
-    tail = PRIMITIVES[DESIGN.primitives["tail"]]
-    load, diode, a1_tail = (DESIGN.groups[name] for name in ("load", "diode", "a1_tail"))
+    tail, loads, a1_tail = (DESIGN.parts[role] for role in ("tail", "loads", "a1_tail"))
 
     # Finger ratios give current ratios only between equal units.
-    assert (a1_tail.model, a1_tail.w, a1_tail.l) == (tail.model, tail.w, tail.l), "A1 tail unit differs from the tail mirror"
-    assert (diode.model, diode.w, diode.l) == (load.model, load.w, load.l), "diode unit differs from the loads"
+    unit = (tail.device, tail.w, tail.l)
+    assert (a1_tail.device, a1_tail.w, a1_tail.l) == unit, "A1 tail unit differs from the tail mirror"
+    assert loads.out_fingers == loads.out2_fingers, "the two loads differ"
 
     tail_current = tail.out_fingers / tail.ref_fingers * DESIGN.ibias
     assert tail_current == pytest.approx(45e-6, rel=1e-9, abs=0)
 
     a1_side = a1_tail.fingers / tail.ref_fingers * DESIGN.ibias / 2
-    needed = tail_current / 2 * diode.fingers / load.fingers
+    needed = tail_current / 2 * loads.ref_fingers / loads.out_fingers
     assert a1_side == pytest.approx(needed, rel=1e-9, abs=0), (
         f"A1 carries {a1_side * 1e6:.3f} uA per side at balance, but the loads need {needed * 1e6:.3f} uA "
         f"in the diode to carry half the {tail_current * 1e6:.1f} uA tail each, so the tank common mode "
         f"would settle away from vcm_ref")
-
-
-def test_largest_count_loads():
-    assert block.load(CASES / "most_units.toml", PRIMITIVES).groups["filter"].units == 1000

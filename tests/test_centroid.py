@@ -94,6 +94,22 @@ def test_rows_split_past_one_nm(y, lengths):
         "row 1 at y 0.001 um: last device is live (MOS g=gA sd=dA/s at x 1.500 um), not a tied-off dummy"])
 
 
+@pytest.mark.parametrize("end_dummies, problems", [
+    (False, []),
+    (True, ["row 0 at y 0.000 um: first device is live (capacitor topA/bottom at x 0.000 um), not a tied-off dummy",
+            "row 0 at y 0.000 um: last device is live (capacitor topA/bottom at x 1.000 um), not a tied-off dummy"]),
+])
+def test_single_group_without_dummies(end_dummies, problems):
+    verdict = centroid.judge(device_row("AA", kind="capacitor"), {"bottom"}, 1, end_dummies=end_dummies)
+    assert verdict.problems == problems
+
+
+@pytest.mark.parametrize("labels", ["ABBA", "DABBAD"])
+def test_two_groups_need_dummies(labels):
+    verdict = centroid.judge(device_row(labels, kind="capacitor"), {"bottom"}, 2, end_dummies=False)
+    assert verdict.problems == ["2 matched groups drawn without dummies, which only a single group may be"]
+
+
 # DRAWN LAYOUTS
 
 @pytest.fixture(scope="module")
@@ -132,7 +148,8 @@ def test_extracted_centres_match_drawn_instances(magdir, tmp_path, name):
 @pytest.mark.parametrize("name", [name for name, primitive in PARAMETER_SET.primitives.items()
                                   if primitive.kind != "guard_ring"])
 def test_every_primitive_passes(magdir, name):
-    verdict = centroid.check_cell(name, built(magdir, name), len(PARAMETER_SET[name].counts))
+    primitive = PARAMETER_SET[name]
+    verdict = centroid.check_cell(name, built(magdir, name), len(primitive.counts), primitive.dummies > 0)
     line = centroid.summary(name, verdict)
     assert line.startswith(f"PASS {name}: "), line
 
@@ -160,9 +177,10 @@ def test_removed_dummy_fails(magdir, tmp_path):
 
 def test_command_exit_codes(magdir, tmp_path, capsys):
     built(magdir, "pair_nmos")
-    assert centroid.main([PARAMS, str(magdir), "pair_nmos", "guard_ring"]) == 0
+    assert centroid.main([PARAMS, str(magdir), "pair_nmos", "bias_cap", "guard_ring"]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "PASS pair_nmos: 2 groups, spread 0.0 nm, 2 rows end in dummies",
+        "PASS bias_cap: 1 group, no two groups of one kind, 1 row without dummies",
         "SKIP guard_ring: a guard ring has no devices to match"]
     assert centroid.main([PARAMS, str(tmp_path), "pair_nmos"]) == 1
     assert "FAIL pair_nmos:" in capsys.readouterr().out

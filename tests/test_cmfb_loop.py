@@ -1,11 +1,13 @@
 import math
 import re
+import types
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 import pytest
 
-from pistil import block, cmfb_loop, link, params
+from pistil import block, cmfb_loop, link, params, schematic
 from pistil.cmfb_loop import LoopError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,10 +16,14 @@ PRIMITIVES = params.load(ROOT / "params" / "primitives.toml")
 DESIGN = block.load(ROOT / "params" / "oscillator_core.toml", PRIMITIVES)
 LINKS = link.load(ROOT / "params" / "links.toml")
 CELL = block.render(DESIGN, PRIMITIVES)
+FLAT = (CASES / "flat_schematic.spice").read_text()
+HIERARCHICAL = (CASES / "hierarchical.spice").read_text()
+EXTRACTED = (CASES / "rc_extracted.spice").read_text()
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 PORTS = ["tank_p", "tank_n", "ibias", "vcm_ref", "avdd", "avss"]
+SPLICED_PORTS = PORTS + ["a1_out", "pgate"]
 HEADER = ".subckt oscillator_core " + " ".join(PORTS)
 BENCH_GRID = numpy.logspace(0, 9, 901)    # 1 Hz to 1 GHz, 100 points a decade as in the bench
 
@@ -31,94 +37,272 @@ def splice_cell(text, count=2):
     return cmfb_loop.splice(text, "oscillator_core", "vcm_ref", "pgate", count, {NFET})
 
 
-# SPLICE ON THE SCHEMATIC
+# PIECES
+@pytest.mark.parametrize("node, piece", [
+    ("pgate", True), ("PGATE", True), ("pgate__3", True), ("pgate__label3xt1", True), ("PGATE__x", True),
+    ("pgate2", False), ("pgate_3", False), ("pgatex", False), ("pgate__", False), ("xpgate__3", False),
+    ("Xa1_pair.pgate", False),
+])
+def test_piece_of(node, piece):
+    assert cmfb_loop.piece_of(node, "pgate") is piece
+
+
+X0_LINE = "X0 a_12_34# vcm_ref__2 pgate__3 avss"
+
+
+@pytest.mark.parametrize("piece", ["pgate__3", "pgate__label3xt1", "PGATE__x"])
+def test_splice_takes_pieces(piece):
+    spliced = splice_cell(edited(EXTRACTED, X0_LINE, f"X0 a_12_34# vcm_ref__label2xt0 {piece} avss"))
+    assert spliced.moved == ["X0", "X1"]
+    assert "X0 a_12_34# vcm_ref__label2xt0 a1_out avss" in spliced.text
+
+
+@pytest.mark.parametrize("piece", ["pgate2", "pgate_3"])
+def test_splice_refuses_other_nets(piece):
+    with pytest.raises(LoopError, match=re.escape("found 1 (X1)")):
+        splice_cell(edited(EXTRACTED, X0_LINE, f"X0 a_12_34# vcm_ref__2 {piece} avss"))
+
+
+# CORRECTION PATH
 def test_expected_path():
-    assert cmfb_loop.expected(DESIGN) == ("vcm_ref", "pgate", 2, {NFET})
+    assert cmfb_loop.expected(DESIGN, PRIMITIVES) == ("vcm_ref", "pgate", 2, {NFET})
 
 
-def test_splice_moves_both_a1_fingers():
-    spliced = splice_cell(CELL)
+# expected() reads only the block's name and its roles
+ROLES = DESIGN.primitives
+
+
+@pytest.mark.parametrize("name, roles, message", [
+    ("other_core", ROLES, "no correction path is known for block other_core"),
+    ("oscillator_core", {role: name for role, name in ROLES.items() if role != "a1_pair"}, "no primitive role a1_pair"),
+    ("oscillator_core", dict(ROLES, a1_pair="mirror_nmos"), "a1_pair must be a pair, but mirror_nmos is a mirror"),
+], ids=["block", "role", "kind"])
+def test_expected_path_refuses(name, roles, message):
+    with pytest.raises(LoopError, match=message):
+        cmfb_loop.expected(types.SimpleNamespace(name=name, primitives=roles), PRIMITIVES)
+
+
+# SPLICE ON THE BLOCK SCHEMATIC
+def test_splice_block_schematic():
+    gate, drain, count, models = cmfb_loop.expected(DESIGN, PRIMITIVES)
+    spliced = cmfb_loop.splice(CELL, DESIGN.name, gate, drain, count, models)
+
+    assert len(spliced.moved) == 2
+    assert spliced.ports == SPLICED_PORTS
+
+    # Spliced again, no finger is left on pgate and both sit on a1_out
+    with pytest.raises(LoopError, match=re.escape("found 0 (none)")):
+        cmfb_loop.splice(spliced.text, DESIGN.name, gate, drain, count, models, joined="a1_again")
+    again = cmfb_loop.splice(spliced.text, DESIGN.name, gate, "a1_out", count, models, joined="a1_again")
+    assert again.moved == spliced.moved
+
+
+# SPLICE ON A FLAT SCHEMATIC
+FINGER_1 = f"XA1R1 pgate vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1"
+FINGER_2 = f"XA1R2 pgate vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1\n"
+
+
+def test_splice_flat_schematic():
+    spliced = splice_cell(FLAT)
 
     assert spliced.moved == ["XA1R1", "XA1R2"]
-    assert spliced.ports == PORTS + ["a1_out", "pgate"]
+    assert spliced.ports == SPLICED_PORTS
 
-    before = CELL.splitlines()
+    before = FLAT.splitlines()
     after = spliced.text.splitlines()
     assert len(after) == len(before)
     changed = {index: line for index, line in enumerate(after) if line != before[index]}
     assert changed == {
         before.index(HEADER): HEADER + " a1_out pgate",
-        before.index(f"XA1R1 pgate vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1"):
-            f"XA1R1 a1_out vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1",
-        before.index(f"XA1R2 pgate vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1"):
-            f"XA1R2 a1_out vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1",
+        before.index(FINGER_1): FINGER_1.replace("XA1R1 pgate", "XA1R1 a1_out"),
+        before.index(FINGER_2.strip()): FINGER_2.strip().replace("XA1R2 pgate", "XA1R2 a1_out"),
     }
-
-
-BLOCK_ONLY = CELL.split(".ends oscillator_core")[0]
-FINGER_2 = f"XA1R2 pgate vcm_ref a1_tail avss {NFET} w=4 l=2 nf=1\n"
-
-GARBLED = {
-    "no_device": (edited(edited(CELL, "XA1R1 pgate", "XA1R1 a1_drain"), "XA1R2 pgate", "XA1R2 a1_drain"),
-                  re.escape("found 0 (none)")),
-    "one_finger": (edited(CELL, FINGER_2, ""), re.escape("found 1 (XA1R1)")),
-    "three_fingers": (edited(CELL, FINGER_2, FINGER_2 + FINGER_2.replace("XA1R2", "XA1R3")),
-                      re.escape("found 3 (XA1R1, XA1R2, XA1R3)")),
-    "no_subckt": (edited(CELL, HEADER + "\n", ""), "expected one subcircuit oscillator_core, found 0"),
-    "two_subckts": (CELL + BLOCK_ONLY + ".ends oscillator_core\n",
-                    "expected one subcircuit oscillator_core, found 2"),
-    "no_ends": (BLOCK_ONLY, "has no .ends"),
-    "ends_after_next_subckt": (edited(CELL, ".ends oscillator_core\n", ""), "holds another .subckt"),
-    "no_ports": (edited(CELL, HEADER + "\n", ".subckt oscillator_core\n"), "has no ports"),
-    "three_nodes": (edited(CELL, "XA1R1 pgate vcm_ref a1_tail avss", "XA1R1 pgate vcm_ref a1_tail"),
-                    "needs 4 nodes, found 3"),
-    "model_only": (edited(CELL, f"XA1R1 pgate vcm_ref a1_tail avss {NFET}", "XA1R1"), "no model or nodes"),
-    "continuation_first": ("+ w=4 l=2\n" + CELL, "continuation with no line before it"),
-    "unreadable_line": (edited(CELL, FINGER_2, FINGER_2 + "?? pgate vcm_ref\n"), "unreadable line"),
-    "empty": ("", "expected one subcircuit oscillator_core, found 0"),
-    "both_channel_terminals": (edited(CELL, "XA1R1 pgate vcm_ref a1_tail", "XA1R1 pgate vcm_ref pgate"),
-                               "XA1R1: both channel terminals are on pgate"),
-    "already_joined": (edited(CELL, FINGER_2, FINGER_2 + "Rkeep a1_out avss 1k\n"), "already uses the name a1_out"),
-}
-
-
-@pytest.mark.parametrize("case", GARBLED)
-def test_splice_refuses(case):
-    text, message = GARBLED[case]
-    with pytest.raises(LoopError, match=message):
-        splice_cell(text)
-
-
-def test_splice_refuses_zero_count():
-    with pytest.raises(LoopError, match="1 or more"):
-        splice_cell(CELL, count=0)
 
 
 def test_splice_leaves_other_models():
     other = f"XA1P1 pgate vcm_ref avdd avdd {PFET} w=5 l=2 nf=1"
-    spliced = splice_cell(edited(CELL, FINGER_2, FINGER_2 + other + "\n"))
+    spliced = splice_cell(edited(FLAT, FINGER_2, FINGER_2 + other + "\n"))
 
     assert spliced.moved == ["XA1R1", "XA1R2"]
     assert other in spliced.text.splitlines()
 
 
 def test_splice_keeps_pgate_port():
-    spliced = splice_cell(edited(CELL, HEADER + "\n", HEADER + " pgate\n"))
+    spliced = splice_cell(edited(FLAT, HEADER + "\n", HEADER + " pgate\n"))
 
     assert spliced.ports == PORTS + ["pgate", "a1_out"]
     assert HEADER + " pgate a1_out" in spliced.text.splitlines()
 
 
-# SPLICE ON AN EXTRACTED NETLIST
-def test_splice_extracted():
-    text = (CASES / "rc_extracted.spice").read_text()
+def test_splice_header_with_params_keyword():
+    spliced = splice_cell(edited(FLAT, HEADER + "\n", HEADER + " params: mult=1\n"))
+    assert spliced.ports == SPLICED_PORTS
+    assert HEADER + " a1_out pgate params: mult=1" in spliced.text.splitlines()
+
+
+# SPLICE INTO AN INSTANCE
+A1_PAIR = "Xa1_pair avdd pgate cm_sense vcm_ref a1_tail avss a1_pair"
+A1_FINGER_1 = f"XB1 d2 g2 s b {NFET} w=4"
+A1_FINGER_2 = f"XB2 d2 g2 s b {NFET} w=4 l=2 nf=1\n"
+
+
+def subcircuit(text, name):
+    return text[text.index(f".subckt {name} "):text.index(f".ends {name}\n") + len(f".ends {name}\n")]
+
+
+def test_splice_hierarchical():
+    spliced = splice_cell(HIERARCHICAL)
+
+    assert spliced.moved == ["Xa1_pair.XB1", "Xa1_pair.XB2"]
+    assert spliced.ports == SPLICED_PORTS
+
+    # The instance takes a copy of its subcircuit with a1_out as one more port
+    copy = subcircuit(HIERARCHICAL, "a1_pair")
+    copy = edited(copy, ".subckt a1_pair d1 d2 g1 g2 s b\n", ".subckt a1_pair_a1_out d1 d2 g1 g2 s b a1_out\n")
+    copy = edited(edited(copy, "\nXB1 d2 ", "\nXB1 a1_out "), "\nXB2 d2 ", "\nXB2 a1_out ")
+    copy = edited(copy, ".ends a1_pair\n", ".ends a1_pair_a1_out\n")
+    expected = edited(HIERARCHICAL, HEADER + "\n", HEADER + " a1_out pgate\n")
+    expected = edited(expected, A1_PAIR + "\n", A1_PAIR.replace(" a1_pair", " a1_out a1_pair_a1_out") + "\n")
+    expected = edited(expected, ".ends oscillator_core\n", ".ends oscillator_core\n\n" + copy)
+    assert spliced.text == expected
+
+
+def test_splice_copies_a_shared_subcircuit():
+    text = edited(HIERARCHICAL, A1_PAIR, A1_PAIR.replace(" a1_pair", " pair_nmos"))
     spliced = splice_cell(text)
 
+    assert spliced.moved == ["Xa1_pair.XB1", "Xa1_pair.XB2"]
+    lines = spliced.text.splitlines()
+    assert "Xpair tank_p tank_n tank_n tank_p tail avss pair_nmos" in lines
+    assert "Xa1_pair avdd pgate cm_sense vcm_ref a1_tail avss a1_out pair_nmos_a1_out" in lines
+    assert subcircuit(HIERARCHICAL, "pair_nmos") in spliced.text
+    assert ".subckt pair_nmos_a1_out d1 d2 g1 g2 s b a1_out" in lines
+
+
+def test_splice_follows_nested_instances():
+    text = edited(HIERARCHICAL, A1_PAIR, "Xa1 avdd pgate cm_sense vcm_ref a1_tail avss a1")
+    text += "\n.subckt a1 out_p out_n in_p in_n tail b\nXa1_pair out_p out_n in_p in_n tail b a1_pair\n.ends a1\n"
+    spliced = splice_cell(text)
+
+    assert spliced.moved == ["Xa1.Xa1_pair.XB1", "Xa1.Xa1_pair.XB2"]
+    lines = spliced.text.splitlines()
+    assert "Xa1 avdd pgate cm_sense vcm_ref a1_tail avss a1_out a1_a1_out" in lines
+    assert ".subckt a1_a1_out out_p out_n in_p in_n tail b a1_out" in lines
+    assert "Xa1_pair out_p out_n in_p in_n tail b a1_out a1_pair_a1_out" in lines
+    assert ".subckt a1_pair_a1_out d1 d2 g1 g2 s b a1_out" in lines
+    assert f"XB1 a1_out g2 s b {NFET} w=4 l=2 nf=1" in lines
+
+
+def test_splice_copy_takes_a_free_name():
+    text = HIERARCHICAL + "\n.subckt a1_pair_a1_out a b\nR1 a b 1k\n.ends a1_pair_a1_out\n"
+    spliced = splice_cell(text)
+
+    assert A1_PAIR.replace(" a1_pair", " a1_out a1_pair_a1_out_2") in spliced.text.splitlines()
+    assert ".subckt a1_pair_a1_out_2 d1 d2 g1 g2 s b a1_out" in spliced.text.splitlines()
+
+
+def test_splice_leaves_inner_nets_named_like_the_drain():
+    # An inner net called pgate that no port brings out is not the cell's pgate
+    planted = f"XN1 pgate g2 s b {NFET} w=4 l=2 nf=1\n"
+    spliced = splice_cell(edited(HIERARCHICAL, A1_FINGER_2, A1_FINGER_2 + planted))
+
+    assert spliced.moved == ["Xa1_pair.XB1", "Xa1_pair.XB2"]
+    assert planted.strip() in spliced.text.splitlines()
+
+
+# REFUSALS
+BLOCK_ONLY = FLAT.split(".ends oscillator_core")[0]
+
+FAULTS = {
+    # flat schematic
+    "flat_no_device": (edited(edited(FLAT, "XA1R1 pgate", "XA1R1 a1_drain"), "XA1R2 pgate", "XA1R2 a1_drain"),
+                       re.escape("found 0 (none)")),
+    "flat_drain_elsewhere": (edited(FLAT, "XA1R2 pgate", "XA1R2 a1_drain"), re.escape("found 1 (XA1R1)")),
+    "flat_one_finger": (edited(FLAT, FINGER_2, ""), re.escape("found 1 (XA1R1)")),
+    "flat_three_fingers": (edited(FLAT, FINGER_2, FINGER_2 + FINGER_2.replace("XA1R2", "XA1R3")),
+                           re.escape("found 3 (XA1R1, XA1R2, XA1R3)")),
+    "flat_no_subckt": (edited(FLAT, HEADER + "\n", ""), "an .ends with no .subckt before it"),
+    "flat_other_name": (edited(FLAT, HEADER + "\n", HEADER.replace("oscillator_core", "other_core") + "\n"),
+                        "expected one subcircuit oscillator_core, found 0"),
+    "flat_two_subckts": (FLAT + BLOCK_ONLY + ".ends oscillator_core\n",
+                         "expected one subcircuit oscillator_core, found 2"),
+    "flat_no_ends": (BLOCK_ONLY, "subcircuit oscillator_core has no .ends"),
+    "flat_ends_after_next_subckt": (edited(FLAT, ".ends oscillator_core\n", ""),
+                                    "subcircuit oscillator_core holds another .subckt"),
+    "flat_no_ports": (edited(FLAT, HEADER + "\n", ".subckt oscillator_core\n"), "has no ports"),
+    "flat_three_nodes": (edited(FLAT, "XA1R1 pgate vcm_ref a1_tail avss", "XA1R1 pgate vcm_ref a1_tail"),
+                         "XA1R1: a sky130_fd_pr__nfet_g5v0d10v5 needs 4 nodes, found 3"),
+    "flat_model_only": (edited(FLAT, f"XA1R1 pgate vcm_ref a1_tail avss {NFET}", "XA1R1"), "no model or nodes"),
+    "flat_continuation_first": ("+ w=4 l=2\n" + FLAT, "continuation with no line before it"),
+    "flat_unreadable_line": (edited(FLAT, FINGER_2, FINGER_2 + "?? pgate vcm_ref\n"), "unreadable line"),
+    "flat_empty": ("", "expected one subcircuit oscillator_core, found 0"),
+    "flat_both_channel_terminals": (edited(FLAT, "XA1R1 pgate vcm_ref a1_tail", "XA1R1 pgate vcm_ref pgate"),
+                                    "XA1R1: both channel terminals are on pgate"),
+    "flat_already_joined": (edited(FLAT, FINGER_2, FINGER_2 + "Rkeep a1_out avss 1k\n"),
+                            "subcircuit oscillator_core already uses the name a1_out"),
+    "flat_stray_ends": (FLAT + ".ends\n", "an .ends with no .subckt before it"),
+
+    # hierarchical schematic
+    "hierarchical_drain_elsewhere": (edited(HIERARCHICAL, "XB2 d2 g2 s b " + NFET + " w=4",
+                                            "XB2 a1_drain g2 s b " + NFET + " w=4"),
+                                     re.escape("found 1 (Xa1_pair.XB1)")),
+    "hierarchical_three_fingers": (edited(HIERARCHICAL, A1_FINGER_2, A1_FINGER_2 + A1_FINGER_2.replace("XB2", "XB3")),
+                                   re.escape("found 3 (Xa1_pair.XB1, Xa1_pair.XB2, Xa1_pair.XB3)")),
+    "hierarchical_extra_device_in_cell": (
+        edited(HIERARCHICAL, A1_PAIR + "\n", A1_PAIR + "\n" + FINGER_1.replace("XA1R1", "XA1X") + "\n"),
+        re.escape("found 3 (Xa1_pair.XB1, Xa1_pair.XB2, XA1X)")),
+    "hierarchical_no_ends_inside": (edited(HIERARCHICAL, ".ends a1_pair\n", ""),
+                                    "subcircuit a1_pair holds another .subckt before its .ends"),
+    "hierarchical_no_ends_at_end": (edited(HIERARCHICAL, ".ends filter_cap\n", ""),
+                                    "subcircuit filter_cap has no .ends"),
+    "hierarchical_instance_short": (edited(HIERARCHICAL, A1_PAIR, A1_PAIR.replace(" avss", "")),
+                                    "Xa1_pair: subcircuit a1_pair has 6 ports, found 5 nodes"),
+    "hierarchical_finger_short": (edited(HIERARCHICAL, A1_FINGER_1, A1_FINGER_1.replace(" b ", " ")),
+                                  "Xa1_pair.XB1: a sky130_fd_pr__nfet_g5v0d10v5 needs 4 nodes, found 3"),
+    "hierarchical_two_definitions": (HIERARCHICAL + "\n" + subcircuit(HIERARCHICAL, "a1_pair"),
+                                     "expected one subcircuit a1_pair, found 2"),
+    "hierarchical_instantiates_itself": (
+        edited(HIERARCHICAL, A1_FINGER_2, A1_FINGER_2 + "Xagain d1 d2 g1 g2 s b a1_pair\n"),
+        "Xa1_pair.Xagain: subcircuit a1_pair instantiates itself"),
+    "hierarchical_already_joined": (edited(HIERARCHICAL, A1_FINGER_2, A1_FINGER_2 + "Rkeep a1_out b 1k\n"),
+                                    "subcircuit a1_pair already uses the name a1_out"),
+    "hierarchical_both_channel_terminals": (edited(HIERARCHICAL, A1_FINGER_1, A1_FINGER_1.replace(" s b", " d2 b")),
+                                            "Xa1_pair.XB1: both channel terminals are on pgate"),
+    "hierarchical_unreadable_line": (edited(HIERARCHICAL, A1_FINGER_2, A1_FINGER_2 + "?? d2 g2\n"),
+                                     "unreadable line in a1_pair"),
+
+    # extraction in the shape of Magic's, by hand
+    "extracted_drain_elsewhere": (edited(EXTRACTED, "X1 pgate__1 ", "X1 a_70_80# "), re.escape("found 1 (X0)")),
+    "extracted_extra_device": (
+        edited(EXTRACTED, "R0 pgate ", f"X8 pgate__2 vcm_ref a_12_34# avss {NFET} w=4 l=2\nR0 pgate "),
+        re.escape("found 3 (X0, X1, X8)")),
+    "extracted_no_ends": (edited(EXTRACTED, ".ends\n", ""), "subcircuit oscillator_core has no .ends"),
+    "extracted_three_nodes": (edited(EXTRACTED, X0_LINE, "X0 a_12_34# vcm_ref__2 pgate__3"),
+                              "X0: a sky130_fd_pr__nfet_g5v0d10v5 needs 4 nodes, found 3"),
+}
+
+
+@pytest.mark.parametrize("case", FAULTS)
+def test_splice_refuses(case):
+    text, message = FAULTS[case]
+    with pytest.raises(LoopError, match=message):
+        splice_cell(text)
+
+
+def test_splice_refuses_zero_count():
+    with pytest.raises(LoopError, match="1 or more"):
+        splice_cell(FLAT, count=0)
+
+
+# SPLICE ON AN EXTRACTED NETLIST
+def test_splice_extracted():
+    spliced = splice_cell(EXTRACTED)
+
     assert spliced.moved == ["X0", "X1"]
-    assert spliced.ports == PORTS + ["a1_out", "pgate"]
+    assert spliced.ports == SPLICED_PORTS
 
     # Continuation lines come back joined, which is harmless to ngspice.
-    joined = re.sub(r"\n\+\s*", " ", text)
+    joined = re.sub(r"\n\+\s*", " ", EXTRACTED)
     expected = edited(joined, HEADER + "\n", HEADER + " a1_out pgate\n")
     expected = edited(expected, "X0 a_12_34# vcm_ref__2 pgate__3 avss", "X0 a_12_34# vcm_ref__2 a1_out avss")
     expected = edited(expected, "X1 pgate__1 vcm_ref__1 a_12_34# avss", "X1 a1_out vcm_ref__1 a_12_34# avss")
@@ -126,16 +310,144 @@ def test_splice_extracted():
 
 
 def test_splice_refuses_drain_only_in_pieces():
-    text = (CASES / "rc_extracted.spice").read_text()
-    text = edited(edited(text, "R0 pgate pgate__1 12.5\n", ""), "C2 pgate avss 0.87f\n", "")
-    with pytest.raises(LoopError, match="pgate"):
+    text = edited(edited(EXTRACTED, "R0 pgate pgate__1 12.5\n", ""), "C2 pgate avss 0.87f\n", "")
+    with pytest.raises(LoopError, match="has no node named pgate, only pieces of it or none"):
         splice_cell(text)
 
 
-def test_splice_header_with_params_keyword():
-    spliced = splice_cell(edited(CELL, HEADER + "\n", HEADER + " params: mult=1\n"))
-    assert spliced.ports == PORTS + ["a1_out", "pgate"]
-    assert HEADER + " a1_out pgate params: mult=1" in spliced.text.splitlines()
+# SPLICE ON SIGNOFF'S EXTRACTION
+# Netlists that signoff extract writes at test time, by cell, with the fixture that makes each.
+# The block is spliced where expected() puts A1's correction. A pair primitive is spliced on its
+# B side (d2, g2), which a1_pair's instance wires to pgate and vcm_ref, with its fingers per side.
+EXTRACTIONS = {"oscillator_core": "extracted_block", "pair_nmos": "extracted_pair"}
+
+
+@dataclass(frozen=True)
+class Extraction:
+    text: str
+    cell: str
+    gate: str
+    drain: str
+    count: int
+    models: set
+
+
+@pytest.fixture(scope="module")
+def extracted_pair(primitive_layouts, signoff_extract, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extracted_pair")
+    netlist = folder / "pair_nmos.spice"
+    netlist.write_text(schematic.render(PRIMITIVES["pair_nmos"]))
+    return signoff_extract("primitives", "pair_nmos", primitive_layouts / "gds" / "pair_nmos.gds", netlist,
+                           folder / "signoff")
+
+
+def read_extraction(cell, path):
+    text = path.read_text()
+    if cell == DESIGN.name:
+        gate, drain, count, models = cmfb_loop.expected(DESIGN, PRIMITIVES)
+    else:
+        gate, drain, count, models = "g2", "d2", PRIMITIVES[cell].fingers, {PRIMITIVES[cell].model}
+    return Extraction(text, cell, gate, drain, count, models)
+
+
+@pytest.fixture(params=list(EXTRACTIONS))
+def extraction(request):
+    return read_extraction(request.param, request.getfixturevalue(EXTRACTIONS[request.param]))
+
+
+def splice_extraction(found, text=None):
+    return cmfb_loop.splice(found.text if text is None else text, found.cell, found.gate, found.drain, found.count,
+                            found.models)
+
+
+def line_of(lines, device):
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
+    assert len(found) == 1, f"{device} is on {len(found)} lines"
+    return found[0]
+
+
+def test_block_extraction_moves_a1_fingers(extracted_block):
+    # Design review R12: on the drawn block the splice reaches A1's output fingers through the
+    # NET__ pieces of their gate and drain, and finds exactly the two that a1_pair draws.
+    found = read_extraction(DESIGN.name, extracted_block)
+    spliced = splice_extraction(found)
+    pair = PRIMITIVES[DESIGN.primitives["a1_pair"]]
+
+    assert found.count == 2 and len(spliced.moved) == 2
+    lines = cmfb_loop.logical_lines(found.text)
+    for device in spliced.moved:
+        tokens = lines[line_of(lines, device)].split()
+        drain = [node for node in (tokens[1], tokens[3]) if cmfb_loop.piece_of(node, "pgate")]
+        assert len(drain) == 1 and drain[0].lower() != "pgate"
+        assert cmfb_loop.piece_of(tokens[2], "vcm_ref") and tokens[2].lower() != "vcm_ref"
+        sizes = dict(token.split("=", 1) for token in tokens if "=" in token)
+        assert tokens[5] == pair.model
+        assert float(sizes["w"]) == pytest.approx(pair.w) and float(sizes["l"]) == pytest.approx(pair.l)
+
+
+def test_splice_extraction(extraction):
+    spliced = splice_extraction(extraction)
+
+    assert len(spliced.moved) == extraction.count
+    before = cmfb_loop.logical_lines(extraction.text)
+    header = before[line_of(before, ".subckt")].split()
+    assert header[1] == extraction.cell
+    ports = header[2:]
+    drain = extraction.drain
+    assert spliced.ports == ports + ["a1_out"] + ([] if drain in ports else [drain])
+
+    # Only the header and the moved drains change, each from a piece of the drain net to a1_out
+    after = spliced.text.splitlines()
+    assert len(after) == len(before)
+    moved = [line_of(before, device) for device in spliced.moved]
+    changed = [index for index in range(len(before)) if after[index] != before[index]]
+    assert changed == sorted([line_of(before, ".subckt")] + moved)
+    for index in moved:
+        old, new = before[index].split(), after[index].split()
+        assert cmfb_loop.piece_of(old[2], extraction.gate)
+        differ = [position for position in range(len(old)) if old[position] != new[position]]
+        assert len(differ) == 1 and differ[0] in (1, 3)
+        assert cmfb_loop.piece_of(old[differ[0]], drain) and new[differ[0]] == "a1_out"
+
+
+def drain_elsewhere(line, drain):
+    tokens = line.split()
+    position = 1 if cmfb_loop.piece_of(tokens[1], drain) else 3
+    return " ".join(tokens[:position] + ["a_1_2#"] + tokens[position + 1:])
+
+
+EXTRACTION_FAULTS = {
+    "drain_elsewhere": (drain_elsewhere, lambda count: f"found {count - 1} "),
+    "extra_device": (lambda line, drain: line + "\n" + line.replace(line.split()[0], "Xextra", 1),
+                     lambda count: f"found {count + 1} "),
+    "three_nodes": (lambda line, drain: " ".join(line.split()[:4] + line.split()[5:]),
+                    lambda count: "needs 4 nodes, found 3"),
+}
+
+
+@pytest.mark.parametrize("fault", list(EXTRACTION_FAULTS) + ["no_ends"])
+def test_splice_extraction_refuses(extraction, fault):
+    lines = cmfb_loop.logical_lines(extraction.text)
+    if fault == "no_ends":
+        lines = [line for line in lines if not line.lower().startswith(".ends")]
+        message = f"subcircuit {extraction.cell} has no .ends"
+    else:
+        change, message = EXTRACTION_FAULTS[fault]
+        index = line_of(lines, splice_extraction(extraction).moved[0])
+        lines[index] = change(lines[index], extraction.drain)
+        message = message(extraction.count)
+    with pytest.raises(LoopError, match=re.escape(message)):
+        splice_extraction(extraction, "\n".join(lines) + "\n")
+
+
+def test_extraction_pieces_are_named_after_labels(extraction):
+    # The case of design review R12: no drain or gate of the extracted devices is a bare NET__<digits>
+    moved = splice_extraction(extraction).moved
+    lines = cmfb_loop.logical_lines(extraction.text)
+    bare = re.compile(rf"({re.escape(extraction.drain)}|{re.escape(extraction.gate)})__\d+", re.IGNORECASE)
+    for device in moved:
+        nodes = lines[line_of(lines, device)].split()[1:5]
+        assert not any(bare.fullmatch(node) for node in nodes)
 
 
 # COMMAND
@@ -163,7 +475,7 @@ def netlist_garbled(folder):
     (None, "SIGNOFF_NETLIST is not set"),
     (netlist_missing, "cannot read"),
     (netlist_undecodable, "cannot read"),
-    (netlist_garbled, "expected one subcircuit oscillator_core, found 0"),
+    (netlist_garbled, "an .ends with no .subckt before it"),
 ], ids=["unset", "missing", "undecodable", "garbled"])
 def test_command_fails(netlist, message, tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
@@ -485,6 +797,19 @@ def test_loop_in_ngspice(tmp_path, standin_header, cell):
     assert result.dc_gain_db == pytest.approx(gain_dc, abs=SPICE_DB)
 
 
+def test_loop_through_an_instance_in_ngspice(tmp_path, standin_header):
+    fingers = "XF1 pgate vcm_ref control avss finger\nXF2 pgate vcm_ref control avss finger\n"
+    text = edited((CASES / "two_pole.spice").read_text(), fingers, "Xamp pgate vcm_ref control avss fingers\n")
+    text += "\n.subckt fingers d g s b\nXF1 d g s b finger\nXF2 d g s b finger\n.ends fingers\n"
+    spliced, (frequency, loop) = read_loop(tmp_path / "run", text, "two_pole", 2, {"finger"}, standin_header)
+    result = cmfb_loop.margins(frequency, loop)
+
+    assert spliced.moved == ["Xamp.XF1", "Xamp.XF2"]
+    assert result.pm_deg == pytest.approx(TWO_POLE_PM_DEG, abs=SPICE_PM_DEG)
+    assert result.ugf_hz == pytest.approx(TWO_POLE_UGF_HZ, rel=SPICE_UGF, abs=0)
+    assert result.gain_top_db == pytest.approx(TWO_POLE_GAIN_13MHZ_DB, abs=SPICE_DB)
+
+
 def test_positive_loop_in_ngspice(tmp_path, standin_header):
     text = edited((CASES / "two_pole.spice").read_text(), "pgate avss 5\n", "pgate avss -5\n")
     _, (frequency, loop) = read_loop(tmp_path / "run", text, "two_pole", 2, {"finger"}, standin_header)
@@ -510,7 +835,7 @@ def test_r8_one_finger_in_ngspice(tmp_path, standin_header):
     assert result.gain_top_db == pytest.approx(R8_ONE_GAIN_13MHZ_DB, abs=SPICE_DB)
 
 
-# SPLICED AGAINST DRAWN ON THE REAL CELL
+# SPLICED AGAINST DRAWN ON REAL DEVICES
 @pytest.fixture(scope="module")
 def kit_header(kit_library, tmp_path_factory):
     path = tmp_path_factory.mktemp("kit") / "header.spice"
@@ -521,7 +846,7 @@ def kit_header(kit_library, tmp_path_factory):
 @pytest.fixture(scope="module")
 def full_splice(kit_header, tmp_path_factory):
     folder = tmp_path_factory.mktemp("full_splice") / "run"
-    spliced, (frequency, loop) = read_loop(folder, CELL, "oscillator_core", 2, {NFET}, kit_header)
+    spliced, (frequency, loop) = read_loop(folder, FLAT, "oscillator_core", 2, {NFET}, kit_header)
     assert spliced.moved == ["XA1R1", "XA1R2"]
     return frequency, loop
 
@@ -529,7 +854,7 @@ def full_splice(kit_header, tmp_path_factory):
 @pytest.fixture(scope="module")
 def one_finger_splice(kit_header, tmp_path_factory):
     folder = tmp_path_factory.mktemp("one_finger_splice") / "run"
-    spliced, (frequency, loop) = read_loop(folder, CELL, "oscillator_core", 1, {NFET}, kit_header, held="XA1R2")
+    spliced, (frequency, loop) = read_loop(folder, FLAT, "oscillator_core", 1, {NFET}, kit_header, held="XA1R2")
     assert spliced.moved == ["XA1R1"]
     return frequency, loop
 
@@ -539,7 +864,7 @@ SAME_READING = 1e-9
 
 
 def test_spliced_matches_drawn(full_splice, kit_header, tmp_path):
-    drawn = edited(CELL, HEADER + "\n", HEADER + " a1_out pgate\n")
+    drawn = edited(FLAT, HEADER + "\n", HEADER + " a1_out pgate\n")
     for name in ("XA1R1", "XA1R2"):
         drawn = edited(drawn, f"\n{name} pgate ", f"\n{name} a1_out ")
     ports = PORTS + ["a1_out", "pgate"]
@@ -579,3 +904,47 @@ def test_one_finger_reads_closed_half_loop(full_splice, one_finger_splice):
                           "so margins() has no 0 dB crossing to read a margin from")
 def test_one_finger_reads_larger_margin(full_splice, one_finger_splice):
     assert cmfb_loop.margins(*one_finger_splice).pm_deg > cmfb_loop.margins(*full_splice).pm_deg
+
+
+# SPLICED EXTRACTION IN NGSPICE
+# The extracted pair biased as A1 at balance, 20 uA in the tail and both gates at 1.5 V.
+# Spliced, with a1_out tied back to pgate through Vtie, the moved drains must carry the whole
+# pgate side, about half the tail, as the unspliced pair does at pgate.
+PAIR_DECK = """\
+extracted pair_nmos biased as A1
+.lib {library} tt
+.include {netlist}
+Vdd avdd 0 3.3
+Vpgate pgate 0 3.3
+Vsense cm_sense 0 1.5
+Vref vcm_ref 0 1.5
+Itail a1_tail 0 20u
+{tie}
+Xpair avdd pgate cm_sense vcm_ref a1_tail 0 {ports} pair_nmos
+.control
+op
+let side = -i(vpgate)
+let tied = {tied}
+print side tied
+.endc
+.end
+"""
+TAIL_A = 20e-6
+SPLIT = 0.01        # of half the tail, for the two sides at balance
+SAME_SIDE = 1e-3    # spliced against unspliced, which differ only by the drain pieces' resistance
+
+
+def test_spliced_extraction_carries_the_side(extracted_pair, ngspice, kit_library, tmp_path):
+    found = read_extraction("pair_nmos", extracted_pair)
+    spliced = splice_extraction(found)
+    (tmp_path / "drawn.spice").write_text(found.text)
+    (tmp_path / "spliced.spice").write_text(spliced.text)
+
+    drawn = ngspice(PAIR_DECK.format(library=kit_library, netlist=tmp_path / "drawn.spice", tie="", ports="",
+                                     tied="0"), ["side", "tied"])
+    tied = ngspice(PAIR_DECK.format(library=kit_library, netlist=tmp_path / "spliced.spice",
+                                    tie="Vtie pgate a1_out 0", ports="a1_out", tied="i(vtie)"), ["side", "tied"])
+
+    assert drawn["side"] == pytest.approx(TAIL_A / 2, rel=SPLIT)
+    assert tied["tied"] == pytest.approx(drawn["side"], rel=SAME_SIDE)
+    assert tied["side"] == pytest.approx(tied["tied"], rel=1e-9)

@@ -92,3 +92,127 @@ def test_size_at_device_minimum_loads():
 def test_bad_file_is_refused(case, message):
     with pytest.raises(params.ParameterError, match=re.escape(message)):
         params.load(CASES / case)
+
+
+# ARRAY KIND AND DUMMIES
+def write_set(folder, table):
+    """A parameter file of one primitive, from a table of TOML lines."""
+    path = folder / "set.toml"
+    path.write_text('kit = "sky130A"\n\n' + table)
+    return path
+
+
+ARRAY = """\
+[tail]
+kind = "array"
+device = "nfet_g5v0d10v5"
+w = 4.0
+l = 4.0
+fingers = {fingers}
+rows = {rows}
+dummies = {dummies}
+ring = "{ring}"
+"""
+
+CAPACITOR = """\
+[filter]
+kind = "cap_array"
+device = "cap_mim_m3_1"
+w = 25.0
+l = 25.0
+units = {units}
+rows = {rows}
+dummies = {dummies}
+ring = "p"
+"""
+
+STRING = """\
+[bias]
+kind = "res_string"
+device = "res_xhigh_po_0p35"
+l = 40.0
+segments = 1
+strings = 1
+dummies = {dummies}
+ring = "p"
+"""
+
+
+def array(fingers=9, rows=1, dummies=1, ring="p"):
+    return ARRAY.format(fingers=fingers, rows=rows, dummies=dummies, ring=ring)
+
+
+def test_array_loads(tmp_path):
+    tail = params.load(write_set(tmp_path, array()))["tail"]
+
+    assert (tail.kind, tail.device, tail.w, tail.l, tail.fingers, tail.rows, tail.dummies) == (
+        "array", "nfet_g5v0d10v5", 4.0, 4.0, 9, 1, 1)
+    assert tail.ports == ("d", "g", "s", "b")
+    assert tail.counts == {"A": 9}
+
+
+def test_array_sizes_join_the_sweep(tmp_path):
+    table = array().replace("l = 4.0", "l = 3.0")
+
+    assert params.load(write_set(tmp_path, table)).sizes() == [("nfet_g5v0d10v5", 4.0, 3.0)]
+
+
+@pytest.mark.parametrize("fingers, rows", [(1, 1), (9, 3), (8, 2), (8, 8)])
+def test_array_fingers_split_evenly(tmp_path, fingers, rows):
+    assert params.load(write_set(tmp_path, array(fingers=fingers, rows=rows)))["tail"].rows == rows
+
+
+@pytest.mark.parametrize("table, message", [
+    (array(fingers=9, rows=2), "tail: 9 fingers do not split evenly over 2 rows"),
+    (array(fingers=7, rows=8), "tail: 7 fingers do not split evenly over 8 rows"),
+    (array(fingers=0), "tail.fingers: must be 1 or more, got 0"),
+    (array(rows=0), "tail.rows: must be 1 or more, got 0"),
+    (array(dummies=0), "tail.dummies: every row needs a dummy at each end, got 0"),
+    (array(dummies=-1), "tail.dummies: must be 0 or more, got -1"),
+    (array(ring="n"), "tail.ring: a nfet_g5v0d10v5 sits in a 'p' ring, got 'n'"),
+    (array().replace("nfet_g5v0d10v5", "cap_mim_m3_1"), "tail.device: a array cannot be drawn from cap_mim_m3_1"),
+    (array().replace("fingers = 9\n", ""), "tail: missing field 'fingers'"),
+    (array() + "ref_fingers = 2\n", "tail: unknown field(s) ref_fingers"),
+    (array().replace("fingers = 9", "fingers = 4.5"), "tail.fingers: expected a whole number, got 4.5"),
+])
+def test_bad_array_is_refused(tmp_path, table, message):
+    with pytest.raises(params.ParameterError, match=re.escape(message)):
+        params.load(write_set(tmp_path, table))
+
+
+@pytest.mark.parametrize("units, rows, dummies", [("[16]", 4, 0), ("[2]", 1, 0), ("[2]", 1, 1), ("[2, 2]", 2, 0)])
+def test_capacitor_array_may_go_without_dummies(tmp_path, units, rows, dummies):
+    table = CAPACITOR.format(units=units, rows=rows, dummies=dummies)
+
+    assert params.load(write_set(tmp_path, table))["filter"].dummies == dummies
+
+
+def test_capacitor_array_refuses_negative_dummies(tmp_path):
+    table = CAPACITOR.format(units="[2]", rows=1, dummies=-1)
+
+    with pytest.raises(params.ParameterError, match=re.escape("filter.dummies: must be 0 or more, got -1")):
+        params.load(write_set(tmp_path, table))
+
+
+@pytest.mark.parametrize("dummies, message", [
+    (0, "bias.dummies: every row needs a dummy at each end, got 0"),
+    (-1, "bias.dummies: must be 0 or more, got -1"),
+])
+def test_string_keeps_its_dummies(tmp_path, dummies, message):
+    with pytest.raises(params.ParameterError, match=re.escape(message)):
+        params.load(write_set(tmp_path, STRING.format(dummies=dummies)))
+
+
+def test_string_with_one_dummy_loads(tmp_path):
+    assert params.load(write_set(tmp_path, STRING.format(dummies=1)))["bias"].ports == ("r1p", "r1n", "b")
+
+
+def test_core_primitives_load():
+    parameters = params.load(ROOT / "params" / "primitives.toml")
+
+    assert (parameters["a1_pair"].kind, parameters["a1_pair"].counts) == ("pair", {"A": 2, "B": 2})
+    assert (parameters["a1_tail"].kind, parameters["a1_tail"].counts) == ("array", {"A": 9})
+    assert parameters["bias_resistor"].ports == ("r1p", "r1n", "b")
+    assert (parameters["filter_cap"].counts, parameters["filter_cap"].dummies) == ({"A": 16}, 0)
+    assert (parameters["bias_cap"].counts, parameters["bias_cap"].dummies) == ({"A": 2}, 0)
+    assert parameters["filter_cap"].ports == parameters["bias_cap"].ports == ("top1", "bottom", "b")

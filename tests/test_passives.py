@@ -4,10 +4,11 @@ import shutil
 import subprocess
 from collections import Counter
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from pistil import layout, params, placement, schematic
+from pistil import layout, params, passives, placement, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = params.load(ROOT / "params" / "primitives.toml")
@@ -213,3 +214,107 @@ def test_top_plates_see_the_same_bottom_wiring(built):
     second = capacitors[frozenset(("top2", "bottom"))]
     assert first > 1.0
     assert first == pytest.approx(second, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["bias_resistor", "filter_cap", "bias_cap"])
+def test_one_instance_per_slot_of_core_cells(built, name):
+    pattern = placement.rows_for(PARAMETERS[name])
+    units = placed_units(built / "mag" / f"{name}.mag")
+
+    assert sorted((int(row), int(column), letter) for row, column, letter in units) == sorted(
+        (row, column, letter) for row, labels in enumerate(pattern) for column, letter in enumerate(labels))
+
+
+# PORT PADS
+
+PASSIVE_CELLS = [name for name, primitive in PARAMETERS.primitives.items()
+                 if primitive.kind in ("cap_array", "res_string")]
+LABEL = re.compile(r"^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$", re.MULTILINE)
+
+
+def ring_outer(mag_path):
+    """Outer box of the ring's met1, the widest met1 of the cell's own paint."""
+    metal = layout.read_mag(mag_path)["metal1"]
+    return layout.Rect(min(r.x1 for r in metal), min(r.y1 for r in metal),
+                       max(r.x2 for r in metal), max(r.y2 for r in metal))
+
+
+@pytest.mark.parametrize("name", PASSIVE_CELLS)
+def test_pads_stand_in_one_column_left_of_the_ring(built, name):
+    primitive = PARAMETERS[name]
+    pads = passives.port_pads(primitive, built / "mag")
+    outer = ring_outer(built / "mag" / f"{name}.mag")
+
+    assert list(pads) == [net for net in primitive.ports if net != "b"]
+    for pad in pads.values():
+        assert pad.layer == "metal3"
+        assert (pad.rect.x2 - pad.rect.x1, pad.rect.y2 - pad.rect.y1) == (passives.PAD, passives.PAD)
+        assert pad.rect.x2 == outer.x1 - passives.PAD_CLEARANCE
+    heights = sorted((pad.rect.y1 + pad.rect.y2) / 2 for pad in pads.values())
+    assert all(upper - lower >= passives.PAD_PITCH for lower, upper in zip(heights, heights[1:]))
+
+
+@pytest.mark.parametrize("name", PASSIVE_CELLS)
+def test_body_label_on_the_ring_clear_of_the_pads(built, name):
+    text = (built / "mag" / f"{name}.mag").read_text()
+    labels = {net: (layer, layout.Rect(*map(int, box))) for layer, *box, net in LABEL.findall(text)}
+    outer = ring_outer(built / "mag" / f"{name}.mag")
+    layer, body = labels["b"]
+
+    assert layer == "metal1"
+    assert (body.x1, body.x2) == (outer.x1, outer.x1 + layout.RING_TAP)
+    assert outer.y1 <= body.y1 and body.y2 <= outer.y2
+    middle = (body.y1 + body.y2) / 2
+    for net, (_, rect) in labels.items():
+        if net != "b":
+            assert abs(middle - (rect.y1 + rect.y2) / 2) >= passives.PAD_PITCH, net
+
+
+def labelled(pad_heights, height=4000):
+    """Tcl of label_ports for a made-up cell with pads at the given heights and a ring of the given height."""
+    primitive = SimpleNamespace(name="made_up", ports=tuple(f"p{index}" for index in range(len(pad_heights))) + ("b",))
+    outer = layout.Rect(0, 0, 2000, height)
+    pads = {f"p{index}": ("metal3", passives.pad_rect(outer, y)) for index, y in enumerate(pad_heights)}
+    drawing = layout.Drawing()
+    passives.label_ports(drawing, primitive, pads, outer)
+    return drawing.tcl()
+
+
+@pytest.mark.parametrize("second, passes", [(1400, True), (1399, False)])
+def test_pad_pitch_limit(second, passes):
+    if passes:
+        assert "label b c metal1" in labelled([1000, second])
+    else:
+        with pytest.raises(ValueError, match=r"made_up: port pads closer than 400 apart at \[1000, 1399\]"):
+            labelled([1000, second])
+
+
+@pytest.mark.parametrize("heights", [[1000, 1400], [1400, 1000]])
+def test_body_label_takes_the_lowest_clear_height(heights):
+    # Ring bottom plus half a tap is 60, within 400 of neither pad, in either order.
+    assert "box values 0 0 120 120\nlabel b c metal1" in labelled(heights)
+
+
+@pytest.mark.parametrize("height, clear", [(520, True), (519, False)])
+def test_body_label_needs_room_beside_the_pads(height, clear):
+    # One pad at 60 leaves 460 for b, whose tap reaches 60 above it.
+    if clear:
+        assert "box values 0 400 120 520\nlabel b c metal1" in labelled([60], height)
+    else:
+        with pytest.raises(ValueError, match=r"made_up: no height on the ring's left side is clear of the pads"):
+            labelled([60], height)
+
+
+def test_pads_of_a_missing_cell_fail(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no built cell"):
+        passives.port_pads(PARAMETERS["filter_cap"], tmp_path)
+
+
+def test_pads_of_an_unlabelled_cell_fail(built, tmp_path):
+    text = (built / "mag" / "bias_cap.mag").read_text()
+    trimmed = re.sub(r"^rlabel \S+ .* top1\n", "", text, flags=re.MULTILINE)
+    assert trimmed != text
+    (tmp_path / "bias_cap.mag").write_text(trimmed)
+
+    with pytest.raises(ValueError, match="no label for top1"):
+        passives.port_pads(PARAMETERS["bias_cap"], tmp_path)

@@ -41,7 +41,7 @@ def assert_framed_centroid(pattern, counts, dummies):
 # GENERATED PATTERNS
 
 @pytest.mark.parametrize("name", [name for name, primitive in PARAMETER_SET.primitives.items()
-                                  if primitive.kind in ("pair", "mirror", "cascode", "res_string")])
+                                  if primitive.kind in ("pair", "mirror", "cascode", "array", "res_string")])
 def test_project_pattern(name):
     primitive = PARAMETER_SET[name]
 
@@ -102,6 +102,28 @@ def test_capacitor_pattern(units, rows, dummies):
     assert_framed_centroid(pattern, {placement.group_letter(i): n for i, n in enumerate(units)}, dummies)
 
 
+@pytest.mark.parametrize("name", [name for name, primitive in PARAMETER_SET.primitives.items()
+                                  if primitive.kind == "cap_array" and primitive.dummies == 0])
+def test_project_capacitor_without_dummies(name):
+    primitive = PARAMETER_SET[name]
+    pattern = placement.rows_for(primitive)
+
+    assert len(pattern) == primitive.rows
+    assert Counter(label for row in pattern for label in row) == primitive.counts
+
+
+@pytest.mark.parametrize("units, rows", [((16,), 4), ((2,), 1), ((3,), 1), ((2, 2), 2)])
+def test_capacitor_pattern_without_dummies(units, rows):
+    pattern = placement.capacitor_rows(units, rows, 0)
+
+    assert len(pattern) == rows and {len(row) for row in pattern} == {sum(units) // rows}
+    assert Counter(label for row in pattern for label in row) == {
+        placement.group_letter(i): n for i, n in enumerate(units)}
+    if len(units) > 1:
+        spread = placement.centroid_spread(placement.pattern_positions(pattern))
+        assert spread == pytest.approx(0, abs=TOLERANCE)
+
+
 def test_capacitor_pair_is_cross_coupled():
     assert ["".join(row) for row in placement.capacitor_rows((2, 2), 2, 1)] == ["DDDD", "DABD", "DBAD", "DDDD"]
 
@@ -112,6 +134,21 @@ def test_string_pattern(segments, strings, dummies):
 
     assert len(pattern) == 1
     assert_common_centroid(pattern, {placement.group_letter(i): segments for i in range(strings)}, dummies)
+
+
+@pytest.mark.parametrize("fingers, rows, dummies", [(9, 1, 1), (1, 1, 1), (8, 2, 1), (9, 3, 2)])
+def test_array_pattern(fingers, rows, dummies):
+    pattern = placement.array_rows(fingers, rows, dummies)
+
+    assert len(pattern) == rows
+    assert_common_centroid(pattern, {"A": fingers}, dummies)
+
+
+def test_array_rows_are_point_symmetric():
+    pattern = placement.array_rows(9, 3, 1)
+
+    assert ["".join(row) for row in pattern] == ["DAAAD"] * 3
+    assert pattern == [row[::-1] for row in pattern[::-1]]
 
 
 def test_string_pair_is_interleaved():

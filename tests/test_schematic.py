@@ -18,6 +18,7 @@ NETS = {
     "mirror": {"R": ("ref", "ref", "s", "b"), "O": ("out", "ref", "s", "b"), "Q": ("out2", "ref", "s", "b"),
                "D": ("b", "b", "b", "b")},
     "cascode": {"G": ("mid", "g", "s", "b"), "C": ("d", "g_cas", "mid", "b"), "D": ("b", "b", "b", "b")},
+    "array": {"A": ("d", "g", "s", "b"), "D": ("b", "b", "b", "b")},
 }
 
 
@@ -87,6 +88,37 @@ def test_fingers_and_dummies(rendered, name):
     expected[NETS[primitive.kind][placement.DUMMY]] = dummies
     assert nets == expected
     assert dummies == 2 * primitive.dummies * primitive.rows
+
+
+# Nets and size fields of every instance of the passive cells that the core uses
+PASSIVES = {
+    "cap_array": {("top1", "bottom", "w=6.04", "l=6.04"): 2, ("top2", "bottom", "w=6.04", "l=6.04"): 2,
+                  ("b", "b", "w=6.04", "l=6.04"): 12},
+    "filter_cap": {("top1", "bottom", "w=25", "l=25"): 16},
+    "bias_cap": {("top1", "bottom", "w=25", "l=25"): 2},
+    "bias_resistor": {("r1p", "r1n", "b", "l=40"): 1, ("b", "b", "b", "l=40"): 2},
+}
+
+
+@pytest.mark.parametrize("name", list(PASSIVES))
+def test_passive_cell(rendered, name):
+    primitive = params.load(PARAMETERS)[name]
+    _, _, instances = read_subckt((rendered / f"{name}.spice").read_text())
+
+    assert {instance[-2 if primitive.kind == "res_string" else -3] for instance in instances} == {primitive.model}
+    assert Counter(tuple(field for field in instance[1:] if field != primitive.model) for instance in instances) \
+        == PASSIVES[name]
+
+
+def test_sense_strings_run_in_series(rendered):
+    _, _, instances = read_subckt((rendered / "res_string.spice").read_text())
+    live = [instance for instance in instances if instance[1:3] != ["b", "b"]]
+
+    for string in ("1", "2"):
+        chain = [instance[1:3] for instance in live if instance[0][1] == "AB"[int(string) - 1]]
+        assert chain[0][0] == f"r{string}p" and chain[-1][1] == f"r{string}n"
+        assert all(first[1] == second[0] for first, second in zip(chain, chain[1:]))
+        assert len(chain) == 8
 
 
 def test_guard_ring_is_empty(rendered):

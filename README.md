@@ -15,7 +15,7 @@ make test
 
 `make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, runs our two layout checks (`make check-guard-rings` and `make check-centroids`, doc/primitives.rst) on every primitive, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
 
-The oscillator core (doc/oscillator_core.rst) is sized in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block` and its benches from benches/oscillator_core by `python -m pistil.benches`, both through `make`. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
+The oscillator core (doc/oscillator_core.rst) names its primitives and its floorplan in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block`, its layout is placed and routed from the primitive cells by `python -m pistil.block_layout`, and its benches are rendered from benches/oscillator_core by `python -m pistil.benches`, all through `make`. signoff judges its rows on the extracted layout. `$PYTHON_EXE -m pistil.picture GDS PNG` renders a layout's metal and via layers with KLayout's Python module, as for the picture in the design note. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
 
 The link math (`pistil.link`, doc/link.rst) has three targets of its own. `make link-report` runs the AC check and writes doc/link_check.rst, `make link-forms` derives the forms with sympy into pistil/link_forms.py, and `make link-benchmark` times `invert_c2` against scipy root finding. The two generated files are committed.
 
@@ -44,6 +44,6 @@ The process kit is sky130A under $PDK_ROOT. Every Python package named in pyproj
 | benches/ | ngspice decks and their scripts |
 | signoff/ | signoff configurations, limits copies, pending list |
 | doc/ | design notes and the design review table |
-| tests/ | pytest, with cases/ (own inputs), fixtures/ (taken from elsewhere) and faults/ (patches) |
+| tests/ | pytest, with cases/ (own inputs) and faults/ (patches); files taken from elsewhere would go to fixtures/ |
 
 Everything made goes to build/, which is never committed.
