@@ -161,7 +161,7 @@ Two effects of the first sizing are worth noting.
 - A1's tail first shared the gate of the tail mirror. The pair's source node follows the tank common mode and couples through the mirror's gate-drain capacitance into ibias, and from there into A1's tail current, a path that bypasses cm_sense. At the first sizing, with 305 fF across each string, it held the loop gain at 13 MHz at -17.6 dB at tt, and doubling Cs left it at -15.7 dB. A 2.95 Mohm gate resistor Rf with the gate capacitance of A1's tail filtered that path at about 0.2 MHz and brought the gain down to -24.3 dB.
 - a1_bias is a high-impedance node, and a few fF from the tank reach A1's tail through it (design review R13). On the fast cmfb_loop deck with 5 pF on both tank nodes, 2 fF from each tank node to a1_bias took the loaded margin from 66.9 to 51.1 degrees. Cf from a1_bias to avss mends it, but Rf and Cf also delay A1's tail current at power-up, and with 2.95 Mohm and 5 pF the start-up bench ended with the common mode about 600 mV off. Rf is therefore one 40 um segment, about 0.3 Mohm, and Cf is 2.53 pF. Schematic runs of 2026-12-22 gave 68.9 degrees with no coupling and 67.3 degrees with 2 fF per node, and start-up in 9.3 to 9.7 us. ``tests/test_bias_coupling.py`` plants 2 fF per node on the schematic at fast with 5 pF on both nodes and asks for 55 degrees or more. Its run of 2026-12-22 reads 68.70 degrees with no coupling, 67.14 degrees with 2 fF and 60.57 degrees with 10 fF per node.
 
-The cmfb_loop bench (section Benches) reads the loop gain with a double-injection probe between the joined drains of A1's output side and pgate, with the link in place. The table is from ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22 (section Results), on the extracted cell. The loop gain at DC is 33.0 dB at tt, 28.5 dB at slow and 35.5 dB at fast, whatever the ground capacitance.
+The cmfb_loop bench (section Benches) reads the loop gain with a double-injection probe between the joined drains of A1's output side and pgate, with the link in place. The table is from ``signoff run signoff/oscillator_core.toml -j 5 -v`` on 2026-12-22 (section Results), on the extracted cell. The loop gain at DC is 33.0 dB at tt, 28.5 dB at slow and 35.5 dB at fast, whatever the ground capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -174,23 +174,23 @@ The cmfb_loop bench (section Benches) reads the loop gain with a double-injectio
    * - tt
      - 0, 0
      - 68.9 kHz
-     - 118.6 degrees
-     - -28.6 dB
+     - 118.5 degrees
+     - -28.7 dB
    * - tt
      - 5 pF, 0 and 0, 5 pF
      - 57.4 kHz
-     - 93.6 degrees
+     - 93.5 degrees
      - -41.8 dB
    * - tt
      - 5 pF, 5 pF
      - 48.1 kHz
-     - 79.2 degrees
+     - 79.1 degrees
      - -44.4 dB
    * - slow
      - 0, 0
      - 27.6 kHz
      - 111.0 degrees
-     - -30.3 dB
+     - -30.5 dB
    * - slow
      - 5 pF, 0 and 0, 5 pF
      - 26.9 kHz
@@ -200,29 +200,29 @@ The cmfb_loop bench (section Benches) reads the loop gain with a double-injectio
      - 5 pF, 5 pF
      - 25.8 kHz
      - 93.0 degrees
-     - -44.4 dB
+     - -44.5 dB
    * - fast
      - 0, 0
-     - 139.5 kHz
-     - 119.7 degrees
-     - -27.1 dB
+     - 139.3 kHz
+     - 119.5 degrees
+     - -27.3 dB
    * - fast
      - 5 pF, 0 and 0, 5 pF
-     - 90.0 kHz
+     - 89.9 kHz
      - 83.8 degrees
      - -40.9 dB
    * - fast
      - 5 pF, 5 pF
-     - 69.8 kHz
-     - 69.0 degrees
+     - 69.7 kHz
+     - 68.9 degrees
      - -44.2 dB
    * - tt, 40 samples
      - 0, 0
      - 61.1 to 74.1 kHz
-     - 116.9 to 119.7 degrees
-     - -28.9 to -28.4 dB
+     - 116.8 to 119.6 degrees
+     - -29.1 to -28.5 dB
 
-The least margin is at fast with 5 pF on both nodes, 14.0 degrees above the 55 of the specification, and the highest loop gain at 13 MHz is at fast with no ground capacitance, 7.1 dB under the -20 dB of our own row cmfb_gain_13mhz. The schematic with the same Rf and Cf reads 68.7 degrees and -24.4 dB there (``signoff run``, 2026-12-22, before the layout). The extracted tank nodes carry some 160 fF more each, which lowers the tank common-mode pole, so the loop gain at 13 MHz falls by 2.7 dB while the margin holds. Ground capacitance lowers the margin and the loop gain at 13 MHz together, because it lowers the tank common-mode pole, so the two rows bind at opposite ends of the range. In the extracted cell 5 pF on tank_p alone and on tank_n alone agree within 0.02 dB at 13 MHz and to every printed digit of the margin. The sizing probe of 2026-12-21, a script of its own with the same probe on a sweep from 10 Hz, gave the same margins to 0.1 degree and unity-gain frequencies within 0.1 kHz on the schematic of that day.
+The least margin is at fast with 5 pF on both nodes, 13.9 degrees above the 55 of the specification, and the highest loop gain at 13 MHz is at fast with no ground capacitance, 7.3 dB under the -20 dB of our own row cmfb_gain_13mhz. The schematic with the same Rf and Cf reads 68.7 degrees and -24.4 dB there (``signoff run``, 2026-12-22, before the layout). The extracted tank nodes carry some 160 fF more each, which lowers the tank common-mode pole, so the loop gain at 13 MHz falls by 2.9 dB while the margin holds. Ground capacitance lowers the margin and the loop gain at 13 MHz together, because it lowers the tank common-mode pole, so the two rows bind at opposite ends of the range. In the extracted cell 5 pF on tank_p alone and on tank_n alone agree within 0.003 dB at 13 MHz and to every printed digit of the margin. The sizing probe of 2026-12-21, a script of its own with the same probe on a sweep from 10 Hz, gave the same margins to 0.1 degree and unity-gain frequencies within 0.1 kHz on the schematic of that day.
 
 The loop is slow, with unity gain at 27 to 140 kHz. The oscillation bench measures over 22 to 30 us, and a 60 us run at slow shows how far the common mode has settled by then. With no ground capacitance it reads -9.3 mV at 30 us and -7.9 mV at 60 us, and with 5 pF on tank_p -14.6 mV and -8.5 mV. The 30 us figures lie further from vcm_ref in both cases.
 
@@ -258,9 +258,11 @@ The cells stand in one column, from the top: the loads (mirror_pmos, with its ow
 - A p-tap ring round the column and the channel, in the block's top cell, is tied to avss through a via stack under the avss bus. Every primitive keeps its own ring inside it (n-tap for mirror_pmos, p-tap for the rest), which holds LU.2 within each cell. ``make check-guard-rings`` checks the block's ring and every primitive's.
 - tank_p, tank_n and avdd leave at the top edge, and ibias, vcm_ref and avss at the bottom. Each port is labelled on its bus at the edge, and pgate, tail, a1_tail, a1_bias and cm_sense are labelled on the middle of their buses, so a layout fault keeps every net that a bench reads (design review R14).
 
-The floorplan is not mirror-symmetric about the tank axis, as "the pistil architecture", section "Oscillator core layout", asks. The tank nodes see the same bus length and the same neighbours in kind, but the tank_p stubs cross the tank_n bus, and the cells themselves are not mirrored. The extracted tank nodes read 416.6 and 403.1 fF at tt (section Results), 13.5 fF or 3.3 percent apart, and the schematic's are equal. The symmetric floorplan stays open in signoff/pending.
+The floorplan is not mirror-symmetric about the tank axis, as "the pistil architecture", section "Oscillator core layout", asks. The tank nodes see the same bus length and the same neighbours in kind, but the tank_p stubs cross the tank_n bus, and the cells themselves are not mirrored. The extracted tank nodes read 407.7 and 404.5 fF at tt (section Results), 3.2 fF or 0.8 percent apart, and the schematic's are equal. The symmetric floorplan stays open in signoff/pending.
 
-From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22, drc, lvs and pex pass. LVS matches 115 devices and 6 ports, each device with its size.
+The two nodes are far more sensitive to coupling into pgate than to any other net. pgate drives the gates of both loads, so a current coupled into it from one tank node returns to both nodes through the loads' transconductance. In the first drawing the out track and spine of mirror_pmos ran beside those of its reference (pgate), and pgate took 4.9 fF from tank_p and 1.2 fF from tank_n. The tank nodes then read 416.6 and 403.1 fF at tt, 13.5 fF apart, and the same deck with only those two capacitors removed read 405.2 and 408.3 fF. The reference track now runs between the two outputs (doc/primitives.rst), pgate takes 5.3 and 4.1 fF, and the nodes are 3.2 fF apart. These figures are from the admittance deck of the signoff runs of 2026-12-22, run again by hand on edited copies of the extracted netlist. Coupling to cm_sense (8.5 and 8.8 fF) and to tail (5.1 and 8.1 fF) moves both nodes alike.
+
+From ``signoff run signoff/oscillator_core.toml -j 5 -v`` on 2026-12-22, drc, lvs and pex pass. LVS matches 115 devices and 6 ports, each device with its size.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +272,9 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22, drc, lv
    * - Area (oscillator_core.area_um2)
      - 77784 um2, 137.5 um by 565.7 um
    * - Wiring capacitance, every net (oscillator_core.wiring_fF)
-     - 1844.8 fF, 77 capacitors
+     - 1845.1 fF, 77 capacitors
    * - Wiring capacitance on tank_p
-     - 110.5 fF, 45.8 fF of it to tank_n
+     - 108.7 fF, 42.9 fF of it to tank_n
    * - Wiring capacitance on tank_n
      - 113.1 fF
    * - tank_p or tank_n to a1_bias
@@ -314,7 +316,7 @@ With and without KLU the two extracted capacitance runs print the same figures t
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 on the extracted cell (capacitance only, section Layout). Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. The last column is the least and greatest figure over the three corners from the same command on the schematic with the same Rf and Cf, run on 2026-12-22 before the layout was added to the configuration. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
+From ``signoff run signoff/oscillator_core.toml -j 5 -v``, run on 2026-12-22 on the extracted cell (capacitance only, section Layout). Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. The last column is the least and greatest figure over the three corners from the same command on the schematic with the same Rf and Cf, run on 2026-12-22 before the layout was added to the configuration. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +345,7 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 on 
    * - amplitude
      - 1.0 to 2.5 V
      - 1.811
-     - 1.769
+     - 1.770
      - 1.817
      - 1.759 to 1.854
      - 1.774 to 1.822
@@ -351,7 +353,7 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 on 
      - 1.0 to 2.5 V
      - 1.496 to 1.942
      - 1.466 to 1.893
-     - 1.501 to 1.947
+     - 1.501 to 1.948
      -
      - 1.466 to 1.957
    * - amplitude_ground
@@ -363,76 +365,76 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-22 on 
      - 1.204 to 1.499
    * - frequency_band
      - 12 to 14 MHz
-     - 12.097 to 13.880
+     - 12.098 to 13.881
      - 12.094 to 13.875
-     - 12.101 to 13.885
+     - 12.101 to 13.886
      -
      - 12.111 to 13.915
    * - common_mode
      - -75 to 75 mV
      - -5.26
-     - -8.44
-     - -1.70
+     - -8.41
+     - -1.69
      - -15.90 to 5.18
      - -8.07 to -1.53
    * - common_mode_band
      - -75 to 75 mV
-     - -5.42 to -5.16
-     - -9.71 to -8.44
-     - -1.76 to -1.64
+     - -5.41 to -5.17
+     - -9.72 to -8.41
+     - -1.76 to -1.15
      -
      - -9.37 to -1.46
    * - cmfb_phase_margin, _mismatch
      - 55 deg or more
-     - 118.6
+     - 118.5
      - 111.0
-     - 119.7
-     - 116.9 to 119.7
+     - 119.5
+     - 116.8 to 119.6
      - 111.7 to 124.8
    * - cmfb_phase_margin_loaded
      - 55 deg or more
-     - 79.2 to 118.6
+     - 79.1 to 118.5
      - 93.0 to 111.0
-     - 69.0 to 119.7
+     - 68.9 to 119.5
      -
      - 68.7 to 124.8
    * - cmfb_gain_13mhz
      - -20 dB or less
-     - -44.4 to -28.6
-     - -44.4 to -30.3
-     - -44.2 to -27.1
+     - -44.4 to -28.7
+     - -44.5 to -30.5
+     - -44.2 to -27.3
      -
      - -53.0 to -24.4
    * - tank_capacitance_p
      - 0 to 600 fF
-     - 416.6
-     - 438.3
-     - 396.4
-     - 414.5 to 419.3
+     - 407.7
+     - 429.7
+     - 387.4
+     - 405.6 to 410.4
      - 225.4 to 265.8
    * - tank_capacitance_n
      - 0 to 600 fF
-     - 403.1
-     - 425.6
-     - 382.3
-     - 400.0 to 405.0
+     - 404.5
+     - 426.8
+     - 383.9
+     - 401.5 to 406.5
      - 225.4 to 265.8
    * - startup_time (stretch)
      - 0 to 50 us
      - 9.55
-     - 10.46
+     - 10.42
      - 8.84
      -
      - 8.82 to 10.29
    * - supply_pushing (stretch)
      - -0.05 to 0.05 %
      - -0.00032
-     - 0.00189
+     - 0.00190
      - -0.00036
      -
      - -0.00041 to 0.00102
 
-Every row but c2_inversion, which waits for the proof, is met on the extracted cell at every corner, sample, band state and ground combination. Extraction adds some 170 fF to each tank node in the admittance bench's differential mode, about half of it the met3 and met4 between the two tank nets, which the antiphase drive counts twice. The tank nodes then differ by 13.5 fF at tt, where the schematic's are equal (section Layout). The frequency band keeps 94 kHz at the 12 MHz state and 115 kHz at the 14 MHz state, against 111 and 85 kHz on the schematic. The 12 MHz end moved down by only 17 kHz, because the node capacitance sits in series with C1 and C2 and adds about 85 fF to a tank of some 20 pF. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
+Every row but c2_inversion, which waits for the proof, is met on the extracted cell at every corner, sample, band state and ground combination. Extraction adds some 160 fF to each tank node in the admittance bench's differential mode, about half of it the met3 and met4 between the two tank nets, which the antiphase drive counts twice. The tank nodes then differ by 3.2 fF at tt, where the schematic's are equal (section Layout). The frequency band keeps 94 kHz at the 12 MHz state and 114 kHz at the 14 MHz state, against 111 and 85 kHz on the schematic. The 12 MHz end moved down by only 17 kHz, because the node capacitance sits in series with C1 and C2 and adds about 80 fF to a tank of some 20 pF. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
 
 The pushing table below is from a schematic run of the same command (``-j 5``) on 2026-12-22, with the earlier Rf of 2.95 Mohm and no Cf, when the pushing bench joined the signoff configuration. signoff judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
 
@@ -467,7 +469,7 @@ A second simulation bounds the figure's own error. The tt deck of that run was r
 Faults
 ------
 
-The faults are patches in tests/faults that signoff plants in a copy of the project, where it builds the layouts, schematics and benches again. Each names the row or check that must catch it. The figures are from ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-22, on the extracted cell, where every fault was run once.
+The faults are patches in tests/faults that signoff plants in a copy of the project, where it builds the layouts, schematics and benches again. Each names the row or check that must catch it. The figures are from ``signoff run signoff/oscillator_core.toml -j 5 -v`` on 2026-12-22, on the extracted cell, where every fault was run once. An earlier run of the same day, before the track change of mirror_pmos, gave the same verdicts.
 
 - undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um in the parameter set, so the schematic and the layout shrink together. gneg_ratio falls to 0.853 at slow and 1.710 at fast, and spec:negative_conductance catches it at all three corners.
 - removed_sense_bypass leaves Cb out of the schematic and out of the layout's column, so the sense network keeps its pole at cm_sense and loses the zero that Cb sets with the strings. With 5 pF on both tank nodes the margin falls to 40.8 degrees at fast, and spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees).

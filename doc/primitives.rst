@@ -83,7 +83,7 @@ A lone capacitor matches nothing, so filter_cap and bias_cap have no dummies. Th
 Layout
 ------
 
-**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
+**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. Tracks and spines follow the port order, except that in a mirror with two outputs the reference sits between out and out2. In the oscillator core the reference of mirror_pmos is pgate, and with out beside ref, 3.6 fF more from pgate to tank_p than to tank_n made the two tank nodes read 13.5 fF apart in the admittance bench (doc/oscillator_core.rst, section Layout). The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
 
 The array kind is drawn the same way, with one finger group and its spines d, g and s.
 
@@ -213,7 +213,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 50 mV across each string about 1.5 V, body at 0 V
      - r1_mohm, r2_mohm, ratio
 
-.. list-table:: ``signoff run signoff/primitives.toml -j 3 -v`` (2026-12-22, signoff 1.6c, with the five core cells and the pad column)
+.. list-table:: ``signoff run signoff/primitives.toml -j 3 -v`` (2026-12-22, signoff 1.6c, with the five core cells and the pad column). A second run of the same day, after the reference track of mirror_pmos moved between its outputs, gave the same figures to the digits shown, except the wiring of mirror_pmos below
    :header-rows: 1
 
    * - Row
@@ -330,7 +330,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 114.5
    * - mirror_pmos
      - 538.8
-     - 101.6
+     - 102.0
    * - cascode_nmos
      - 403.7
      - 22.4

@@ -209,6 +209,10 @@ def draw_array(drawing, primitive, cells):
     """Place every finger, route gates above each row and diffusions below, join rows with met1 spines."""
     rows = placement.rows_for(primitive)
     order = list(primitive.ports) + list(INNER_NETS.get(primitive.kind, ()))
+    if "out2" in order:
+        # The reference track and spine between the two outputs, so that each output couples to it alike
+        order.remove("ref")
+        order.insert(order.index("out2"), "ref")
     nets = [net for net in order if net != "b"]
 
     # Tracks in each channel, nearest the fingers first
