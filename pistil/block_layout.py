@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pistil import params
+from pistil.netlist import NetlistError, logical_lines, one, subcircuits, terminals
 from pistil.layout import RING_TAP, WIRE, Drawing, Rect, draw_ring, read_mag, run_magic
 
 # Routing, in internal units of 0.005 um
@@ -35,56 +36,28 @@ class Instance:
     nets: dict    # port: net
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LayoutError("netlist: continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_block(text, name):
     """Port order of the block and every subcircuit instance of its top level, with their nets."""
-    ports, body, current = {}, {}, None
-    for line in logical_lines(text):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise LayoutError(f"netlist: .subckt {tokens[1]} inside {current}")
-            current = tokens[1]
-            ports[current] = [token for token in tokens[2:] if "=" not in token]
-            body[current] = []
-        elif keyword == ".ends":
-            if current is None:
-                raise LayoutError("netlist: .ends with no .subckt")
-            current = None
-        elif current is not None:
-            body[current].append(tokens)
-    if current is not None:
-        raise LayoutError(f"netlist: .subckt {current} has no .ends")
-    if name not in ports:
-        raise LayoutError(f"netlist: no subcircuit {name}")
-
-    instances = []
-    for tokens in body[name]:
-        if not tokens[0].lower().startswith("x"):
-            raise LayoutError(f"{name}: {tokens[0]} is not a primitive instance; every device must sit in one")
-        nodes = [token for token in tokens[1:] if "=" not in token]
-        cell, nodes = nodes[-1], nodes[:-1]
-        if cell not in ports:
-            raise LayoutError(f"{name}: {tokens[0]} instantiates {cell}, which the netlist does not define")
-        if len(nodes) != len(ports[cell]):
-            raise LayoutError(f"{name}: {tokens[0]} gives {len(nodes)} nodes to the {len(ports[cell])} ports of {cell}")
-        instances.append(Instance(tokens[0], cell, dict(zip(ports[cell], nodes))))
-    return ports[name], instances
+    try:
+        lines = logical_lines(text)
+        table = subcircuits(lines)
+        top = one(table, name)
+        instances = []
+        for line in lines[top.start + 1:top.end]:
+            tokens = line.split(";")[0].split()
+            if not tokens or tokens[0].startswith("*"):
+                continue
+            if not tokens[0].lower().startswith("x"):
+                raise LayoutError(f"{name}: {tokens[0]} is not a primitive instance; every device must sit in one")
+            nodes, cell, _ = terminals(tokens)
+            inner = one(table, cell)
+            if len(nodes) != len(inner.ports):
+                raise LayoutError(f"{name}: {tokens[0]} gives {len(nodes)} nodes to the {len(inner.ports)} ports "
+                                  f"of {cell}")
+            instances.append(Instance(tokens[0], inner.name, dict(zip(inner.ports, nodes))))
+    except NetlistError as error:
+        raise LayoutError(f"netlist: {error}") from error
+    return top.ports, instances
 
 
 # CELL VIEWS

@@ -29,6 +29,11 @@ def test_instances_with_their_nets():
     ]
 
 
+def test_comment_lines_are_skipped():
+    ports, instances = block_layout.read_block(NETLIST.replace("Xone a b vss one", "* LOADS\nXone a b vss one"), "core")
+    assert [instance.name for instance in instances] == ["Xone", "Xtwo"]
+
+
 def test_continuation_lines_join():
     ports, instances = block_layout.read_block(NETLIST.replace("Xone a b vss one", "Xone a\n+ b vss one"), "core")
     assert instances[0].nets == {"d": "a", "g": "b", "s": "vss"}
@@ -37,10 +42,10 @@ def test_continuation_lines_join():
 @pytest.mark.parametrize("text, says", [
     (NETLIST.replace("Xone a b vss one", "M1 a b vss vss nfet"), "not a primitive instance"),
     (NETLIST.replace("Xone a b vss one", "Xone a b one"), "gives 2 nodes"),
-    (NETLIST.replace("Xone a b vss one", "Xone a b vss three"), "does not define"),
-    (NETLIST.replace(".ends core\n", ""), "inside core"),
+    (NETLIST.replace("Xone a b vss one", "Xone a b vss three"), "expected one subcircuit three, found 0"),
+    (NETLIST.replace(".ends core\n", ""), "core holds another .subckt"),
     (NETLIST.replace(".ends two\n", ""), "has no .ends"),
-    (NETLIST.replace(".subckt core", ".subckt other").replace(".ends core", ".ends other"), "no subcircuit core"),
+    (NETLIST.replace(".subckt core", ".subckt other").replace(".ends core", ".ends other"), "expected one subcircuit core, found 0"),
     ("+ a b\n", "continuation"),
 ])
 def test_bad_netlist_fails(text, says):
