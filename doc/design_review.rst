@@ -3,7 +3,7 @@ Design review findings
 
 The oscillator core is a cross-coupled 5 V nfet pair with a mirrored tail, pfet loads and a continuous-time CMFB, built from the pistil primitives. "Design review of the first plan" found seven faults in the plan, and the fixes are now part of "the pistil architecture". This note keeps one row for each finding with the test or run that covers it.
 
-The oscillator core now exists as a schematic and a layout (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup and pushing benches, and signoff judges its rows on the extracted cell. What else exists is the primitive parameter set and every primitive of it (doc/primitives.rst: Jinja2 schematics with each finger, unit or segment its own instance, Magic layouts, signoff, and the common-centroid and guard-ring checks), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
+The oscillator core now exists as a schematic and a layout (doc/oscillator_core.rst), with the admittance, oscillation, operating-point, cmfb_loop, startup, pushing and proof benches (doc/proof.rst), and signoff judges its rows on the extracted cell. What else exists is the primitive parameter set and every primitive of it (doc/primitives.rst: Jinja2 schematics with each finger, unit or segment its own instance, Magic layouts, signoff, and the common-centroid and guard-ring checks), together with ``tests/test_operating_point.py``, and the link math (``pistil.link``) with its tests and its AC check in ngspice. A finding whose test does not exist yet stands in signoff/pending as ``pistil:review:R<n>`` until the step of "the pistil architecture", section "Order of work", that adds it.
 
 Findings of the first review
 ----------------------------
@@ -45,8 +45,8 @@ Findings of the first review
    * - R6
      - The Table I link is nearly symmetric in C1 and C2, so a swap planted in the shared derivation passes through the 10 pF calibration. The planted 5 pF then comes back at -2.19 to -2.23 percent, 0.2 points past the limit.
      - medium
-     - The swap is planted in invert_c2 alone while the calibration uses invert_c1, which gives -5.9 percent at 5 pF. Unit tests hold both inversions on the phase-dip link, where a swap is gross. A catch under one point is listed as weak.
-     - The swapped_inversion fault run at each corner with its margin, added with the end-to-end proof in step 7. The phase-dip unit tests exist now (``test_link.py::test_phase_dip_inversions_and_swaps``). On the phase-dip link, eq. 7 asked for C2 with C1 and C2 exchanged returns 890 percent too much, while on Table I the same swap is only 2.3 percent off, so the unit test sits on the phase-dip link. Eq. 8 fed C2 in place of the known C1 is 149 percent off on Table I. These figures are from ``pistil.link`` at each link's lower resonance, run on 2026-12-21.
+     - The swap is planted in invert_c2 alone while the calibration uses invert_c1, which the review put at -5.9 percent at 5 pF. Unit tests hold both inversions on the phase-dip link, where a swap is gross. A catch under one point is listed as weak.
+     - The swapped_inversion fault (tests/faults/swapped_inversion.patch), planted in ``invert_c2`` alone and run at each corner on the extracted cell. It reads the planted 5 pF as 6.71 to 6.72 percent high, 4.7 points past the limit at every corner, so the catch is not weak (doc/proof.rst, section swapped_inversion, from the signoff run of 2026-12-22). The 15 pF runs alone would not catch it (+0.03 to +0.05 percent). ``tests/test_proof.py`` applies the same patch to a copy of ``pistil.link`` and shows the swap gross on the phase-dip link and 6.6 percent high in the chain at 5 pF on Table I. The phase-dip unit tests (``test_link.py::test_phase_dip_inversions_and_swaps``) hold both inversions there: eq. 7 asked for C2 with C1 and C2 exchanged returns 890 percent too much on the phase-dip link and only 2.3 percent on Table I, and eq. 8 fed C2 in place of the known C1 is 149 percent off on Table I. These figures are from ``pistil.link`` at each link's lower resonance, run on 2026-12-21.
    * - R7
      - nfet_g5v0d10v5 at w=20 nf=4 l=0.5, w=6 nf=4 l=1 and w=6 nf=2 l=1 stops ngspice with "Pclm ... is not positive" at tt, ss and ff.
      - low

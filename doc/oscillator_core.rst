@@ -3,7 +3,7 @@ Oscillator core
 
 The oscillator core is the negative-conductance cell that keeps the Table I link of "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link" oscillating between 12 and 14 MHz. An nfet cross-coupled pair with a mirrored tail switches the tail current between the tank nodes, pfet current-source loads return it, and a continuous-time CMFB sets the tank common mode to vcm_ref through the gates of the loads. L1 of the link is a DC short between tank_p and tank_n, so the loads and the CMFB alone set the common mode.
 
-This note covers the schematic, its benches and the layout. signoff judges every row on the extracted cell.
+This note covers the schematic, its benches and the layout. signoff judges every row on the extracted cell. The end-to-end proof, row c2_inversion, has a note of its own (doc/proof.rst).
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,8 @@ The benches are Jinja2 decks in benches/oscillator_core, rendered by ``python -m
 - oscillation. The Table I link with C1 and C2 from the parameters c1 and c2, 0 or 5 pF from each tank node to ground, and a 10 uA, 50 ns current pulse into tank_p at 100 ns. The transient runs 30 us with a 2 ns largest step. The figures come from the last 100 whole cycles before the final rising zero crossing of the differential voltage. freq_mhz is from interpolated crossings, vdiff_peak_v is half the peak-to-peak differential voltage, cm_error_mv is the mean common mode less vcm_ref, and idd_ua is the mean avdd current, ibias included. The bench also prints tail_min_v and load_headroom_v. If the last crossing comes more than three periods before the end of the run, the oscillation has stopped, and the bench prints no figure, so every row of the run fails.
 - operating_point. The operating point with the link in place, with each device group's current read by instance name, so it runs on the schematic only. No row uses it.
 - startup. The oscillation bench's link and kick, but avdd, ibias and vcm_ref ramp together from zero over 1 us, and the kick comes 100 ns after the ramp. The transient runs 40 us. The final amplitude is half the peak-to-peak differential voltage over the last 100 whole cycles, found as in the oscillation bench, and t90_us is the first time from the start of the ramp at which the differential voltage reaches 90 percent of it. The bench also prints final_cm_deviation_mv, the mean common mode of the final window less vcm_ref. A final window whose common mode lies outside the common_mode row (-75 to 75 mV) has not settled, and the bench then prints no t90_us, as it does for an oscillation that stops.
-- pushing. Three runs of the oscillation bench in one deck, at avdd of 3.0, 3.3 and 3.6 V. The row sets these supplies itself, so the corner gives process, temperature and resistor and capacitor models, and its vdd does not apply. Each run writes v(tank_p), v(tank_n) and v(avdd) to a raw file in the run folder (pushing_3v0.raw and so on), and the bench's post script, ``python -m pistil.frequency``, reads them with spicelib. It finds every rising zero crossing of the differential voltage from the cubic through the two samples on each side, and takes each frequency over the last 100 whole cycles, as the oscillation bench does. The runs are ordered by their own v(avdd), not by file name. pushing_pct is 100 (f(3.6 V) - f(3.0 V)) / f(3.3 V), and the three frequencies are printed as well. The crossings are read in full precision because meas keeps 7 digits of each time, which limited the earlier in-deck figure to about 2.6e-4 percent, the same size as the cell's pushing. A run whose last crossing lies more than three periods before its end has stopped, and the script then prints no figure and exits 1. It does the same for fewer than 101 crossings, a window that starts in the first half of the run, a cycle more than 10 percent off the mean period, a supply that moves by over 1 uV, a count of raw files other than three, two runs at one supply, and a raw file that is missing, garbled or not a transient.
+- pushing. Three runs of the oscillation bench in one deck, at avdd of 3.0, 3.3 and 3.6 V. The row sets these supplies itself, so the corner gives process, temperature and resistor and capacitor models, and its vdd does not apply. Each run writes v(tank_p), v(tank_n) and v(avdd) to a raw file in the run folder (pushing_3v0.raw and so on), and the bench's post script, ``python -m pistil.frequency``, reads them with spicelib. It finds every rising zero crossing of the differential voltage from the cubic through the two samples on each side, and takes each frequency over the last 100 whole cycles, as the oscillation bench does. The runs are ordered by their own v(avdd), not by file name. pushing_pct is 100 (f(3.6 V) - f(3.0 V)) / f(3.3 V), and the three frequencies are printed as well. The crossings are read in full precision because meas keeps 7 digits of each time, which limited the earlier in-deck figure to about 2.6e-4 percent, the same size as the cell's pushing. A run whose last crossing lies more than three periods before its end has stopped, and the script then prints no figure and exits 1. It does the same for fewer than 101 crossings, a window that starts in the first half of the run, a cycle more than 10 percent off the mean period, a peak swing that falls by more than 10 percent from the first half of the window to the second (a ringing tank that no longer oscillates), a supply that moves by over 1 uV, a count of raw files other than three, two runs at one supply, and a raw file that is missing, garbled or not a transient.
+- proof. A command, ``python -m pistil.proof``, that runs the cell with the link at a calibration C2 of 10 pF and at the planted C2 with the oscillation bench's kick and window and a 0.5 ns step, and inverts the two frequencies with eq. 7 and eq. 8 to c2_error_pct (doc/proof.rst).
 - cmfb_loop. pgate is no port of the cell and RC extraction splits it into pieces, so this bench is a command, ``python -m pistil.cmfb_loop``, that signoff runs once for each corner, sample and ground combination. It reads the cell's netlist that signoff hands it, moves the drain of every device of A1's output side (the pair's model, gate on vcm_ref and one channel terminal on pgate or one of its pieces) to a new node a1_out, and makes a1_out and pgate ports of the cell. It exits with an error unless it moved exactly as many drains as params/oscillator_core.toml gives A1 fingers per side (two), because a probe at one finger of two reads (T/2)/(1+T/2) in place of T (design review R8). Its deck places a 0 V source from a1_out to pgate and a current source into a1_out and runs one AC sweep for each injection, from 1 Hz to 1 GHz at 100 points per decade. The loop gain T follows from Tian's double-injection formula, and the deck writes it to a raw file in the run folder, which the command reads with spicelib. pm_deg is the least of 180 degrees plus the phase of T over every 0 dB crossing, ugf_mhz the highest crossing, gain_13mhz_db the gain at 13 MHz and dc_gain_db the gain at 1 Hz. A loop under 0 dB at 1 Hz, one whose phase there lies 90 degrees or more from zero (a positive loop) and one still above 0 dB at 1 GHz print no figure, and the bench fails.
 
 The known-answer tests of the two measuring benches are in ``tests/test_oscillator_benches.py``. The admittance bench reads a stand-in cell of 123 fF and 234 fF to ground, 45 fF between the nodes and a -345 uS conductance as 18.473 against 18.4732 by hand, with the tank loss conductance computed apart from ngspice by ``pistil.link`` (18.6757 uS, the deck 18.6762 uS on its 1 kHz grid). The same cell with +345 uS reads -18.473, and the node figures read 213.1 fF and 323.8 fF against 213 fF and 324 fF. Two stand-ins whose conductance falls or rises with frequency put the least value at 14 MHz and at 12 MHz in turn. The oscillation bench reads a sine stand-in of 13.07 MHz, 1.234 V differential peak and 23.4 mV of common-mode offset as 13.06999899 MHz, 1.2339995 V and 23.4 mV, with each node taking the larger swing in turn. With pgate held at AC ground by 1 F to avdd, the real cell at tt reads the same gneg_ratio (7.427249) and node capacitance (244.6723 fF) to seven digits, because the drive is purely differential and pgate carries 1.2e-17 of the tank swing. These figures are from the test run of 2026-12-21.
@@ -419,6 +420,13 @@ From ``signoff run signoff/oscillator_core.toml -j 5 -v``, run on 2026-12-22 on 
      - 383.9
      - 401.5 to 406.5
      - 225.4 to 265.8
+   * - c2_inversion
+     - -2 to 2 %
+     - -0.182 to +0.635
+     - -0.169 to +0.616
+     - -0.192 to +0.649
+     -
+     - -0.149 to +0.584 (tt only)
    * - startup_time (stretch)
      - 0 to 50 us
      - 9.55
@@ -434,7 +442,7 @@ From ``signoff run signoff/oscillator_core.toml -j 5 -v``, run on 2026-12-22 on 
      -
      - -0.00041 to 0.00102
 
-Every row but c2_inversion, which waits for the proof, is met on the extracted cell at every corner, sample, band state and ground combination. Extraction adds some 160 fF to each tank node in the admittance bench's differential mode, about half of it the met3 and met4 between the two tank nets, which the antiphase drive counts twice. The tank nodes then differ by 3.2 fF at tt, where the schematic's are equal (section Layout). The frequency band keeps 94 kHz at the 12 MHz state and 114 kHz at the 14 MHz state, against 111 and 85 kHz on the schematic. The 12 MHz end moved down by only 17 kHz, because the node capacitance sits in series with C1 and C2 and adds about 80 fF to a tank of some 20 pF. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
+Every row is met on the extracted cell at every corner, sample, band state and ground combination. c2_inversion is from the signoff run of doc/proof.rst (``-j 6``, 2026-12-22), which read every other row of this table to the printed digits. It was added to the configuration after the schematic run of the last column, and its schematic figures are from ``signoff sim signoff/oscillator_core.toml proof --corner tt --schematic`` of 2026-12-22 (doc/proof.rst). Extraction adds some 160 fF to each tank node in the admittance bench's differential mode, about half of it the met3 and met4 between the two tank nets, which the antiphase drive counts twice. The tank nodes then differ by 3.2 fF at tt, where the schematic's are equal (section Layout). The frequency band keeps 94 kHz at the 12 MHz state and 114 kHz at the 14 MHz state, against 111 and 85 kHz on the schematic. The 12 MHz end moved down by only 17 kHz, because the node capacitance sits in series with C1 and C2 and adds about 80 fF to a tank of some 20 pF. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
 
 The pushing table below is from a schematic run of the same command (``-j 5``) on 2026-12-22, with the earlier Rf of 2.95 Mohm and no Cf, when the pushing bench joined the signoff configuration. signoff judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
 
@@ -476,4 +484,5 @@ The faults are patches in tests/faults that signoff plants in a copy of the proj
 - opened_sense_resistor moves the tank_p end of Rs1 onto a net of its own, rsp_open, in the schematic and in the layout, where the pad of r1p reaches a bus that nothing else touches. The common-mode error is then -13.5 mV at slow and -2.3 mV at fast, against -8.4 and -1.7 mV for the intact cell, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
 - shorted_tank draws a met1 strap in the block's top cell from the pair's d1 label (tank_p) to its d2 label (tank_n). LVS fails with "the ports tank_p and tank_n are shorted".
 - deleted_guard_ring draws the block without its own p-tap ring. The primitives keep theirs, and ``make check-guard-rings`` prints "no guard ring" for oscillator_core alone and exits non-zero.
+- swapped_inversion exchanges C1 and C2 inside ``invert_c2`` alone. The calibration keeps ``invert_c1``, and the planted 5 pF comes back 6.71 to 6.72 percent high, so spec:c2_inversion catches it 4.7 points past the limit at every corner (doc/proof.rst).
 - cut_spacing is the primitives' fault of the same name: two via1 cuts 0.15 um apart on the ring of every array primitive. Inside the block, DRC fails on via.2 at five places, one in each transistor primitive.

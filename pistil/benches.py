@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import os
 import re
 import sys
 from pathlib import Path
@@ -21,6 +22,10 @@ FREQUENCIES = (12e6, 13e6, 14e6)
 
 # Supplies of the pushing runs: low, nominal, high
 SUPPLIES = (3.0, 3.3, 3.6)
+
+# Kick and transient of the oscillation bench, which the proof shares
+KICK = {"kick_current": "10u", "kick_width": "50n", "kick_delay": "100n"}
+TRANSIENT = {"step": "1n", "max_step": "2n", "stop": "30u", "stop_seconds": 30e-6, "midway": "15u", "cycles": 100}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -119,9 +124,9 @@ def render(design, links, limits_path):
 
     # The link with C1 and C2 from the row parameters, defaulting to its own values
     linked = dict(common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2)
-    run = dict(linked, kick_current="10u", kick_width="50n", max_step="2n", cycles=100)
-    oscillation = environment.get_template("oscillation.sp.j2").render(
-        run, kick_delay="100n", stop="30u", stop_seconds=30e-6, midway="15u")
+    run = dict(linked, kick_current=KICK["kick_current"], kick_width=KICK["kick_width"],
+               max_step=TRANSIENT["max_step"], cycles=TRANSIENT["cycles"])
+    oscillation = environment.get_template("oscillation.sp.j2").render(linked, **KICK, **TRANSIENT)
 
     # Start-up kicks 100 ns after the end of its supply ramp.
     settled = row_range(limits_path, SETTLED_ROW)
@@ -131,26 +136,47 @@ def render(design, links, limits_path):
 
     runs = [{"name": frequency.supply_name(supply), "supply": supply} for supply in SUPPLIES]
     pushing = environment.get_template("pushing.sp.j2").render(
-        run, runs=runs, nominal=SUPPLIES[1], raw_prefix=frequency.RAW_PREFIX, kick_delay="100n", stop="30u")
+        run, runs=runs, nominal=SUPPLIES[1], raw_prefix=frequency.RAW_PREFIX, kick_delay=KICK["kick_delay"],
+        stop=TRANSIENT["stop"])
 
     operating_point = environment.get_template("operating_point.sp.j2").render(linked, currents=currents(design))
     return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point,
             "startup.sp": startup, "pushing.sp": pushing}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m pistil.benches", description="Render the oscillator core benches.")
+# COMMAND LINE
+def design_arguments(parser):
     parser.add_argument("block", type=Path, help="block sizing (TOML)")
     parser.add_argument("primitives", type=Path, help="primitive parameter set (TOML)")
     parser.add_argument("links", type=Path, help="link values (TOML)")
+
+
+def load_design(arguments):
+    """Primitive set, block and links that design_arguments name, the block's own link among them."""
+    primitives = params.load(arguments.primitives)
+    design = block.load(arguments.block, primitives)
+    links = link.load(arguments.links)
+    if design.link not in links:
+        raise BenchError(f"{arguments.links}: no link named {design.link!r}")
+    return primitives, design, links
+
+
+def environment_value(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pistil.benches", description="Render the oscillator core benches.")
+    design_arguments(parser)
     parser.add_argument("limits", type=Path, help="the block's limits file")
     parser.add_argument("outdir", type=Path, help="folder for the rendered decks")
     arguments = parser.parse_args(argv)
     try:
-        design = block.load(arguments.block, params.load(arguments.primitives))
-        links = link.load(arguments.links)
-        if design.link not in links:
-            raise BenchError(f"{arguments.links}: no link named {design.link!r}")
+        _, design, links = load_design(arguments)
         decks = render(design, links, arguments.limits)
     except (params.ParameterError, link.LinkError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,5 +1,4 @@
 import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -7,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from pistil import benches, block, link, params, schematic, spice
+from pistil import benches, link, params, schematic, spice
 from pistil.netlist import NetlistError as LoopError
 from pistil.netlist import logical_lines, one, subcircuits, terminals
 
@@ -296,9 +295,9 @@ def simulate(text, folder):
         output = spice.batch(folder, "cmfb_loop.sp", text, TIMEOUT)
     except spice.SpiceError as error:
         raise LoopError(str(error)) from None
-    for word in ("error", "fatal"):
-        if word in output.lower():
-            raise LoopError(f"ngspice reported {word}, see {folder / 'ngspice.log'}")
+    word = spice.alarm(output)
+    if word:
+        raise LoopError(f"ngspice reported {word}, see {folder / 'ngspice.log'}")
     frequency, loop = read_data(data)
     points = round(SWEEP["points"] * numpy.log10(SWEEP["stop"] / SWEEP["start"])) + 1
     if len(frequency) != points:
@@ -306,29 +305,16 @@ def simulate(text, folder):
     return frequency, loop
 
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LoopError(f"{name} is not set")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pistil.cmfb_loop",
                                      description="Splice the CMFB probe into signoff's netlist and print the loop margins.")
-    parser.add_argument("block", type=Path, help="block sizing (TOML)")
-    parser.add_argument("primitives", type=Path, help="primitive parameter set (TOML)")
-    parser.add_argument("links", type=Path, help="link values (TOML)")
+    benches.design_arguments(parser)
     arguments = parser.parse_args(argv)
     try:
-        primitives = params.load(arguments.primitives)
-        design = block.load(arguments.block, primitives)
-        links = link.load(arguments.links)
-        if design.link not in links:
-            raise LoopError(f"{arguments.links}: no link named {design.link!r}")
-        netlist = Path(environment_value("SIGNOFF_NETLIST"))
-        header = Path(environment_value("SIGNOFF_HEADER"))
-        folder = Path(environment_value("SIGNOFF_DIR"))
+        primitives, design, links = benches.load_design(arguments)
+        netlist = Path(benches.environment_value("SIGNOFF_NETLIST"))
+        header = Path(benches.environment_value("SIGNOFF_HEADER"))
+        folder = Path(benches.environment_value("SIGNOFF_DIR"))
         try:
             text = netlist.read_text()
         except (OSError, UnicodeDecodeError) as error:
@@ -343,7 +329,7 @@ def main(argv=None):
                     links[design.link], design, drain)
         frequency, loop = simulate(text, folder)
         result = margins(frequency, loop)
-    except (params.ParameterError, link.LinkError, LoopError) as error:
+    except (params.ParameterError, link.LinkError, benches.BenchError, LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -15,6 +15,7 @@ TRACES = ("v(tank_p)", "v(tank_n)", "v(avdd)")
 CYCLES = 100
 STOPPED_PERIODS = 3     # a last crossing further than this from the end means the oscillation stopped
 IRREGULAR = 0.1         # largest spread of one cycle about the window's mean period
+FADING = 0.1            # largest fall of the swing from the first half of the window to the second
 SUPPLY_RIPPLE = 1e-6    # V; each run holds its supply constant
 
 
@@ -66,8 +67,8 @@ def rising_crossings(time, values):
     return numpy.array(found)
 
 
-def window_frequency(crossings, stop, cycles=CYCLES):
-    """Frequency over the last whole cycles before the final rising crossing of a run that ends at stop."""
+def last_cycles(crossings, stop, cycles=CYCLES):
+    """The crossings that bound the last whole cycles before the final rising crossing of a run that ends at stop."""
     crossings = numpy.asarray(crossings, dtype=float)
     if len(crossings) < cycles + 1:
         raise FrequencyError(f"{len(crossings)} rising crossings, expected {cycles + 1} or more")
@@ -84,7 +85,31 @@ def window_frequency(crossings, stop, cycles=CYCLES):
     if spread.max() > IRREGULAR:
         raise FrequencyError(f"a cycle of the window is {100 * spread.max():.0f} % off the mean period, so the "
                              f"crossings are not an oscillation")
-    return cycles / span
+    return window
+
+
+def window_frequency(crossings, stop, cycles=CYCLES):
+    """Frequency over the last whole cycles before the final rising crossing of a run that ends at stop."""
+    window = last_cycles(crossings, stop, cycles)
+    return cycles / (window[-1] - window[0])
+
+
+def check_swing(time, values, window):
+    """Refuse a window whose peak swing falls by more than FADING from its first half to its second.
+
+    The ringing of a tank that no longer oscillates keeps crossing zero to the
+    end of the run, so only its fading swing tells it from an oscillation.
+    """
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.abs(numpy.asarray(values, dtype=float))
+    middle = (window[0] + window[-1]) / 2
+    halves = [values[(time >= window[0]) & (time < middle)], values[(time >= middle) & (time <= window[-1])]]
+    if any(len(half) == 0 for half in halves):
+        raise FrequencyError("a half of the window holds no sample")
+    first, second = (half.max() for half in halves)
+    if second < (1 - FADING) * first:
+        raise FrequencyError(f"the peak swing falls from {first:.4g} to {second:.4g} over the window, so the "
+                             f"oscillation is dying out")
 
 
 # RAW FILES
@@ -107,7 +132,9 @@ def read_run(path):
 
 def run_frequency(run, cycles=CYCLES):
     try:
-        return window_frequency(rising_crossings(run.time, run.vdiff), run.time[-1], cycles)
+        window = last_cycles(rising_crossings(run.time, run.vdiff), run.time[-1], cycles)
+        check_swing(run.time, run.vdiff, window)
+        return cycles / (window[-1] - window[0])
     except FrequencyError as error:
         raise FrequencyError(f"{run.path.name} at {run.supply:.3g} V: {error}") from None
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -36,6 +37,17 @@ def batch(folder, name, text, timeout):
     if result.returncode != 0:
         raise SpiceError(f"{folder / name}: ngspice exited {result.returncode}, see {log}")
     return output
+
+
+def alarm(output, words=("error", "fatal")):
+    """The first of ngspice's alarm words that its output holds as a whole word, or None.
+
+    A word joined to others by underscores, as in a net named bias_error, is no alarm.
+    """
+    for word in words:
+        if re.search(rf"\b{word}\b", output, re.IGNORECASE):
+            return word
+    return None
 
 
 def read_raw(path, plot, traces):

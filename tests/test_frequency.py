@@ -133,6 +133,33 @@ def test_window_irregular_cycle(stretch, regular_enough):
             frequency.window_frequency(crossings, STOP)
 
 
+# SWING
+def enveloped(change):
+    """A sine of 200 cycles sampled at 1 ns whose peak moves by change, as a fraction, across the last 100."""
+    time = numpy.arange(0.0, 200 * PERIOD, 1e-9)
+    start = 100 * PERIOD
+    envelope = numpy.where(time < start, 1.0, 1 + change * (time - start) / (100 * PERIOD))
+    return time, envelope * numpy.sin(2 * math.pi * FREQUENCY * time), start + PERIOD * numpy.arange(101)
+
+
+@pytest.mark.parametrize("change, held", [(-0.095, True), (-0.105, False), (0.105, True)],
+                         ids=["falls_inside", "falls_past", "rises"])
+def test_swing_over_the_window(change, held):
+    # The halves' peaks differ by about half the change across the window.
+    time, values, window = enveloped(2 * change)
+    if held:
+        frequency.check_swing(time, values, window)
+    else:
+        with pytest.raises(FrequencyError, match="so the oscillation is dying out"):
+            frequency.check_swing(time, values, window)
+
+
+def test_swing_needs_samples_in_both_halves():
+    time, values, window = enveloped(0.0)
+    with pytest.raises(FrequencyError, match="holds no sample"):
+        frequency.check_swing(time[time < 150 * PERIOD], values[time < 150 * PERIOD], window)
+
+
 # RAW FILES
 SINE = "sin(2 * 3.141592653589793 * tone * time)"
 

@@ -2,8 +2,8 @@ oscillator_core CMFB loop gain, double-injection probe between A1's joined drain
 * Rendered and run by python -m pistil.cmfb_loop from benches/oscillator_core/cmfb_loop.sp.j2.
 .param c1={{ c1 }} c2={{ c2 }} cground_p=0 cground_n=0
 .param vinject=1 iinject=0
-.include {{ header }}
-.include {{ netlist }}
+.include "{{ header }}"
+.include "{{ netlist }}"
 
 {{ link }}
 Xlink tank_p tank_n link

@@ -21,7 +21,7 @@ Ikick 0 tank_p pulse(0 {{ kick_current }} {{ kick_delay }} 1n 1n {{ kick_width }
 
 .control
 set numdgt=12
-tran 1n {{ stop }} 0 {{ max_step }}
+tran {{ step }} {{ stop }} 0 {{ max_step }}
 
 * WINDOW
 * The last {{ cycles }} whole cycles before the final rising zero crossing of

@@ -1,0 +1,181 @@
+End-to-end proof
+================
+
+The proof closes the loop that the interrogator exists for. The extracted oscillator core drives the Table I link in transient, its frequency is measured and inverted to C2 with ``pistil.link``, and the result is held against the planted C2. Row c2_inversion asks for the planted 5 pF and 15 pF within 2 percent at every corner. The extracted cell meets it with 0.65 percent at worst.
+
+Method
+------
+
+The bench is a command, ``python -m pistil.proof``, which signoff runs on the extracted cell once for each corner and planted C2 (``cell = "oscillator_core"``, bench proof in signoff/oscillator_core.toml). It renders benches/oscillator_core/proof.sp.j2 around the header and netlist that signoff hands it. The deck holds the Table I link with C1 at its nominal 18.7 pF, the supply, ibias and vcm_ref, and the oscillation bench's kick (10 uA for 50 ns into tank_p at 100 ns). It runs two transients of 30 us, one after the other:
+
+1. a calibration run at a reference C2 of 10 pF;
+2. a run at the planted C2, from the row's parameter (SIGNOFF_C2).
+
+Each run writes v(tank_p), v(tank_n) and v(avdd) to a raw file in the run folder, and the command reads them with spicelib through ``pistil.frequency``, as the pushing bench does. The frequency is taken from the rising zero crossings of the differential voltage, each found on the cubic through two samples on either side, over the last 100 whole cycles before the final crossing. That is the oscillation bench's window, read in full precision.
+
+The calibration frequency is inverted with eq. 7 of "A Low-Power, Wireless, Capacitive Sensing Frontend Based on a Self-Oscillating Inductive Link" (Section II-B) at the reference C2, which gives an effective C1. It holds the link's 18.7 pF together with the cell's own differential capacitance and its wiring. The planted frequency is then inverted with eq. 8 at that effective C1. The command prints c2_error_pct, 100 (C2 inverted / C2 planted - 1), and beside it freq_calibration_mhz, freq_mhz, c1_effective_pf and c2_inverted_pf.
+
+The calibration is what makes the 2 percent reachable. Inverted with C1 at its nominal 18.7 pF, the frequencies of the run below return 6.97 to 7.21 pF for the planted 5 pF (+39 to +44 percent) and 15.36 to 15.42 pF for 15 pF.
+
+Each corner holds four transients, not three. signoff runs the command once for each planted C2, and each run has its own folder, so the calibration is run twice at every corner. The two calibrations are the same deck and give the same frequency to every printed digit.
+
+Time step
+~~~~~~~~~
+
+The proof runs with a 0.5 ns largest step (``tran 0.25n 30u 0 0.5n``), a quarter of the oscillation bench's. The trapezoidal rule reads an LC tank (omega h)^2 / 12 slow, about 0.23 percent at 2 ns (doc/oscillator_core.rst, Results). The calibration books most of that as capacitance. The error grows with the square of the frequency, though, so the 5 pF run, 1.5 percent above the calibration, is read some 70 ppm slower again, and at 5 pF each ppm of frequency between the two runs moves C2 by about 0.0092 points. At 15 pF the same ppm moves it by about 0.0008 points. These sensitivities are from ``pistil.link`` on the Table I link with C1 of 18.9 pF.
+
+The step was compared at tt on the extracted cell, with ``proof.prove`` run on the header and netlist of a ``signoff sim`` run in scratch folders on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Calibration
+     - At 5 pF
+     - At 15 pF
+     - c2_error_pct at 5 pF
+     - c2_error_pct at 15 pF
+   * - 2 ns (the oscillation bench's)
+     - 13.171207 MHz
+     - 13.372364 MHz
+     - 12.767331 MHz
+     - -0.110
+     - +0.038
+   * - 0.5 ns (the proof's)
+     - 13.199297 MHz
+     - 13.401753 MHz
+     - 12.792956 MHz
+     - +0.635
+     - -0.182
+   * - 0.125 ns
+     - 13.201058 MHz
+     - 13.403595 MHz
+     - 12.794563 MHz
+     - +0.682
+     - -0.196
+
+From 0.5 ns to 0.125 ns the frequencies rise by 133.4, 137.4 and 125.6 ppm, and the inverted C2 moves by 0.047 points at 5 pF and 0.014 points at 15 pF, under the 0.2 points that a tenth of the limit allows. From 2 ns to 0.5 ns the same 5 pF moved by 0.745 points, which is why the proof does not take the oscillation bench's step. With four such runs at once on an 8-core machine, each 0.125 ns pair of transients took 418 s, against 112 s at 0.5 ns and 31 s at 2 ns.
+
+The step also explains the cell capacitance that the plan quotes. On the schematic at tt (``signoff sim signoff/oscillator_core.toml proof --corner tt --schematic``, 2026-12-22), the effective C1 is 18.912 pF at 2 ns and 18.824 pF at 0.5 ns. The 124 fF that the cell adds at 0.5 ns is the admittance bench's small-signal figure (244.7 fF per node, 122 fF across the tank) within 2 fF. The 212 fF, 1.75 times that figure, that the 2 ns run gave is mostly the step's frequency error, which the calibration takes for capacitance.
+
+What remains
+~~~~~~~~~~~~
+
+Eq. 8 gives the C2 at which \|Z_link\| is stationary in C2, while a negative-conductance cell oscillates where the tank's phase is zero. Eq. 7 is the zero-phase condition itself, because only the susceptance of C1 depends on C1, so the calibration is exact. Eq. 8 is not. Fed the zero-phase frequencies of the Table I link with C1 of 18.9 pF, it returns 5 pF as 0.54 percent high and 15 pF as 0.09 percent low. That offset of the method is most of what the extracted cell reads below, and it leaves about 1.35 points of the limit at 5 pF.
+
+Results
+-------
+
+From ``signoff run signoff/oscillator_core.toml -v -j 6`` on 2026-12-22, on the extracted cell (capacitance only, doc/oscillator_core.rst, Layout). The calibration frequency and the effective C1 are the same in both runs of a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibration at 10 pF
+     - Effective C1
+     - Planted C2
+     - Frequency
+     - Inverted C2
+     - c2_error_pct (-2 to 2)
+   * - tt
+     - 13.1992973 MHz
+     - 18.89891 pF
+     - 5 pF
+     - 13.4017529 MHz
+     - 5.031749 pF
+     - +0.635
+   * - tt
+     -
+     -
+     - 15 pF
+     - 12.7929560 MHz
+     - 14.97263 pF
+     - -0.182
+   * - slow
+     - 13.1946035 MHz
+     - 18.91360 pF
+     - 5 pF
+     - 13.3966885 MHz
+     - 5.030810 pF
+     - +0.616
+   * - slow
+     -
+     -
+     - 15 pF
+     - 12.7890759 MHz
+     - 14.97458 pF
+     - -0.169
+   * - fast
+     - 13.2034032 MHz
+     - 18.88607 pF
+     - 5 pF
+     - 13.4061879 MHz
+     - 5.032432 pF
+     - +0.649
+   * - fast
+     -
+     -
+     - 15 pF
+     - 12.7963166 MHz
+     - 14.97121 pF
+     - -0.192
+
+The cell adds 186 to 214 fF to C1, most at slow. The swing over the window is 1.75 to 1.82 V peak in the calibration runs and at 5 pF, and 1.54 to 1.58 V at 15 pF. The peak of the second half of each window lies within 0.015 percent of the first, read from the run's raw files.
+
+Known answers
+-------------
+
+``tests/test_proof.py`` runs the whole chain on a stand-in cell (tests/cases/proof/standin.spice): 200 fF across the tank and a limited negative conductance of -50 uS tanh(v / 0.4 V) x 0.4 V, about three times the link's loss at its lower resonance. The expected values come from ``pistil.link``, never from the command's output. These figures are from the test run of 2026-12-22.
+
+- Frequencies. The calibration and the two planted runs read 13.196994, 13.399472 and 12.789282 MHz. They lie 45.4, 50.3 and 11.4 ppm below the link's lower resonance with C1 of 18.9 pF, moved by the trapezoidal rule's error at 0.5 ns, within the test's 100 ppm. What is left is the gap between the zero-phase and \|Z\|-peak frequencies. Twice or half the stand-in's capacitance would move a frequency by 1900 to 5100 ppm.
+- Effective C1. 18.90612 pF against 18.9 pF (0.02 pF allowed). A factor of 2 in the stand-in moves it by +0.2 or -0.1 pF.
+- Inverted C2. 5.02426 pF (+0.485 percent) and 14.98930 pF (-0.071 percent), close to the method's offset above (+0.54 and -0.09 percent).
+- Time step. At a quarter of the proof's step the calibration and the 5 pF frequencies rise by 134.5 and 138.6 ppm, against 134.3 and 138.5 ppm from (2 / h) atan(omega h / 2), and c2_error_pct moves from +0.4853 to +0.5317, 0.046 points.
+- Inversion alone. The calibration returns C1 to 1e-9 from the zero-phase frequency for three values of C1 and two reference values of C2. The inversion agrees with a numerical search for the maximum of \|Z_link\| over C2 to 1e-6.
+
+The test file's checks were also run against deliberate errors in a scratch copy: twice and half the stand-in's capacitance, C1 and C2 exchanged in the deck, the swapped inversion below, the other root of eq. 8, the sign of the error flipped, a calibration from the planted frequency and the 2 ns step. Each made at least one test fail.
+
+Bad inputs
+~~~~~~~~~~
+
+Each of these ends the command with exit code 1 and a single line on stderr, and prints no figure:
+
+- a run that stops oscillating. A stand-in with half the conductance that the link needs rings down after the kick, and its ringing still crosses zero to the end of the run, so the command also refuses a window whose peak swing falls by more than 10 percent from its first half to its second ("the oscillation is dying out"). A ring-down of the link, whose Q is about 100, falls by about 80 percent from the first half of the window to the second, while the extracted cell's swing holds within 0.015 percent.
+- a calibration frequency with no C1. A stand-in with a stiff tank of its own oscillates at 18.79 MHz, where eq. 7 has no positive C1 for a C2 of 10 pF (18.59 to 19.02 MHz).
+- a netlist that is missing, cut off inside the subcircuit, not text, or without the cell at its six ports.
+- a planted C2 that is not set, not a SPICE number, or not positive.
+
+ngspice's output is searched for "error" and "fatal" as whole words, so a net of the cell named bias_error is no alarm.
+
+swapped_inversion
+-----------------
+
+tests/faults/swapped_inversion.patch exchanges C1 and C2 inside ``invert_c2`` alone, which then solves eq. 7 with the known C1 in the place of C2. The calibration keeps ``invert_c1``, so the reference path does not pass through the patched code (design review R6). The fault entry needs no build, because the command in the fault's copy imports the patched ``pistil.link``. spec:c2_inversion must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 pF read as
+     - Past the limit
+     - 15 pF read as
+   * - tt
+     - 5.3357 pF (+6.715 percent)
+     - 4.71 points
+     - 15.0060 pF (+0.040 percent)
+   * - slow
+     - 5.3356 pF (+6.711 percent)
+     - 4.71 points
+     - 15.0081 pF (+0.054 percent)
+   * - fast
+     - 5.3358 pF (+6.715 percent)
+     - 4.72 points
+     - 15.0045 pF (+0.030 percent)
+
+These figures are the fault's own runs in the signoff run above (the command's output in each run folder of the fault's copy). They equal the patched ``invert_c2`` applied to the frequencies of the intact runs, because the patch leaves the simulations as they are. The catch at 5 pF is 4.7 points past the limit at every corner, so it is not weak. The 15 pF runs alone would not catch the swap. Table I's link is nearly symmetric in C1 and C2, so the swap is a few percent at 5 pF. On the phase-dip link it is many times the limit, and ``tests/test_proof.py`` applies the same patch to a copy of ``pistil.link`` and shows it there, as well as in the chain at 5 pF on Table I.
+
+Run time
+--------
+
+One 0.5 ns transient of the extracted cell takes about 53 s, so the command takes about 106 s at each corner and planted C2. The spec check runs it six times and the fault's copy six times more, 24 transients in all, about 21 minutes of one core.
