@@ -178,4 +178,4 @@ These figures are the fault's own runs in the signoff run above (the command's o
 Run time
 --------
 
-One 0.5 ns transient of the extracted cell takes about 53 s, so the command takes about 106 s at each corner and planted C2. The spec check runs it six times and the fault's copy six times more, 24 transients in all, about 21 minutes of one core.
+The spec check runs the command six times and the fault's copy six times more, 24 transients of the extracted cell in all. On two cores (``taskset -c 0,1``, ``env -i`` and an empty HOME) .ci/run on a fresh clone took 123 to 131 s for each command run, two transients each, so about 13 minutes of one core go to the proof in the spec check and as many in the fault's copy. In that run the core's spec check took 1138 s, its faults 954 s, and the whole of .ci/run 2608 s, against 1352 s for the last run before the proof. These times are from the CI run of commit 6cfd522 on 2026-12-22.
