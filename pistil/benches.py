@@ -124,9 +124,8 @@ def render(design, links, limits_path):
 
     # The link with C1 and C2 from the row parameters, defaulting to its own values
     linked = dict(common, link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2)
-    run = dict(linked, kick_current=KICK["kick_current"], kick_width=KICK["kick_width"],
-               max_step=TRANSIENT["max_step"], cycles=TRANSIENT["cycles"])
-    oscillation = environment.get_template("oscillation.sp.j2").render(linked, **KICK, **TRANSIENT)
+    run = dict(linked, **KICK, max_step=TRANSIENT["max_step"], cycles=TRANSIENT["cycles"])
+    oscillation = environment.get_template("oscillation.sp.j2").render(run, **TRANSIENT)
 
     # Start-up kicks 100 ns after the end of its supply ramp.
     settled = row_range(limits_path, SETTLED_ROW)
@@ -136,8 +135,7 @@ def render(design, links, limits_path):
 
     runs = [{"name": frequency.supply_name(supply), "supply": supply} for supply in SUPPLIES]
     pushing = environment.get_template("pushing.sp.j2").render(
-        run, runs=runs, nominal=SUPPLIES[1], raw_prefix=frequency.RAW_PREFIX, kick_delay=KICK["kick_delay"],
-        stop=TRANSIENT["stop"])
+        run, runs=runs, nominal=SUPPLIES[1], raw_prefix=frequency.RAW_PREFIX, stop=TRANSIENT["stop"])
 
     operating_point = environment.get_template("operating_point.sp.j2").render(linked, currents=currents(design))
     return {"admittance.sp": admittance, "oscillation.sp": oscillation, "operating_point.sp": operating_point,
