@@ -6,7 +6,7 @@ from pathlib import Path
 
 from pistil import params
 from pistil.netlist import NetlistError, logical_lines, one, subcircuits, terminals
-from pistil.layout import RING_TAP, WIRE, Drawing, Rect, draw_ring, read_mag, run_magic
+from pistil.drawing import RING_TAP, WIRE, Drawing, Rect, draw_ring, read_mag, run_magic
 
 # Routing, in internal units of 0.005 um
 STUB = 80           # met3 from a port to its bus
@@ -14,9 +14,12 @@ VIA = 80            # via2 and via3 squares
 BUS = 120           # met4 bus width
 BUS_PITCH = 240
 METAL3_SPACE = 60
+METAL4_SPACE = 60
 LANDING = 100       # met3 where a stack lands alone, for its least area
-CELL_GAP = 800      # between neighbouring cells of a column
-CHANNEL_MARGIN = 400    # between a column and the nearest bus
+CELL_GAP = 400      # between neighbouring cells
+SLIDE = STUB + METAL3_SPACE     # steps of a ring port's stub along its ring
+RING_PORT = "b"
+CHANNEL_MARGIN = 400    # between a cell and the nearest bus
 RING_GAP = 400      # between the cells and the block's own ring
 
 # Magic orientations as (x, y) multipliers
@@ -73,6 +76,7 @@ class CellView:
     name: str
     bbox: Rect
     labels: dict = field(default_factory=dict)    # port: Label
+    mirrors: dict = field(default_factory=dict)   # port: Label of its right-hand spine, where it has one
 
 
 LABEL = re.compile(r"^[rf]label\s+(\S+)\s+(?:\S+\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+\S+\s+(\S+)")
@@ -94,7 +98,15 @@ def cell_view(name, magdir):
         match = LABEL.match(line)
         if match:
             layer, x1, y1, x2, y2, text = match.groups()
-            view.labels[text] = Label(layer, Rect(int(x1), int(y1), int(x2), int(y2)))
+            label = Label(layer, Rect(int(x1), int(y1), int(x2), int(y2)))
+            if text not in view.labels:
+                view.labels[text] = label
+                continue
+            if text in view.mirrors:
+                raise LayoutError(f"{path}: {text} is labelled more than twice")
+            first = view.labels[text]
+            left, right = sorted((first, label), key=lambda one: one.rect.x1)
+            view.labels[text], view.mirrors[text] = left, right
     return view
 
 
@@ -119,22 +131,22 @@ class Placed:
     def box(self):
         return transform(self.view.bbox, self.orientation, self.x, self.y)
 
-    def label(self, port):
-        label = self.view.labels.get(port)
+    def label(self, port, mirror=False):
+        label = (self.view.mirrors if mirror else self.view.labels).get(port)
         if label is None:
             raise LayoutError(f"{self.instance.name}: cell {self.view.name} has no label {port}")
         return Label(label.layer, transform(label.rect, self.orientation, self.x, self.y))
 
 
-def stack(column, left_edge, top=0):
-    """Cells from the top down, each with its left edge against the channel."""
-    placed = []
-    for instance, view, orientation in column:
-        shape = transform(view.bbox, orientation, 0, 0)
-        y = top - shape.y2
-        placed.append(Placed(instance, view, orientation, left_edge - shape.x1, y))
-        top = y + shape.y1 - CELL_GAP
-    return placed
+def centred(instance, view, orientation, top):
+    """A cell centred on the axis with its top edge at the given height."""
+    shape = transform(view.bbox, orientation, 0, 0)
+    return Placed(instance, view, orientation, -(shape.x1 + shape.x2) // 2, top - shape.y2)
+
+
+def overlaps(first, second, gap=0):
+    return (first.x1 - gap < second.x2 and second.x1 - gap < first.x2
+            and first.y1 - gap < second.y2 and second.y1 - gap < first.y2)
 
 
 @dataclass
@@ -144,11 +156,11 @@ class Wire:
     rect: Rect
 
 
-def access(drawing, placed, port):
-    """Bring a port up to met3 at its label and return the point where the stub starts."""
-    label = placed.label(port)
+def access(drawing, placed, port, shift=0, mirror=False):
+    """Bring a port up to met3 at its label, or shifted along its ring, and return the point where the stub starts."""
+    label = placed.label(port, mirror)
     rect = label.rect
-    x, y = (rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2
+    x, y = (rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2 + shift
     half = VIA // 2
     if label.layer in ("via1", "metal2"):
         drawing.paint("via2", x - half, y - half, x + half, y + half)
@@ -163,81 +175,188 @@ def access(drawing, placed, port):
     return x, y
 
 
+def too_close(first, second, space):
+    a, b = first.rect, second.rect
+    return (first.net != second.net and first.layer == second.layer
+            and a.x1 - space < b.x2 and b.x1 - space < a.x2 and a.y1 - space < b.y2 and b.y1 - space < a.y2)
+
+
 def check_spacing(wires, layer, space):
     same = [wire for wire in wires if wire.layer == layer]
     for index, first in enumerate(same):
         for second in same[index + 1:]:
-            if first.net == second.net:
-                continue
-            a, b = first.rect, second.rect
-            if a.x1 - space < b.x2 and b.x1 - space < a.x2 and a.y1 - space < b.y2 and b.y1 - space < a.y2:
-                raise LayoutError(f"{layer}: {first.net} at {a} comes within {space} units of {second.net} at {b}")
+            if too_close(first, second, space):
+                raise LayoutError(f"{layer}: {first.net} at {first.rect} comes within {space} units of "
+                                  f"{second.net} at {second.rect}")
+
+
+def tie_to_ring(drawing, x, y):
+    """Stack from a met4 bus down to the met1 of the ring, centred on (x, y)."""
+    half = VIA // 2
+    drawing.paint("metal3", x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
+    for layer in ("via3", "via2", "metal2"):
+        drawing.paint(layer, x - half, y - half, x + half, y + half)
+    drawing.paint("via1", x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
+
+
+def place_beside(entries, by_cell, views, column, side_x, column_box):
+    """Cells left or right of the column, stacked down from its top or up from its bottom."""
+    placed = []
+    edges = {(side, align): (column_box.y2 if align == "top" else column_box.y1)
+             for side in ("left", "right") for align in ("top", "bottom")}
+    for cell, orientation, side, align in entries:
+        view = views[cell]
+        shape = transform(view.bbox, orientation, 0, 0)
+        height = shape.y2 - shape.y1
+        edge = edges[side, align]
+        y1 = edge - height if align == "top" else edge
+        edges[side, align] = y1 - CELL_GAP if align == "top" else y1 + height + CELL_GAP
+        band = Rect(0, y1, 0, y1 + height)
+        neighbours = [item.box for item in column if item.box.y1 < band.y2 and band.y1 < item.box.y2]
+        if side == "left":
+            x2 = min([side_x("left", band)] + [box.x1 - CELL_GAP for box in neighbours])
+            x = x2 - shape.x2
+        else:
+            x1 = max([side_x("right", band)] + [box.x2 + CELL_GAP for box in neighbours])
+            x = x1 - shape.x1
+        placed.append(Placed(by_cell[cell], view, orientation, x, y1 - shape.y1))
+    return placed
 
 
 def draw_block(name, ports, instances, views, floorplan):
     by_cell = {instance.cell: instance for instance in instances}
-    listed = [cell for cell, _ in floorplan["column"]]
+    listed = [entry[0] for entry in floorplan["column"] + floorplan["beside"]]
     if sorted(listed) != sorted(by_cell):
-        raise LayoutError(f"floorplan: columns list {sorted(listed)}, the schematic has {sorted(by_cell)}")
+        raise LayoutError(f"floorplan: column and beside list {sorted(listed)}, the schematic has {sorted(by_cell)}")
+    tank = floorplan["axis"]
     channel = floorplan["channel"]
     nets = {net for instance in instances for net in instance.nets.values()}
-    if sorted(channel) != sorted(nets):
-        raise LayoutError(f"floorplan: channel lists {sorted(channel)}, the schematic's nets are {sorted(nets)}")
+    if sorted(channel + tank) != sorted(nets):
+        raise LayoutError(f"floorplan: channel and axis list {sorted(channel + tank)}, the schematic's nets are "
+                          f"{sorted(nets)}")
+    ground = floorplan["ground"]
+    top_ports = set(floorplan["top"])
+    if ground not in ports or ground in top_ports or channel[0] != ground:
+        raise LayoutError(f"floorplan: ground {ground!r} must be a port brought to the bottom edge and the "
+                          f"channel's first bus, beside the tank bus")
 
-    # Buses from left to right about x = 0, the tank axis
-    width = (len(channel) - 1) * BUS_PITCH
-    axis = channel.index(floorplan["axis"][0]) * BUS_PITCH + BUS_PITCH // 2
-    bus_x = {net: index * BUS_PITCH - axis for index, net in enumerate(channel)}
-    left_edge = width - axis + BUS // 2 + CHANNEL_MARGIN
+    # MATCHED CELLS, CENTRED ON THE TANK AXIS FROM THE TOP DOWN
+    column, top = [], 0
+    for cell, orientation in floorplan["column"]:
+        item = centred(by_cell[cell], views[cell], orientation, top)
+        column.append(item)
+        top = item.box.y1 - CELL_GAP
+
+    # The tank buses clear every cell that has a tank port, tank_p to the left
+    # of the axis and tank_n to the right, with a ground bus beside each.
+    tank_cells = [item for item in column if set(item.instance.nets.values()) & set(tank)]
+    if not tank_cells:
+        raise LayoutError(f"floorplan: no column cell has a port on {tank}")
+    half = max(max(-item.box.x1, item.box.x2) for item in tank_cells)
+    tank_x = half + CHANNEL_MARGIN + BUS // 2
+    bus_x = {tank[0]: -tank_x, tank[1]: tank_x}
+    for index, net in enumerate(channel):
+        bus_x[net] = -tank_x - (index + 1) * BUS_PITCH
+    shield_x = tank_x + BUS_PITCH
+    tank_ys = [label_y(item, port) for item in column for port, net in item.instance.nets.items()
+               if net in tank]
+    tank_band = Rect(-shield_x, min(tank_ys) - STUB, shield_x, 0)
+
+    def side_x(side, band):
+        if side == "left":
+            return min(bus_x.values()) - BUS // 2 - CHANNEL_MARGIN
+        clear = tank_band.y1 < band.y2 and band.y1 < tank_band.y2
+        return shield_x + BUS // 2 + CHANNEL_MARGIN if clear else 0
+
+    column_box = column[0].box
+    for item in column[1:]:
+        column_box = column_box.union(item.box)
+    placed = column + place_beside(floorplan["beside"], by_cell, views, column, side_x, column_box)
+    for index, first in enumerate(placed):
+        for second in placed[index + 1:]:
+            if overlaps(first.box, second.box, CELL_GAP // 2):
+                raise LayoutError(f"floorplan: {first.instance.name} at {first.box} and {second.instance.name} at "
+                                  f"{second.box} overlap")
 
     drawing = Drawing()
-    placed = stack([(by_cell[cell], views[cell], orientation) for cell, orientation in floorplan["column"]],
-                   left_edge)
     for item in placed:
         drawing.lines.append(f"box values {item.x} {item.y} {item.x} {item.y}\n"
                              f"getcell {item.view.name} {item.orientation} child 0 0\n"
                              f"identify {item.instance.name}")
 
-    # Stubs from every port to its bus
-    wires, spans = [], {net: [] for net in channel}
+    # Stubs from every port to its bus; a tank port stays on its own side of the
+    # axis. A cell's ring port is reached last, at the first height along the
+    # ring, from its label towards the cell's centre, that no other stub uses.
+    wires, spans = [], {net: [] for net in bus_x}
     for item in placed:
         for port, net in item.instance.nets.items():
             label = item.label(port)
             if label.layer == "metal3":
                 wires.append(Wire(net, "metal3", label.rect))
-            x, y = access(drawing, item, port)
-            target = bus_x[net]
-            stub = Rect(min(x, target) - VIA // 2, y - STUB // 2, max(x, target) + VIA // 2, y + STUB // 2)
-            wires.append(Wire(net, "metal3", stub))
-            drawing.paint("metal3", stub.x1, stub.y1, stub.x2, stub.y2)
-            drawing.paint("via3", target - VIA // 2, y - VIA // 2, target + VIA // 2, y + VIA // 2)
-            spans[net].append(y)
+    ordered = [(item, port, net) for item in placed for port, net in item.instance.nets.items()]
+    ordered.sort(key=lambda entry: entry[1] == RING_PORT)
+    for item, port, net in ordered:
+        target = bus_x[net]
+        label = item.label(port)
+        y = (label.rect.y1 + label.rect.y2) // 2
+        shifts = [0]
+        if port == RING_PORT:
+            inward = 1 if (item.box.y1 + item.box.y2) // 2 > y else -1
+            shifts = [inward * step * SLIDE for step in range((item.box.y2 - item.box.y1) // 2 // SLIDE)]
+        for shift in shifts:
+            x = (label.rect.x1 + label.rect.x2) // 2
+            stub = Wire(net, "metal3", Rect(min(x, target) - VIA // 2, y + shift - STUB // 2,
+                                            max(x, target) + VIA // 2, y + shift + STUB // 2))
+            if port != RING_PORT or not any(too_close(stub, other, METAL3_SPACE) for other in wires):
+                break
+        else:
+            raise LayoutError(f"{item.instance.name}.{port}: no free height along the ring for its stub")
+        x, y = access(drawing, item, port, shift)
+        if net in tank and (x > 0) != (target > 0):
+            raise LayoutError(f"{item.instance.name}.{port}: on {net}, but on the far side of the axis from its bus")
+        wires.append(stub)
+        drawing.paint("metal3", stub.rect.x1, stub.rect.y1, stub.rect.x2, stub.rect.y2)
+        drawing.paint("via3", target - VIA // 2, y - VIA // 2, target + VIA // 2, y + VIA // 2)
+        spans[net].append(y)
+
+        # A column cell's port with a spine on each side gets the stub's mirror
+        # image on its other spine, ending short of any bus, so that the tank
+        # stubs on both sides run beside the same wires.
+        if item in column and port in item.view.mirrors and net not in tank:
+            mx, my = access(drawing, item, port, mirror=True)
+            end = mx - (target - x)
+            image = Wire(net, "metal3", Rect(min(mx, end) - VIA // 2, my - STUB // 2, max(mx, end) + VIA // 2,
+                                             my + STUB // 2))
+            wires.append(image)
+            drawing.paint("metal3", image.rect.x1, image.rect.y1, image.rect.x2, image.rect.y2)
     check_spacing(wires, "metal3", METAL3_SPACE)
 
-    # The block's ring round every cell and the channel
-    cells = placed[0].box
-    for item in placed[1:]:
+    # The block's ring round every cell and bus
+    cells = column_box
+    for item in placed:
         cells = cells.union(item.box)
-    cells = cells.union(Rect(min(bus_x.values()) - BUS // 2, cells.y1, max(bus_x.values()) + BUS // 2, cells.y2))
+    cells = cells.union(Rect(min(bus_x.values()) - BUS // 2, cells.y1, shield_x + BUS // 2, cells.y2))
     inner = Rect(cells.x1 - RING_GAP, cells.y1 - RING_GAP, cells.x2 + RING_GAP, cells.y2 + RING_GAP)
     outer = draw_ring(drawing, "p", inner.x1, inner.y1, inner.x2, inner.y2)
+    bottom_tie, top_tie = outer.y1 + RING_TAP // 2, outer.y2 - RING_TAP // 2
 
     # Buses; the two tank buses span the same height so that both nodes see the same wire
-    top_ports = set(floorplan["top"])
-    tank = floorplan["axis"]
     tank_span = (min(y for net in tank for y in spans[net]), max(y for net in tank for y in spans[net]))
-    boxes = {}
+    boxes, metal4 = {}, []
     for net, x in bus_x.items():
         if not spans[net]:
             raise LayoutError(f"{net}: no port of any instance is on it")
         low, high = (tank_span if net in tank else (min(spans[net]), max(spans[net])))
         low, high = low - VIA // 2, high + VIA // 2
-        if net in ports:
+        if net == ground:
+            low, high = outer.y1, top_tie + LANDING // 2
+        elif net in ports:
             if net in top_ports:
                 high = outer.y2
             else:
                 low = outer.y1
         drawing.paint("metal4", x - BUS // 2, low, x + BUS // 2, high)
+        metal4.append(Wire(net, "metal4", Rect(x - BUS // 2, low, x + BUS // 2, high)))
         if net in ports:
             edge = high - BUS if net in top_ports else low
             boxes[net] = Rect(x - BUS // 2, edge, x + BUS // 2, edge + BUS)
@@ -245,16 +364,15 @@ def draw_block(name, ports, instances, views, floorplan):
             middle = (low + high) // 2 // 2 * 2
             boxes[net] = Rect(x - BUS // 2, middle - BUS // 2, x + BUS // 2, middle + BUS // 2)
 
-    # avss down onto the ring
-    ground = floorplan["ground"]
-    if ground not in ports or ground in top_ports:
-        raise LayoutError(f"floorplan: ground {ground!r} must be a port brought to the bottom edge")
-    x, y = bus_x[ground], outer.y1 + RING_TAP // 2
-    half = VIA // 2
-    drawing.paint("metal3", x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
-    for layer in ("via3", "via2", "metal2"):
-        drawing.paint(layer, x - half, y - half, x + half, y + half)
-    drawing.paint("via1", x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)
+    # Ground on the ring at both ends, and its mirror image beside tank_n
+    # from the top of the ring down past the tank buses
+    tie_to_ring(drawing, bus_x[ground], bottom_tie)
+    tie_to_ring(drawing, bus_x[ground], top_tie)
+    strap = Rect(shield_x - BUS // 2, tank_span[0] - VIA // 2, shield_x + BUS // 2, top_tie + LANDING // 2)
+    drawing.paint("metal4", strap.x1, strap.y1, strap.x2, strap.y2)
+    metal4.append(Wire(ground, "metal4", strap))
+    tie_to_ring(drawing, shield_x, top_tie)
+    check_spacing(metal4, "metal4", METAL4_SPACE)
 
     for index, net in enumerate(ports, start=1):
         drawing.label(net, "metal4", boxes[net], index)
@@ -266,7 +384,14 @@ def draw_block(name, ports, instances, views, floorplan):
     return drawing.tcl(), placed, outer
 
 
-FLOORPLAN_KEYS = {"column": list, "channel": list, "axis": list,
+def label_y(item, port):
+    label = item.label(port)
+    return (label.rect.y1 + label.rect.y2) // 2
+
+
+SIDES = ("left", "right")
+ALIGNS = ("top", "bottom")
+FLOORPLAN_KEYS = {"column": list, "beside": list, "channel": list, "axis": list,
                   "top": list, "ground": str, "inner_labels": list}
 
 
@@ -283,10 +408,17 @@ def read_floorplan(path):
         raise LayoutError(f"{path}: unknown layout field(s) {', '.join(unknown)}")
     for entry in floorplan["column"]:
         if not (isinstance(entry, list) and len(entry) == 2 and entry[1] in ORIENTATIONS):
-            raise LayoutError(f"layout.column: expected [cell, orientation] with an orientation of "
+            raise LayoutError(f"{path}: layout.column: expected [cell, orientation] with an orientation of "
                               f"{sorted(ORIENTATIONS)}, got {entry!r}")
+    for entry in floorplan["beside"]:
+        if not (isinstance(entry, list) and len(entry) == 4 and entry[1] in ORIENTATIONS and entry[2] in SIDES
+                and entry[3] in ALIGNS):
+            raise LayoutError(f"{path}: layout.beside: expected [cell, orientation, side, align] with a side of "
+                              f"{SIDES} and an align of {ALIGNS}, got {entry!r}")
     if len(floorplan["axis"]) != 2:
-        raise LayoutError("layout.axis: expected the two tank nets")
+        raise LayoutError(f"{path}: layout.axis: expected the two tank nets")
+    if not floorplan["channel"]:
+        raise LayoutError(f"{path}: layout.channel: expected the buses left of the tank, ground first")
     return data["name"], floorplan
 
 

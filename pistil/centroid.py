@@ -6,7 +6,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from pistil import layout
+from pistil import drawing
 from pistil import params as parameters
 from pistil import placement
 
@@ -225,7 +225,7 @@ quit -noprompt
 """
     (workdir / "extract.tcl").write_text(script)
     try:
-        result = subprocess.run(layout.magic_command() + ["extract.tcl"], cwd=workdir, capture_output=True,
+        result = subprocess.run(drawing.magic_command() + ["extract.tcl"], cwd=workdir, capture_output=True,
                                 text=True, timeout=600, stdin=subprocess.DEVNULL)
     except (FileNotFoundError, subprocess.TimeoutExpired) as error:
         raise CentroidError(f"extraction of {cell} failed: {error}") from None

@@ -1,24 +1,11 @@
-import os
-import re
-import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from pistil import params as parameters
-from pistil import placement
-
-UNIT = 0.005    # um per Magic internal unit (magscale 1 2)
-
-# Routing grid in internal units
-WIRE = 64           # metal width, and every via is a square of this side
-TRACK_PITCH = 140   # met2 tracks in a channel, and met1 spines
-COLUMN_GAP = 200    # clear diffusion between neighbouring fingers
-CHANNEL_MARGIN = 80
-RING_TAP = 120      # tap width
-RING_CONTACT = 68   # licon and mcon band inside the tap
-RING_CLEARANCE = 240
+from pistil import passives, placement
+from pistil.drawing import (CHANNEL_MARGIN, COLUMN_GAP, RING_CLEARANCE, RING_CONTACT, RING_TAP, TRACK_PITCH,
+                            WIRE, Drawing, Rect, bounds, draw_ring, gencell, read_mag, run_magic, um)
 
 # Two rows keep every n diffusion within 15 um of the ring's tap (LU.2); more
 # rows get a tap row between every two neighbours, which keeps the rows evenly
@@ -26,49 +13,7 @@ RING_CLEARANCE = 240
 ROWS_WITHOUT_TAPS = 2
 
 
-def um(value):
-    return int(round(value / UNIT))
-
-
-def magic_command():
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        raise FileNotFoundError(f"Magic start-up file not found: {rc}")
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(rc)]
-
-
-def run_magic(script, workdir):
-    workdir = Path(workdir)
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", dir=workdir, delete=False) as handle:
-        handle.write(script + "\nquit -noprompt\n")
-        path = handle.name
-    try:
-        result = subprocess.run(magic_command() + [path], cwd=workdir, capture_output=True, text=True,
-                                timeout=600, stdin=subprocess.DEVNULL)
-    finally:
-        os.unlink(path)
-    if result.returncode != 0 or "PISTIL DONE" not in result.stdout:
-        sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
-        raise RuntimeError(f"Magic failed in {workdir} (exit {result.returncode})")
-    return result.stdout
-
-
 # DEVICE CELLS
-
-@dataclass
-class Rect:
-    x1: int
-    y1: int
-    x2: int
-    y2: int
-
-    def union(self, other):
-        return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
-
-    @property
-    def cx(self):
-        return (self.x1 + self.x2) // 2
-
 
 @dataclass
 class DeviceCell:
@@ -79,52 +24,18 @@ class DeviceCell:
     right: Rect
 
 
-def read_mag(path):
-    layers, layer = {}, None
-    for line in Path(path).read_text().splitlines():
-        heading = re.match(r"<< (\S+) >>", line)
-        if heading:
-            layer = heading.group(1)
-            continue
-        if line.startswith("rect ") and layer:
-            x1, y1, x2, y2 = map(int, line.split()[1:5])
-            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
-    return layers
-
-
-def _bounds(rects):
-    result = rects[0]
-    for rect in rects[1:]:
-        result = result.union(rect)
-    return result
-
-
 def device_cell(name, mag_path):
     layers = read_mag(mag_path)
     channel = [r for key in ("mvnmos", "mvpmos") for r in layers.get(key, [])]
     metal = layers.get("metal1", [])
     if not channel or not metal:
         raise RuntimeError(f"{mag_path}: no gate or no metal1 in the generated device")
-    gate_area = _bounds(channel)
-    left = _bounds([r for r in metal if r.x2 <= gate_area.x1])
-    right = _bounds([r for r in metal if r.x1 >= gate_area.x2])
-    gate = _bounds([r for r in metal if r.x1 > gate_area.x1 - 20 and r.x2 < gate_area.x2 + 20])
+    gate_area = bounds(channel)
+    left = bounds([r for r in metal if r.x2 <= gate_area.x1])
+    right = bounds([r for r in metal if r.x1 >= gate_area.x2])
+    gate = bounds([r for r in metal if r.x1 > gate_area.x1 - 20 and r.x2 < gate_area.x2 + 20])
     paint = [r for key, rects in layers.items() if key not in ("checkpaint",) for r in rects]
-    return DeviceCell(name=name, bbox=_bounds(paint), gate=gate, left=left, right=right)
-
-
-def gencell(model, arguments, magdir):
-    """Run the kit's generator for one device, save its cell in magdir and return the cell's name."""
-    script = f"""
-drc off
-set name [magic::gencell_makecell sky130::{model} {arguments}]
-load $name
-save $name
-puts "PISTIL CELL $name"
-puts "PISTIL DONE"
-"""
-    output = run_magic(script, magdir)
-    return re.search(r"PISTIL CELL (\S+)", output).group(1)
+    return DeviceCell(name=name, bbox=bounds(paint), gate=gate, left=left, right=right)
 
 
 def generate_device(primitive, length, magdir):
@@ -145,40 +56,6 @@ def generate_devices(primitive, magdir):
 
 
 # TOP CELL
-
-class Drawing:
-    """Tcl for one Magic cell, in internal units."""
-
-    def __init__(self):
-        self.lines = []
-
-    def paint(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self.lines.append(f"box values {x1} {y1} {x2} {y2}\npaint {layer}")
-
-    def ring(self, layer, x1, y1, x2, y2, width):
-        self.paint(layer, x1, y1, x2, y1 + width)
-        self.paint(layer, x1, y2 - width, x2, y2)
-        self.paint(layer, x1, y1, x1 + width, y2)
-        self.paint(layer, x2 - width, y1, x2, y2)
-
-    def via(self, x, y):
-        half = WIRE // 2
-        self.paint("via1", x - half, y - half, x + half, y + half)
-
-    def place(self, cell, x, y, instance):
-        # The box's lower-left corner takes the cell's bounding box corner.
-        self.lines.append(f"box values {x + cell.bbox.x1} {y + cell.bbox.y1} {x + cell.bbox.x1} {y + cell.bbox.y1}\n"
-                          f"getcell {cell.name}\nidentify {instance}")
-
-    def label(self, text, layer, rect, index):
-        self.lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}\n"
-                          f"label {text} c {layer}\nport make {index}")
-
-    def tcl(self):
-        return "\n".join(self.lines)
-
 
 # Nets of each finger, by pattern letter: (gate, left diffusion, right diffusion)
 FINGER_NETS = {
@@ -203,6 +80,7 @@ class Plan:
     width: int
     height: int
     ports: dict    # net: label box on its spine
+    mirrors: dict  # net: label box on its right-hand spine, for a port with a spine on each side
 
 
 def draw_array(drawing, primitive, cells):
@@ -214,6 +92,15 @@ def draw_array(drawing, primitive, cells):
         order.remove("ref")
         order.insert(order.index("out2"), "ref")
     nets = [net for net in order if net != "b"]
+
+    # Spines left of the fingers, and right of them for the ports that leave on
+    # the right and those with a spine on each side. The two channels are
+    # equally wide and a right spine mirrors the left spine of the same rank.
+    right = [net for net in nets if net in primitive.right or net in primitive.both]
+    left = [net for net in nets if net not in primitive.right]
+    if right:
+        left = [net for net in left if net in primitive.ports] + [net for net in left if net not in primitive.ports]
+    spine_count = max(len(left), len(right))
 
     # Tracks in each channel, nearest the fingers first
     gate_nets = sorted({finger_nets(primitive, letter)[0] for row in rows for letter in row},
@@ -227,7 +114,6 @@ def draw_array(drawing, primitive, cells):
     y1 = min(cell.bbox.y1 for cell in cells.values())
     y2 = max(cell.bbox.y2 for cell in cells.values())
     pitch = x2 - x1 + COLUMN_GAP
-    spine_count = len(nets)
     array_x0 = RING_CLEARANCE + spine_count * TRACK_PITCH + CHANNEL_MARGIN - x1
     diffusion_channel = CHANNEL_MARGIN + len(diffusion_nets) * TRACK_PITCH
     gate_channel = CHANNEL_MARGIN + len(gate_nets) * TRACK_PITCH
@@ -237,6 +123,7 @@ def draw_array(drawing, primitive, cells):
 
     tracks = []    # (net, y)
     columns = len(rows[0])
+    array_left = array_x0 + x1
     array_x1 = array_x0 + (columns - 1) * pitch + x2
 
     for row_index, labels in enumerate(rows):
@@ -269,19 +156,23 @@ def draw_array(drawing, primitive, cells):
             tracks.append((net, y))
 
     # met2 tracks, b out to the ring and the others to their spines
-    spines = {net: RING_CLEARANCE + CHANNEL_MARGIN + i * TRACK_PITCH + TRACK_PITCH // 2 for i, net in enumerate(nets)}
-    ring_inner_x2 = array_x1 + RING_CLEARANCE
+    spines = {net: array_left - (spine_count - i) * TRACK_PITCH + TRACK_PITCH // 2 for i, net in enumerate(left)}
+    mirrored = {net: array_x1 + (spine_count - i) * TRACK_PITCH - TRACK_PITCH // 2 for i, net in enumerate(right)}
+    right_channel = spine_count * TRACK_PITCH + CHANNEL_MARGIN if right else 0
+    ring_inner_x2 = array_x1 + right_channel + RING_CLEARANCE
     for net, y in tracks:
         if net == "b":
             x1, x2 = -RING_TAP // 2 - WIRE // 2 - 20, ring_inner_x2 + RING_TAP // 2 + WIRE // 2 + 20
         else:
-            x1, x2 = spines[net] - WIRE // 2 - 20, array_x1
+            x1 = spines[net] - WIRE // 2 - 20 if net in spines else array_left
+            x2 = mirrored[net] + WIRE // 2 + 20 if net in mirrored else array_x1
         drawing.paint("metal2", x1, y - WIRE // 2, x2, y + WIRE // 2)
         if net == "b":
             drawing.via(-RING_TAP // 2, y)
             drawing.via(ring_inner_x2 + RING_TAP // 2, y)
-        else:
-            drawing.via(spines[net], y)
+        for side in (spines, mirrored):
+            if net in side:
+                drawing.via(side[net], y)
 
     height = RING_CLEARANCE + len(rows) * row_height + (len(rows) - 1) * tap_row + RING_CLEARANCE
     if tap_row:
@@ -289,12 +180,15 @@ def draw_array(drawing, primitive, cells):
             y = RING_CLEARANCE + (index + 1) * row_height + index * tap_row + RING_CLEARANCE
             draw_tap_row(drawing, primitive.ring, ring_inner_x2, y)
 
-    ports = {}
-    for net, x in spines.items():
+    ports, mirrors = {}, {}
+    for net, x in list(mirrored.items()) + list(spines.items()):
         ys = [y for n, y in tracks if n == net]
         drawing.paint("metal1", x - WIRE // 2, min(ys) - WIRE // 2 - 20, x + WIRE // 2, max(ys) + WIRE // 2 + 20)
-        ports[net] = Rect(x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, min(ys) + WIRE // 2)
-    return Plan(width=ring_inner_x2, height=height, ports=ports)
+        box = Rect(x - WIRE // 2, min(ys) - WIRE // 2, x + WIRE // 2, min(ys) + WIRE // 2)
+        if net in ports:
+            mirrors[net] = ports[net]
+        ports[net] = box
+    return Plan(width=ring_inner_x2, height=height, ports=ports, mirrors=mirrors)
 
 
 def draw_tap_row(drawing, kind, width, y):
@@ -306,21 +200,6 @@ def draw_tap_row(drawing, kind, width, y):
     inset = (RING_TAP - RING_CONTACT) // 2
     drawing.paint(tap, 0, y, width, y + RING_TAP)
     drawing.paint(contact, -RING_TAP + inset, y + inset, width + RING_TAP - inset, y + inset + RING_CONTACT)
-
-
-def draw_ring(drawing, kind, x1, y1, x2, y2):
-    """Closed tap ring whose inner edge is the given box, contacted up to met1 all round."""
-    tap, contact = ("mvpsubdiff", "mvpsubdiffcont") if kind == "p" else ("mvnsubdiff", "mvnsubdiffcont")
-    ox1, oy1, ox2, oy2 = x1 - RING_TAP, y1 - RING_TAP, x2 + RING_TAP, y2 + RING_TAP
-    inset = (RING_TAP - RING_CONTACT) // 2
-    drawing.ring(tap, ox1, oy1, ox2, oy2, RING_TAP)
-    drawing.ring(contact, ox1 + inset, oy1 + inset, ox2 - inset, oy2 - inset, RING_CONTACT)
-    drawing.ring("viali", ox1 + inset, oy1 + inset, ox2 - inset, oy2 - inset, RING_CONTACT)
-    drawing.ring("metal1", ox1, oy1, ox2, oy2, RING_TAP)
-    if kind == "n":
-        well = 70    # MV n-tap inside n-well by 0.33 um (diff/tap.19)
-        drawing.paint("nwell", ox1 - well, oy1 - well, ox2 + well, oy2 + well)
-    return Rect(ox1, oy1, ox2, oy2)
 
 
 def primitive_script(primitive, cells=None):
@@ -335,6 +214,8 @@ def primitive_script(primitive, cells=None):
         corner = Rect(outer.x1, outer.y1, outer.x1 + RING_TAP, outer.y1 + RING_TAP)
         for index, net in enumerate(primitive.ports, start=1):
             drawing.label(net, "metal1", corner if net == "b" else plan.ports[net], index)
+        for net, rect in plan.mirrors.items():
+            drawing.lines.append(f"box values {rect.x1} {rect.y1} {rect.x2} {rect.y2}\nlabel {net} c metal1")
     return drawing.tcl()
 
 
@@ -347,7 +228,6 @@ def build(primitive, magdir, gdsdir):
     (magdir / f"{primitive.name}.mag").unlink(missing_ok=True)
 
     if primitive.kind in ("cap_array", "res_string"):
-        from pistil import passives
         body = passives.primitive_script(primitive, magdir)
     else:
         cells = generate_devices(primitive, magdir) if primitive.device else None

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -56,6 +57,8 @@ class Primitive:
     units: tuple = ()
     segments: int = 0
     strings: int = 0
+    right: tuple = ()    # ports that leave the cell on its right-hand side
+    both: tuple = ()     # ports with a spine on each side
 
     @property
     def ports(self):
@@ -139,6 +142,9 @@ FIELDS = {
 # Fields that a kind may leave out, with their defaults
 OPTIONAL = {"mirror": {"out2_fingers": 0}}
 
+# Kinds whose ports may leave on the right, so that a block can mirror two nets about its axis
+SIDED_KINDS = ("pair", "mirror", "cap_array", "res_string")
+
 # Most groups in one cap_array or res_string
 MAX_GROUPS = 8
 
@@ -177,7 +183,9 @@ def _primitive(name, table):
         raise ParameterError(f"{name}: unknown or missing kind {kind!r}, expected one of {sorted(FIELDS)}")
     fields = FIELDS[kind]
     optional = OPTIONAL.get(kind, {})
-    unknown = sorted(set(table) - set(fields) - set(optional) - {"kind"})
+    sided = {"right"} if kind in SIDED_KINDS else set()
+    sided |= {"both"} if kind in ("pair", "mirror") else set()
+    unknown = sorted(set(table) - set(fields) - set(optional) - sided - {"kind"})
     if unknown:
         raise ParameterError(f"{name}: unknown field(s) {', '.join(unknown)}")
     values = {key: _field(name, table, key, cast) for key, cast in fields.items()}
@@ -236,6 +244,23 @@ def _primitive(name, table):
         raise ParameterError(f"{name}: {sum(values['units'])} units do not split evenly over {values['rows']} rows")
 
     primitive = Primitive(name=name, kind=kind, **values)
+    if "right" in table:
+        right = table["right"]
+        if not isinstance(right, list) or not all(isinstance(port, str) for port in right):
+            raise ParameterError(f"{name}.right: expected a list of port names, got {right!r}")
+        wrong = [port for port in right if port not in primitive.ports or port == "b"]
+        if wrong or len(set(right)) != len(right):
+            raise ParameterError(f"{name}.right: {right!r} must name distinct ports of {primitive.ports[:-1]}")
+        primitive = dataclasses.replace(primitive, right=tuple(right))
+    if "both" in table:
+        both = table["both"]
+        if not isinstance(both, list) or not all(isinstance(port, str) for port in both):
+            raise ParameterError(f"{name}.both: expected a list of port names, got {both!r}")
+        wrong = [port for port in both if port not in primitive.ports or port == "b" or port in primitive.right]
+        if wrong or len(set(both)) != len(both):
+            raise ParameterError(f"{name}.both: {both!r} must name distinct ports of {primitive.ports[:-1]} "
+                                 f"that are not in right")
+        primitive = dataclasses.replace(primitive, both=tuple(both))
     try:
         placement.rows_for(primitive)
     except ValueError as error:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from pistil import params as parameters
 from pistil import placement
-from pistil.layout import RING_CLEARANCE, RING_TAP, WIRE, Drawing, Rect, draw_ring, gencell, read_mag
+from pistil.drawing import RING_CLEARANCE, RING_TAP, WIRE, Drawing, Rect, draw_ring, gencell, read_mag
 
 # Capacitor array, in internal units
 UNIT_GAP = 300        # clear met3 between neighbouring units
@@ -72,8 +72,11 @@ def ring_landing(drawing, x, y):
     contact(drawing, "via2", x, y, VIA2)
 
 
-def pad_rect(outer, y):
-    """Pad centred at height y in the column left of the ring."""
+def pad_rect(outer, y, right=False):
+    """Pad centred at height y in the column left of the ring, or right of it."""
+    if right:
+        x1 = outer.x2 + PAD_CLEARANCE
+        return Rect(x1, y - PAD // 2, x1 + PAD, y + PAD // 2)
     x2 = outer.x1 - PAD_CLEARANCE
     return Rect(x2 - PAD, y - PAD // 2, x2, y + PAD // 2)
 
@@ -88,9 +91,11 @@ def stack_to_metal5(drawing, pad):
 
 def label_ports(drawing, primitive, pads, outer):
     """Pads of every port but b, and b on the ring's left side clear of every pad."""
-    heights = sorted((rect.y1 + rect.y2) // 2 for _, rect in pads.values())
-    if any(upper - lower < PAD_PITCH for lower, upper in zip(heights, heights[1:])):
-        raise ValueError(f"{primitive.name}: port pads closer than {PAD_PITCH} apart at {heights}")
+    for side in (False, True):
+        column = sorted((rect.y1 + rect.y2) // 2 for _, rect in pads.values() if (rect.x1 > outer.x2) == side)
+        if any(upper - lower < PAD_PITCH for lower, upper in zip(column, column[1:])):
+            raise ValueError(f"{primitive.name}: port pads closer than {PAD_PITCH} apart at {column}")
+    heights = sorted((rect.y1 + rect.y2) // 2 for _, rect in pads.values() if rect.x2 < outer.x1)
 
     # A wire that leaves b to the left must pass the pad column between pads.
     half = RING_TAP // 2
@@ -337,16 +342,22 @@ def draw_cross_coupled(primitive, unit):
     # everything of the bottom net. Each climbs on a via4 at its plate's centre
     # and runs left on met5 over the units and the ring to a via4 and via3
     # stack on its pad. The bottom net leaves on met3 from the left bridge,
-    # along that centre line between the two dummies.
+    # along that centre line between the two dummies. A top plate listed on
+    # the right leaves instead from the upper-right unit, the mirror image of
+    # the upper-left one about the vertical centre line.
+    second = nets[core[0][1]]
+    if primitive.right and list(primitive.right) != [second]:
+        raise ValueError(f"{primitive.name}: only {second}, the upper-right unit's plate, can leave on the right")
+    exits = [(upper_left, core[0][0], False)]
+    exits.append((upper_right, core[0][1], True) if primitive.right else (lower_left, core[1][0], False))
     pads = {}
-    for shape in (upper_left, lower_left):
+    for shape, letter, right in exits:
         y = (shape.top.y1 + shape.top.y2) // 2
-        pad = pad_rect(outer, y)
+        pad = pad_rect(outer, y, right)
         stack_to_metal5(drawing, pad)
         contact(drawing, "via4", shape.top.cx, y, VIA4)
-        drawing.paint("metal5", pad.cx - METAL5_WIDTH // 2, y - METAL5_WIDTH // 2,
-                      shape.top.cx + METAL5_WIDTH // 2, y + METAL5_WIDTH // 2)
-        letter = core[0][0] if shape is upper_left else core[1][0]
+        drawing.paint("metal5", min(pad.cx, shape.top.cx) - METAL5_WIDTH // 2, y - METAL5_WIDTH // 2,
+                      max(pad.cx, shape.top.cx) + METAL5_WIDTH // 2, y + METAL5_WIDTH // 2)
         pads[nets[letter]] = ("metal3", pad)
 
     pad = pad_rect(outer, centre_y)
@@ -503,12 +514,17 @@ def draw_resistors(primitive, magdir):
         drawing.paint("metal1", (left.x1 + left.x2) // 2 - half, track[end],
                       (right.x1 + right.x2) // 2 + half, track[end] + LINK_WIRE)
 
-    # Port legs, as long as a link's legs
+    # Port legs, as long as a link's legs. A string whose p end leaves on the
+    # right runs from its last segment, so that its p end mirrors the first
+    # string's about the row's centre.
     heads = {}
     for index in range(primitive.strings):
         letter = placement.group_letter(index)
         first, last, end = ends[letter]
-        for net, column, side in ((f"r{index + 1}p", first, "bottom"), (f"r{index + 1}n", last, end)):
+        ends_of = ((f"r{index + 1}p", first, "bottom"), (f"r{index + 1}n", last, end))
+        if f"r{index + 1}p" in primitive.right:
+            ends_of = ((f"r{index + 1}p", last, end), (f"r{index + 1}n", first, "bottom"))
+        for net, column, side in ends_of:
             rect = head(column, side)
             x = (rect.x1 + rect.x2) // 2
             if side == "top":
@@ -517,6 +533,9 @@ def draw_resistors(primitive, magdir):
                 leg = Rect(x - half, track["bottom"], x + half, rect.y2)
             drawing.paint("metal1", leg.x1, leg.y1, leg.x2, leg.y2)
             heads[net] = (column, side, rect)
+    for net in primitive.right:
+        if heads[net][0] < len(row) / 2:
+            raise ValueError(f"{primitive.name}: {net} ends in the left half of {row}, so it cannot leave on the right")
 
     # Ring, with each dummy's heads run out to it
     inner = Rect(segment.body.x1 - RING_CLEARANCE, track["bottom"] - RING_CLEARANCE,
@@ -533,7 +552,7 @@ def draw_resistors(primitive, magdir):
     pads = {}
     for net, height in pad_heights(primitive, heads, segment).items():
         column, side, rect = heads[net]
-        pads[net] = ("metal3", route_to_pad(drawing, rect, height, outer))
+        pads[net] = ("metal3", route_to_pad(drawing, rect, height, outer, net in primitive.right))
     label_ports(drawing, primitive, pads, outer)
     return drawing.tcl()
 
@@ -541,32 +560,38 @@ def draw_resistors(primitive, magdir):
 def pad_heights(primitive, heads, segment):
     """Height of each port's pad: lower-end ports above the lower heads, upper-end ports below the upper heads.
 
-    Heights climb from left to right at the lower end and fall from left to
-    right at the upper end, so no port's met3 crosses another port's met2.
+    Heights climb from the left edge inwards for pads on the left, then from
+    the right edge inwards for pads on the right, and fall in the same order
+    at the upper end, so no port's met3 crosses another port's met2 and no
+    two pads share a height.
     """
+    def order(item):
+        column, net = item
+        return (net in primitive.right, -column if net in primitive.right else column)
+
     heights = {}
-    lower = sorted((column, net) for net, (column, side, _) in heads.items() if side == "bottom")
-    upper = sorted((column, net) for net, (column, side, _) in heads.items() if side == "top")
-    for order, (_, net) in enumerate(lower, start=1):
-        heights[net] = segment.bottom.y2 + order * PAD_PITCH
-    for order, (_, net) in enumerate(upper, start=1):
-        heights[net] = segment.top.y1 - order * PAD_PITCH
+    lower = sorted(((column, net) for net, (column, side, _) in heads.items() if side == "bottom"), key=order)
+    upper = sorted(((column, net) for net, (column, side, _) in heads.items() if side == "top"), key=order)
+    for rank, (_, net) in enumerate(lower, start=1):
+        heights[net] = segment.bottom.y2 + rank * PAD_PITCH
+    for rank, (_, net) in enumerate(upper, start=1):
+        heights[net] = segment.top.y1 - rank * PAD_PITCH
     if lower and upper and heights[lower[-1][1]] + PAD_PITCH > heights[upper[-1][1]]:
         raise ValueError(f"{primitive.name}: segments of {primitive.l:g} um are too short for "
                          f"{len(heads)} port pads {PAD_PITCH} apart")
     return heights
 
 
-def route_to_pad(drawing, head, height, outer):
-    """Via1 on a port's head, met2 along its segment to the given height, met3 left to the pad."""
+def route_to_pad(drawing, head, height, outer, right=False):
+    """Via1 on a port's head, met2 along its segment to the given height, met3 out to the pad."""
     x = (head.x1 + head.x2) // 2
     y = (head.y1 + head.y2) // 2
     half = ROUTE_WIRE // 2
     contact(drawing, "via1", x, y, WIRE)
     drawing.paint("metal2", x - WIRE // 2, y, x + WIRE // 2, height)
     contact(drawing, "via2", x, height, VIA2)
-    pad = pad_rect(outer, height)
-    drawing.paint("metal3", pad.cx, height - half, x + half, height + half)
+    pad = pad_rect(outer, height, right)
+    drawing.paint("metal3", min(pad.cx, x - half), height - half, max(pad.cx, x + half), height + half)
     return pad
 
 

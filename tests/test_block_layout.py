@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from pistil import block_layout, layout
+from pistil import block_layout, drawing
 from pistil.block_layout import LayoutError, Rect, Wire
 
 NETLIST = """\
@@ -82,34 +82,57 @@ def test_transform_of_each_orientation():
 
 
 def views():
-    view = block_layout.CellView("one", Rect(0, 0, 1000, 1000))
-    for index, port in enumerate(("d", "g", "s")):
-        view.labels[port] = block_layout.Label("via1", Rect(100, 200 + 200 * index, 164, 264 + 200 * index))
-    other = block_layout.CellView("two", Rect(0, 0, 1000, 1000))
-    for index, port in enumerate(("x", "y", "p", "q")):
-        other.labels[port] = block_layout.Label("via1", Rect(100, 200 + 200 * index, 164, 264 + 200 * index))
-    return {"one": view, "two": other}
+    """One's d and two's y on tank net a, left of the axis; one's g and two's x on b, right of it."""
+    def label(x, y):
+        return block_layout.Label("via1", Rect(x, y, x + 64, y + 64))
+
+    one = block_layout.CellView("one", Rect(0, 0, 1000, 1000))
+    one.labels = {"d": label(100, 200), "g": label(836, 200), "s": label(100, 400)}
+    two = block_layout.CellView("two", Rect(0, 0, 1000, 1000))
+    two.labels = {"x": label(836, 200), "y": label(100, 200), "p": label(100, 400), "q": label(100, 600)}
+    three = block_layout.CellView("three", Rect(0, 0, 600, 2000))
+    three.labels = {"m": label(536, 1700), "b": block_layout.Label("metal1", Rect(560, 0, 600, 40))}
+    return {"one": one, "two": two, "three": three}
 
 
 def floorplan(**changes):
-    plan = {"column": [["one", "0"], ["two", "v"]], "channel": ["vdd", "a", "b", "vss"], "axis": ["a", "b"],
+    plan = {"column": [["one", "0"], ["two", "v"]], "beside": [], "channel": ["vss", "vdd"], "axis": ["a", "b"],
             "top": ["a", "b"], "ground": "vss", "inner_labels": []}
     plan.update(changes)
     return plan
 
 
-def test_two_cells_route_and_stack_downwards():
+def bus_boxes(tcl):
+    """Every met4 rectangle that the script paints."""
+    found = re.findall(r"box values (-?\d+) (-?\d+) (-?\d+) (-?\d+)\npaint metal4", tcl)
+    return [Rect(*map(int, box)) for box in found]
+
+
+def test_matched_cells_centre_on_the_axis_and_the_tank_buses_mirror():
     ports, instances = block_layout.read_block(NETLIST, "core")
     tcl, placed, ring = block_layout.draw_block("core", ports, instances, views(), floorplan())
     assert [item.instance.name for item in placed] == ["Xone", "Xtwo"]
+    assert all(abs(item.box.x1 + item.box.x2) <= 1 for item in placed)
     assert placed[1].box.y2 <= placed[0].box.y1 - block_layout.CELL_GAP
-    assert all(item.box.x1 > 0 for item in placed)
-    assert ring.x1 < -block_layout.BUS_PITCH and "label a c metal4" in tcl and "port make 4" in tcl
+    buses = bus_boxes(tcl)
+    tank_x = 500 + block_layout.CHANNEL_MARGIN + block_layout.BUS // 2
+    left = [box for box in buses if box.cx == -tank_x]
+    right = [box for box in buses if box.cx == tank_x]
+    assert len(left) == len(right) == 1 and (left[0].y1, left[0].y2) == (right[0].y1, right[0].y2)
+    assert ring.x1 < -tank_x - 2 * block_layout.BUS_PITCH and "label a c metal4" in tcl and "port make 4" in tcl
+
+
+def test_ground_mirrors_beside_the_other_tank_bus():
+    ports, instances = block_layout.read_block(NETLIST, "core")
+    tcl, _, _ = block_layout.draw_block("core", ports, instances, views(), floorplan())
+    shield = 500 + block_layout.CHANNEL_MARGIN + block_layout.BUS // 2 + block_layout.BUS_PITCH
+    assert {box.cx for box in bus_boxes(tcl)} >= {-shield, shield}
 
 
 @pytest.mark.parametrize("changes, says", [
-    ({"column": [["one", "0"]]}, "columns list"),
-    ({"channel": ["vdd", "a", "b"]}, "channel lists"),
+    ({"column": [["one", "0"]]}, "column and beside list"),
+    ({"channel": ["vss"]}, "channel and axis list"),
+    ({"channel": ["vdd", "vss"]}, "ground"),
     ({"ground": "a"}, "ground"),
     ({"inner_labels": ["vdd"]}, "no bus of its own"),
 ])
@@ -119,10 +142,18 @@ def test_bad_floorplan_fails(changes, says):
         block_layout.draw_block("core", ports, instances, views(), floorplan(**changes))
 
 
+def test_tank_port_on_the_far_side_of_the_axis_fails():
+    ports, instances = block_layout.read_block(NETLIST, "core")
+    cells = views()
+    cells["one"].labels["g"] = block_layout.Label("via1", Rect(100, 600, 164, 664))
+    with pytest.raises(LayoutError, match="far side of the axis"):
+        block_layout.draw_block("core", ports, instances, cells, floorplan())
+
+
 def test_unreachable_label_layer_fails():
     ports, instances = block_layout.read_block(NETLIST, "core")
     cells = views()
-    cells["one"].labels["g"] = block_layout.Label("poly", Rect(0, 0, 10, 10))
+    cells["one"].labels["s"] = block_layout.Label("poly", Rect(0, 0, 10, 10))
     with pytest.raises(LayoutError, match="cannot reach"):
         block_layout.draw_block("core", ports, instances, cells, floorplan())
 
@@ -137,13 +168,12 @@ def test_missing_label_fails():
 
 @pytest.mark.parametrize("gap, passes", [(0, True), (1, False)])
 def test_stub_must_clear_a_pad_of_another_net(gap, passes):
-    """The stub of g runs left past the met3 pad of d; a pad is as much an obstacle as a stub."""
+    """The stub of s runs left past the met3 pad of d; a pad is as much an obstacle as a stub."""
     ports, instances = block_layout.read_block(NETLIST, "core")
     cells = views()
     cells["one"].labels["d"] = block_layout.Label("metal3", Rect(0, 400, 200, 600))
-    cells["one"].labels["s"] = block_layout.Label("via1", Rect(100, 900, 164, 964))
     centre = 400 - block_layout.METAL3_SPACE - block_layout.STUB // 2 + gap
-    cells["one"].labels["g"] = block_layout.Label("via1", Rect(300, centre - 32, 364, centre + 32))
+    cells["one"].labels["s"] = block_layout.Label("via1", Rect(300, centre - 32, 364, centre + 32))
     if passes:
         block_layout.draw_block("core", ports, instances, cells, floorplan())
     else:
@@ -151,14 +181,70 @@ def test_stub_must_clear_a_pad_of_another_net(gap, passes):
             block_layout.draw_block("core", ports, instances, cells, floorplan())
 
 
+# CELLS BESIDE THE COLUMN
+
+BESIDE = NETLIST.replace(".ends core\n", "Xthree vdd vss three\n.ends core\n") + ".subckt three m b\n.ends three\n"
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_beside_cell_clears_the_column_and_the_buses(side):
+    ports, instances = block_layout.read_block(BESIDE, "core")
+    tcl, placed, _ = block_layout.draw_block("core", ports, instances, views(),
+                                             floorplan(beside=[["three", "0", side, "top"]]))
+    three, column = placed[-1], placed[:2]
+    buses = bus_boxes(tcl)
+    if side == "left":
+        assert three.box.x2 <= min(box.x1 for box in buses) - block_layout.CHANNEL_MARGIN
+    else:
+        assert three.box.x1 >= max(item.box.x2 for item in column) + block_layout.CELL_GAP
+    assert three.box.y2 == column[0].box.y2
+
+
+def test_beside_cells_that_do_not_fit_fail():
+    ports, instances = block_layout.read_block(BESIDE.replace("Xthree vdd vss three", "Xthree vdd vss three\n"
+                                                              "Xfour vdd vss four") + ".subckt four m b\n.ends four\n",
+                                               "core")
+    cells = views()
+    cells["four"] = block_layout.CellView("four", Rect(0, 0, 600, 2000), dict(cells["three"].labels))
+    plan = floorplan(beside=[["three", "0", "left", "top"], ["four", "0", "left", "bottom"]])
+    with pytest.raises(LayoutError, match="overlap"):
+        block_layout.draw_block("core", ports, instances, cells, plan)
+
+
+def test_ring_port_slides_along_its_ring_past_another_stub():
+    ports, instances = block_layout.read_block(BESIDE, "core")
+    cells = views()
+    cells["three"].labels["m"] = block_layout.Label("via1", Rect(536, 0, 600, 64))
+    cells["two"].labels["q"] = block_layout.Label("via1", Rect(100, 800, 164, 864))
+    tcl, _, _ = block_layout.draw_block("core", ports, instances, cells, floorplan(beside=[["three", "0", "right", "top"]]))
+    vias = re.findall(r"box values -?\d+ (-?\d+) -?\d+ (-?\d+)\npaint via1", tcl)
+    label_y = -2000 + 20
+    centres = {(int(y1) + int(y2)) // 2 for y1, y2 in vias}
+    assert label_y not in centres
+    assert any(centre > label_y and (centre - label_y) % block_layout.SLIDE == 0 for centre in centres)
+
+
+def test_ring_port_with_no_free_height_fails():
+    ports, instances = block_layout.read_block(BESIDE, "core")
+    cells = views()
+    cells["three"] = block_layout.CellView("three", Rect(0, 0, 600, 200), {
+        "m": block_layout.Label("via1", Rect(536, 0, 600, 64)),
+        "b": block_layout.Label("metal1", Rect(560, 0, 600, 40))})
+    with pytest.raises(LayoutError, match="no free height"):
+        block_layout.draw_block("core", ports, instances, cells, floorplan(beside=[["three", "0", "right", "top"]]))
+
+
 def test_floorplan_file_errors(tmp_path):
     path = tmp_path / "block.toml"
     path.write_text('name = "core"\n')
     with pytest.raises(LayoutError, match="no \\[layout\\]"):
         block_layout.read_floorplan(path)
-    path.write_text('name = "core"\n[layout]\ncolumn = [["one", "90"]]\nchannel = []\naxis = ["a", "b"]\n'
-                    'top = []\nground = "vss"\ninner_labels = []\n')
+    path.write_text('name = "core"\n[layout]\ncolumn = [["one", "90"]]\nbeside = []\nchannel = ["vss"]\n'
+                    'axis = ["a", "b"]\ntop = []\nground = "vss"\ninner_labels = []\n')
     with pytest.raises(LayoutError, match="orientation"):
+        block_layout.read_floorplan(path)
+    path.write_text(path.read_text().replace('"90"', '"0"').replace("beside = []", 'beside = [["two", "0", "up", "top"]]'))
+    with pytest.raises(LayoutError, match="side of"):
         block_layout.read_floorplan(path)
 
 
@@ -187,7 +273,7 @@ def top_nodes(drawn_block, folder, deleted=None):
         cell.write_text("\n".join(lines[:index] + lines[end:]) + "\n")
 
     (folder / "oscillator_core.ext").unlink(missing_ok=True)
-    layout.run_magic('drc off\nload oscillator_core\nselect top cell\nextract all\nputs "PISTIL DONE"', folder)
+    drawing.run_magic('drc off\nload oscillator_core\nselect top cell\nextract all\nputs "PISTIL DONE"', folder)
     return set(NODE.findall((folder / "oscillator_core.ext").read_text()))
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pistil import centroid, layout, params, placement
+from pistil import centroid, drawing, params, placement
 
 PARAMS = "params/primitives.toml"
 CASES = Path(__file__).parent / "cases" / "centroid"
@@ -128,12 +128,12 @@ def drawn_centres(magdir, name):
     found = re.findall(r"use (\S+)\s+M\d+_\d+_(\w)\s*\n(?:timestamp \d+\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)", text)
     centres = []
     for cell, letter, x, y in found:
-        layers = layout.read_mag(magdir / f"{cell}.mag")
+        layers = drawing.read_mag(magdir / f"{cell}.mag")
         gate = [rect for key in ("mvnmos", "mvpmos") for rect in layers.get(key, [])]
         gate_x = (min(r.x1 for r in gate) + max(r.x2 for r in gate)) / 2
         gate_y = (min(r.y1 for r in gate) + max(r.y2 for r in gate)) / 2
-        centres.append((letter == "D", round((int(x) + gate_x) * layout.UNIT, 6),
-                        round((int(y) + gate_y) * layout.UNIT, 6)))
+        centres.append((letter == "D", round((int(x) + gate_x) * drawing.UNIT, 6),
+                        round((int(y) + gate_y) * drawing.UNIT, 6)))
     return sorted(centres)
 
 

@@ -6,7 +6,7 @@ import subprocess
 import klayout.db as kdb
 import pytest
 
-from pistil import centroid, layout, params, placement, rings
+from pistil import centroid, drawing, layout, params, placement, rings
 
 PARAMS = "params/primitives.toml"
 
@@ -27,7 +27,7 @@ def test_bare_ring_extracts_to_one_net(primitive_layouts, tmp_path):
     script = work / "extract.tcl"
     script.write_text("load guard_ring\nselect top cell\nextract all\next2spice lvs\n"
                       "ext2spice -o guard_ring.spice\nquit -noprompt\n")
-    result = subprocess.run(layout.magic_command() + [str(script)], cwd=work, capture_output=True, text=True,
+    result = subprocess.run(drawing.magic_command() + [str(script)], cwd=work, capture_output=True, text=True,
                             timeout=300, stdin=subprocess.DEVNULL)
     assert result.returncode == 0
     netlist = [line for line in (work / "guard_ring.spice").read_text().splitlines()

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from pistil import layout, params, passives, placement, schematic
+from pistil import drawing, params, passives, placement, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = params.load(ROOT / "params" / "primitives.toml")
@@ -179,7 +179,7 @@ def extracted(root, name):
     script.write_text(f"load {name}\nflatten {name}_flat\nload {name}_flat\nselect top cell\n"
                       f"extract no resistance\nextract all\next2spice lvs\next2spice cthresh 0\n"
                       f"ext2spice -o {name}_flat.spice\nquit -noprompt\n")
-    result = subprocess.run(layout.magic_command() + [str(script)], cwd=root / "mag", capture_output=True,
+    result = subprocess.run(drawing.magic_command() + [str(script)], cwd=root / "mag", capture_output=True,
                             text=True, timeout=300, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stdout[-2000:]
     devices, capacitors = [], {}
@@ -234,8 +234,8 @@ LABEL = re.compile(r"^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$", 
 
 def ring_outer(mag_path):
     """Outer box of the ring's met1, the widest met1 of the cell's own paint."""
-    metal = layout.read_mag(mag_path)["metal1"]
-    return layout.Rect(min(r.x1 for r in metal), min(r.y1 for r in metal),
+    metal = drawing.read_mag(mag_path)["metal1"]
+    return drawing.Rect(min(r.x1 for r in metal), min(r.y1 for r in metal),
                        max(r.x2 for r in metal), max(r.y2 for r in metal))
 
 
@@ -257,12 +257,12 @@ def test_pads_stand_in_one_column_left_of_the_ring(built, name):
 @pytest.mark.parametrize("name", PASSIVE_CELLS)
 def test_body_label_on_the_ring_clear_of_the_pads(built, name):
     text = (built / "mag" / f"{name}.mag").read_text()
-    labels = {net: (layer, layout.Rect(*map(int, box))) for layer, *box, net in LABEL.findall(text)}
+    labels = {net: (layer, drawing.Rect(*map(int, box))) for layer, *box, net in LABEL.findall(text)}
     outer = ring_outer(built / "mag" / f"{name}.mag")
     layer, body = labels["b"]
 
     assert layer == "metal1"
-    assert (body.x1, body.x2) == (outer.x1, outer.x1 + layout.RING_TAP)
+    assert (body.x1, body.x2) == (outer.x1, outer.x1 + drawing.RING_TAP)
     assert outer.y1 <= body.y1 and body.y2 <= outer.y2
     middle = (body.y1 + body.y2) / 2
     for net, (_, rect) in labels.items():
@@ -273,9 +273,9 @@ def test_body_label_on_the_ring_clear_of_the_pads(built, name):
 def labelled(pad_heights, height=4000):
     """Tcl of label_ports for a made-up cell with pads at the given heights and a ring of the given height."""
     primitive = SimpleNamespace(name="made_up", ports=tuple(f"p{index}" for index in range(len(pad_heights))) + ("b",))
-    outer = layout.Rect(0, 0, 2000, height)
+    outer = drawing.Rect(0, 0, 2000, height)
     pads = {f"p{index}": ("metal3", passives.pad_rect(outer, y)) for index, y in enumerate(pad_heights)}
-    drawing = layout.Drawing()
+    drawing = drawing.Drawing()
     passives.label_ports(drawing, primitive, pads, outer)
     return drawing.tcl()
 
