@@ -57,21 +57,23 @@ STRUCTURE = {
 }
 
 
-def _number(where, table, key):
+def _number(path, table, key):
+    where = f"{path}: conditions.{key}"
     if key not in table:
-        raise params.ParameterError(f"{where}: missing field '{key}'")
+        raise params.ParameterError(f"{where}: missing")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise params.ParameterError(f"{where}.{key}: expected a finite number, got {value!r}")
-    if value <= 0:
-        raise params.ParameterError(f"{where}.{key}: must be positive, got {value}")
-    return float(value)
-
-
-def _only(where, table, fields):
-    unknown = sorted(set(table) - set(fields))
-    if unknown:
-        raise params.ParameterError(f"{where}: unknown field(s) {', '.join(unknown)}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise params.ParameterError(f"{where}: expected a finite number, got {value!r}")
+    try:
+        number = float(value)
+    except OverflowError:
+        raise params.ParameterError(f"{where}: expected a finite number, got an integer of "
+                                    f"{len(str(abs(value)))} digits") from None
+    if not math.isfinite(number):
+        raise params.ParameterError(f"{where}: expected a finite number, got {value!r}")
+    if number <= 0:
+        raise params.ParameterError(f"{where}: must be positive, got {value}")
+    return number
 
 
 def check(block, primitives):
@@ -122,15 +124,17 @@ def load(path, primitives):
     conditions = data.get("conditions")
     if not isinstance(conditions, dict):
         raise params.ParameterError(f"{path}: no [conditions] table")
-    _only("conditions", conditions, ("link", "vcm_ref", "ibias"))
+    unknown = sorted(set(conditions) - {"link", "vcm_ref", "ibias"})
+    if unknown:
+        raise params.ParameterError(f"{path}: conditions: unknown field(s) {', '.join(unknown)}")
     link = conditions.get("link")
     if not isinstance(link, str) or not link:
-        raise params.ParameterError(f"conditions.link: expected the name of a link, got {link!r}")
+        raise params.ParameterError(f"{path}: conditions.link: expected the name of a link, got {link!r}")
 
     result = Block(name=name, kit=data["kit"], parts={role: primitives[primitive] for role, primitive in used.items()},
                    link=link,
-                   vcm_ref=_number("conditions", conditions, "vcm_ref"),
-                   ibias=_number("conditions", conditions, "ibias"))
+                   vcm_ref=_number(path, conditions, "vcm_ref"),
+                   ibias=_number(path, conditions, "ibias"))
     check(result, primitives)
     return result
 

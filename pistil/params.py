@@ -250,7 +250,8 @@ def read_toml(path, error=ParameterError, what="parameter file"):
         raise error(f"{path}: no such {what}")
     try:
         return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as reason:
+    # An integer past Python's 4300-digit conversion limit raises a bare ValueError.
+    except ValueError as reason:
         raise error(f"{path}: not readable as TOML ({reason})") from None
 
 

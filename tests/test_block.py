@@ -23,6 +23,9 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 KIT_MODELS = {device["model"] for device in params.DEVICES.values()}
 SMALLEST = repr(math.ulp(0.0))    # least positive float, 5e-324
+LARGEST = str(2 ** 1024 - 2 ** 970 - 1)    # greatest integer that float() takes, rounded to the largest float
+PAST_FLOAT = str(2 ** 1024 - 2 ** 970)    # least integer that float() overflows on, 309 digits
+HUGE = "1" + "0" * 400
 
 # Primitive of each role as params/primitives.toml sizes it, with its fingers,
 # units or segments by pattern letter
@@ -126,8 +129,10 @@ def test_unknown_link_loads():
 @pytest.mark.parametrize("case, old, new, field, value", [
     ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = {SMALLEST}", "vcm_ref", math.ulp(0.0)),
     ("boolean_ibias.toml", "ibias = true", f"ibias = {SMALLEST}", "ibias", math.ulp(0.0)),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = {LARGEST}", "vcm_ref", sys.float_info.max),
+    ("boolean_ibias.toml", "ibias = true", f"ibias = {LARGEST}", "ibias", sys.float_info.max),
 ])
-def test_condition_just_above_zero_loads(tmp_path, case, old, new, field, value):
+def test_condition_at_either_end_loads(tmp_path, case, old, new, field, value):
     design = block.load(edited_case(tmp_path, case, old, new), PRIMITIVES)
 
     assert getattr(design, field) == value
@@ -142,10 +147,6 @@ def test_condition_just_above_zero_loads(tmp_path, case, old, new, field, value)
     ("not_a_name.toml", "{path}: primitives.pair names 3, which the primitive parameter set does not hold"),
     ("unknown_primitive.toml",
      "{path}: primitives.pair names 'pair_hvt', which the primitive parameter set does not hold"),
-    ("no_conditions.toml", "{path}: no [conditions] table"),
-    ("unknown_condition.toml", "conditions: unknown field(s) vdd"),
-    ("zero_vcm_ref.toml", "conditions.vcm_ref: must be positive, got 0"),
-    ("boolean_ibias.toml", "conditions.ibias: expected a finite number, got True"),
     ("extra_role.toml",
      "oscillator_core: primitives differ from the schematic's roles (missing [], not drawn ['spare'])"),
     ("no_filter_role.toml",
@@ -175,16 +176,6 @@ def test_garbled_sizing_is_refused():
 
 
 @pytest.mark.parametrize("case, old, new, message", [
-    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = -{SMALLEST}",
-     f"conditions.vcm_ref: must be positive, got -{SMALLEST}"),
-    ("zero_vcm_ref.toml", "vcm_ref = 0\n", "", "conditions: missing field 'vcm_ref'"),
-    ("boolean_ibias.toml", "ibias = true", "ibias = 0", "conditions.ibias: must be positive, got 0"),
-    ("boolean_ibias.toml", "ibias = true", "ibias = 0.0", "conditions.ibias: must be positive, got 0.0"),
-    ("boolean_ibias.toml", "ibias = true", "ibias = inf", "conditions.ibias: expected a finite number, got inf"),
-    ("boolean_ibias.toml", "ibias = true", "ibias = nan", "conditions.ibias: expected a finite number, got nan"),
-    ("boolean_ibias.toml", "ibias = true", 'ibias = "5u"', "conditions.ibias: expected a finite number, got '5u'"),
-    ("unknown_link.toml", 'link = "no_such_link"', 'link = ""', "conditions.link: expected the name of a link, got ''"),
-    ("unknown_link.toml", 'link = "no_such_link"\n', "", "conditions.link: expected the name of a link, got None"),
     ("unknown_link.toml", 'name = "oscillator_core"', 'name = "oscillator core"',
      "{path}: expected a cell name, got 'oscillator core'"),
     ("unknown_link.toml", 'name = "oscillator_core"\n', "", "{path}: expected a cell name, got None"),
@@ -199,6 +190,99 @@ def test_edited_sizing_is_refused(tmp_path, case, old, new, message):
         block.load(path, PRIMITIVES)
 
     assert str(caught.value) == message.format(path=path)
+
+
+# Faults of [conditions], each read both by load() and on the command line. A
+# case with no edit is the file as it stands.
+CONDITION_FAULTS = [
+    ("no_conditions.toml", None, None, "{path}: no [conditions] table"),
+    ("no_conditions.toml", 'name = "oscillator_core"\n', 'name = "oscillator_core"\nconditions = 3\n',
+     "{path}: no [conditions] table"),
+    ("unknown_condition.toml", None, None, "{path}: conditions: unknown field(s) vdd"),
+    ("unknown_link.toml", 'link = "no_such_link"', 'link = ""',
+     "{path}: conditions.link: expected the name of a link, got ''"),
+    ("unknown_link.toml", 'link = "no_such_link"\n', "",
+     "{path}: conditions.link: expected the name of a link, got None"),
+    ("unknown_link.toml", 'link = "no_such_link"', "link = 3",
+     "{path}: conditions.link: expected the name of a link, got 3"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0\n", "", "{path}: conditions.vcm_ref: missing"),
+    ("boolean_ibias.toml", "ibias = true\n", "", "{path}: conditions.ibias: missing"),
+    ("zero_vcm_ref.toml", None, None, "{path}: conditions.vcm_ref: must be positive, got 0"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = -{SMALLEST}",
+     f"{{path}}: conditions.vcm_ref: must be positive, got -{SMALLEST}"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", "vcm_ref = true",
+     "{path}: conditions.vcm_ref: expected a finite number, got True"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", 'vcm_ref = "1.5"',
+     "{path}: conditions.vcm_ref: expected a finite number, got '1.5'"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", "vcm_ref = [1.5]",
+     "{path}: conditions.vcm_ref: expected a finite number, got [1.5]"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", "vcm_ref = 1e400",
+     "{path}: conditions.vcm_ref: expected a finite number, got inf"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = {HUGE}",
+     "{path}: conditions.vcm_ref: expected a finite number, got an integer of 401 digits"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = -{HUGE}",
+     "{path}: conditions.vcm_ref: expected a finite number, got an integer of 401 digits"),
+    ("zero_vcm_ref.toml", "vcm_ref = 0", f"vcm_ref = {PAST_FLOAT}",
+     "{path}: conditions.vcm_ref: expected a finite number, got an integer of 309 digits"),
+    ("boolean_ibias.toml", None, None, "{path}: conditions.ibias: expected a finite number, got True"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = 0", "{path}: conditions.ibias: must be positive, got 0"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = 0.0", "{path}: conditions.ibias: must be positive, got 0.0"),
+    ("boolean_ibias.toml", "ibias = true", f"ibias = -{SMALLEST}",
+     f"{{path}}: conditions.ibias: must be positive, got -{SMALLEST}"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = inf",
+     "{path}: conditions.ibias: expected a finite number, got inf"),
+    ("boolean_ibias.toml", "ibias = true", "ibias = nan",
+     "{path}: conditions.ibias: expected a finite number, got nan"),
+    ("boolean_ibias.toml", "ibias = true", 'ibias = "5u"',
+     "{path}: conditions.ibias: expected a finite number, got '5u'"),
+    ("boolean_ibias.toml", "ibias = true", f"ibias = {HUGE}",
+     "{path}: conditions.ibias: expected a finite number, got an integer of 401 digits"),
+    ("boolean_ibias.toml", "ibias = true", f"ibias = {PAST_FLOAT}",
+     "{path}: conditions.ibias: expected a finite number, got an integer of 309 digits"),
+]
+CONDITION_NAMES = ["no_table", "not_a_table", "unknown_field", "empty_link", "no_link", "numeric_link",
+                   "no_vcm_ref", "no_ibias", "zero_vcm_ref", "negative_vcm_ref", "boolean_vcm_ref", "string_vcm_ref",
+                   "list_vcm_ref", "infinite_vcm_ref", "huge_vcm_ref", "huge_negative_vcm_ref", "past_float_vcm_ref",
+                   "boolean_ibias", "zero_ibias", "zero_float_ibias", "negative_ibias", "infinite_ibias", "nan_ibias",
+                   "string_ibias", "huge_ibias", "past_float_ibias"]
+
+
+def condition_case(folder, case, old, new):
+    return CASES / case if old is None else edited_case(folder, case, old, new)
+
+
+@pytest.mark.parametrize("case, old, new, message", CONDITION_FAULTS, ids=CONDITION_NAMES)
+def test_bad_condition_is_refused(tmp_path, case, old, new, message):
+    path = condition_case(tmp_path, case, old, new)
+    with pytest.raises(params.ParameterError) as caught:
+        block.load(path, PRIMITIVES)
+
+    assert str(caught.value) == message.format(path=path)
+
+
+@pytest.mark.parametrize("case, old, new, message", CONDITION_FAULTS, ids=CONDITION_NAMES)
+def test_cli_refuses_bad_condition(tmp_path, case, old, new, message):
+    path = condition_case(tmp_path, case, old, new)
+    outdir = tmp_path / "cells"
+    result = run_block(path, outdir)
+
+    assert result.returncode == 1
+    assert result.stderr == f"error: {message.format(path=path)}\n"
+    assert not outdir.exists()
+
+
+# tomllib itself refuses an integer past Python's 4300-digit conversion limit,
+# before the key is known.
+def test_integer_past_the_conversion_limit_is_refused(tmp_path):
+    path = edited_case(tmp_path, "zero_vcm_ref.toml", "vcm_ref = 0", "vcm_ref = 1" + "0" * 5000)
+    with pytest.raises(params.ParameterError) as caught:
+        block.load(path, PRIMITIVES)
+    assert str(caught.value).startswith(f"{path}: not readable as TOML (")
+    assert "4300 digits" in str(caught.value)
+
+    result = run_block(path, tmp_path / "cells")
+    assert result.returncode == 1
+    assert result.stderr == f"error: {caught.value}\n"
 
 
 # RENDERING
