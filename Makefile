@@ -12,10 +12,12 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds)
 CELLS := $(PRIMITIVES:%=build/cells/%.spice)
 BLOCK_CELL := build/cells/oscillator_core.spice
 BLOCK_GDS := build/gds/oscillator_core.gds
+# Point EXTRACTED at an RC netlist to check that one instead
+EXTRACTED ?= build/extracted/oscillator_core.spice
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics benches checks check-guard-rings check-centroids signoff test clean \
+.PHONY: all venv layouts schematics benches checks check-guard-rings check-centroids check-tank-wiring signoff test clean \
 	link-forms link-report link-benchmark
 
 all: layouts schematics benches checks signoff
@@ -50,13 +52,19 @@ $(BENCH_DECKS) &: $(SOURCES) $(BLOCK) $(LINKS) signoff/oscillator_core.limits.to
 	$(PYTHON) -m pistil.benches $(BLOCK) $(PARAMS) $(LINKS) signoff/oscillator_core.limits.toml build/benches/oscillator_core
 
 # OWN LAYOUT CHECKS
-checks: check-guard-rings check-centroids
+checks: check-guard-rings check-centroids check-tank-wiring
 
 check-guard-rings: $(GDS) $(BLOCK_GDS)
 	$(PYTHON) -m pistil.rings $(PARAMS) $(GDS) $(BLOCK_GDS)
 
 check-centroids: $(GDS)
 	$(PYTHON) -m pistil.centroid $(PARAMS) build/mag $(PRIMITIVES)
+
+build/extracted/oscillator_core.spice: $(BLOCK_GDS) $(BLOCK_CELL)
+	signoff extract signoff/oscillator_core.toml oscillator_core
+
+check-tank-wiring: $(EXTRACTED) $(VENV)/.done
+	$(PYTHON) -m pistil.tank_wiring $(EXTRACTED)
 
 # Every configuration runs even when one fails; OPEN and PASS exit 0.
 signoff: layouts schematics benches

@@ -1,0 +1,8 @@
+* a capacitor with an unreadable value
+.subckt oscillator_core tank_p tank_n ibias vcm_ref avdd avss
+Cw0 tank_p tank_n 40f
+Cw1 tank_p avss 50f
+Cw2 tank_n avss 50f
+Cw3 a1_bias avss 140f
+Cw4 tank_p avdd 1.5q
+.ends oscillator_core
