@@ -258,6 +258,7 @@ def draw_block(name, ports, instances, views, floorplan):
     for index, net in enumerate(channel):
         bus_x[net] = -tank_x - (index + 1) * BUS_PITCH
     shield_x = tank_x + BUS_PITCH
+    image_x = tank_x + 2 * BUS_PITCH
     tank_ys = [label_y(item, port) for item in column for port, net in item.instance.nets.items()
                if net in tank]
     tank_band = Rect(-shield_x, min(tank_ys) - STUB, shield_x, 0)
@@ -266,7 +267,7 @@ def draw_block(name, ports, instances, views, floorplan):
         if side == "left":
             return min(bus_x.values()) - BUS // 2 - CHANNEL_MARGIN
         clear = tank_band.y1 < band.y2 and band.y1 < tank_band.y2
-        return shield_x + BUS // 2 + CHANNEL_MARGIN if clear else 0
+        return image_x + BUS // 2 + CHANNEL_MARGIN if clear else 0
 
     column_box = column[0].box
     for item in column[1:]:
@@ -287,7 +288,7 @@ def draw_block(name, ports, instances, views, floorplan):
     # Stubs from every port to its bus; a tank port stays on its own side of the
     # axis. A cell's ring port is reached last, at the first height along the
     # ring, from its label towards the cell's centre, that no other stub uses.
-    wires, spans = [], {net: [] for net in bus_x}
+    wires, spans, images = [], {net: [] for net in bus_x}, []
     for item in placed:
         for port, net in item.instance.nets.items():
             label = item.label(port)
@@ -329,13 +330,16 @@ def draw_block(name, ports, instances, views, floorplan):
                                              my + STUB // 2))
             wires.append(image)
             drawing.paint("metal3", image.rect.x1, image.rect.y1, image.rect.x2, image.rect.y2)
+            if net == channel[1]:
+                drawing.paint("via3", end - VIA // 2, my - VIA // 2, end + VIA // 2, my + VIA // 2)
+                images.append(my)
     check_spacing(wires, "metal3", METAL3_SPACE)
 
     # The block's ring round every cell and bus
     cells = column_box
     for item in placed:
         cells = cells.union(item.box)
-    cells = cells.union(Rect(min(bus_x.values()) - BUS // 2, cells.y1, shield_x + BUS // 2, cells.y2))
+    cells = cells.union(Rect(min(bus_x.values()) - BUS // 2, cells.y1, image_x + BUS // 2, cells.y2))
     inner = Rect(cells.x1 - RING_GAP, cells.y1 - RING_GAP, cells.x2 + RING_GAP, cells.y2 + RING_GAP)
     outer = draw_ring(drawing, "p", inner.x1, inner.y1, inner.x2, inner.y2)
     bottom_tie, top_tie = outer.y1 + RING_TAP // 2, outer.y2 - RING_TAP // 2
@@ -372,6 +376,17 @@ def draw_block(name, ports, instances, views, floorplan):
     drawing.paint("metal4", strap.x1, strap.y1, strap.x2, strap.y2)
     metal4.append(Wire(ground, "metal4", strap))
     tie_to_ring(drawing, shield_x, top_tie)
+
+    # The channel's second bus mirrors beside the strap over the tank span,
+    # fed by the image stubs of its net, so that neither tank bus sees more of
+    # it through the ground between them.
+    second = channel[1]
+    if not images:
+        raise LayoutError(f"floorplan: {second}, the channel's second bus, has no mirrored stub to feed its image")
+    low = min(tank_span[0], min(images)) - VIA // 2
+    image = Rect(image_x - BUS // 2, low, image_x + BUS // 2, max(spans[second]) + VIA // 2)
+    drawing.paint("metal4", image.x1, image.y1, image.x2, image.y2)
+    metal4.append(Wire(second, "metal4", image))
     check_spacing(metal4, "metal4", METAL4_SPACE)
 
     for index, net in enumerate(ports, start=1):

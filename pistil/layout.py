@@ -96,10 +96,15 @@ def draw_array(drawing, primitive, cells):
     # Spines left of the fingers, and right of them for the ports that leave on
     # the right and those with a spine on each side. The two channels are
     # equally wide and a right spine mirrors the left spine of the same rank.
-    right = [net for net in nets if net in primitive.right or net in primitive.both]
+    # A right port takes the rank of the left port it mirrors, in the order
+    # that both are listed, and a port on both sides keeps its rank.
     left = [net for net in nets if net not in primitive.right]
-    if right:
+    right = []
+    if primitive.right or primitive.both:
         left = [net for net in left if net in primitive.ports] + [net for net in left if net not in primitive.ports]
+        unpaired = iter(primitive.right)
+        right = [net if net in primitive.both else next(unpaired, None) for net in left]
+        right += list(unpaired)
     spine_count = max(len(left), len(right))
 
     # Tracks in each channel, nearest the fingers first
@@ -157,7 +162,7 @@ def draw_array(drawing, primitive, cells):
 
     # met2 tracks, b out to the ring and the others to their spines
     spines = {net: array_left - (spine_count - i) * TRACK_PITCH + TRACK_PITCH // 2 for i, net in enumerate(left)}
-    mirrored = {net: array_x1 + (spine_count - i) * TRACK_PITCH - TRACK_PITCH // 2 for i, net in enumerate(right)}
+    mirrored = {net: array_x1 + (spine_count - i) * TRACK_PITCH - TRACK_PITCH // 2 for i, net in enumerate(right) if net}
     right_channel = spine_count * TRACK_PITCH + CHANNEL_MARGIN if right else 0
     ring_inner_x2 = array_x1 + right_channel + RING_CLEARANCE
     for net, y in tracks:
