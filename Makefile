@@ -13,9 +13,11 @@ CELLS := $(PRIMITIVES:%=build/cells/%.spice)
 BLOCK_CELL := build/cells/oscillator_core.spice
 BLOCK_GDS := build/gds/oscillator_core.gds
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
+RC_NETLIST := build/extracted/oscillator_core_rc.spice
+SUPPLIES := avss avdd
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics benches checks check-guard-rings check-centroids signoff test clean \
+.PHONY: all venv layouts schematics benches extractions checks check-guard-rings check-centroids signoff test clean \
 	link-forms link-report link-benchmark
 
 all: layouts schematics benches checks signoff
@@ -49,6 +51,12 @@ benches: $(BENCH_DECKS)
 $(BENCH_DECKS) &: $(SOURCES) $(BLOCK) $(LINKS) signoff/oscillator_core.limits.toml $(wildcard benches/oscillator_core/*.j2 templates/link/*.j2) $(VENV)/.done
 	$(PYTHON) -m pistil.benches $(BLOCK) $(PARAMS) $(LINKS) signoff/oscillator_core.limits.toml build/benches/oscillator_core
 
+# Magic's wire resistance, with the pieces of each supply joined into one node
+extractions: $(RC_NETLIST)
+
+$(RC_NETLIST): $(BLOCK_GDS) $(BLOCK_CELL) $(BLOCK) $(SOURCES) $(VENV)/.done
+	$(PYTHON) -m pistil.rc_netlist $(BLOCK_GDS) oscillator_core $(BLOCK_CELL) $@ $(SUPPLIES:%=--join %)
+
 # OWN LAYOUT CHECKS
 checks: check-guard-rings check-centroids
 
@@ -59,7 +67,7 @@ check-centroids: $(GDS)
 	$(PYTHON) -m pistil.centroid $(PARAMS) build/mag $(PRIMITIVES)
 
 # Every configuration runs even when one fails; OPEN and PASS exit 0.
-signoff: layouts schematics benches
+signoff: layouts schematics benches extractions
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
