@@ -377,16 +377,15 @@ def draw_block(name, ports, instances, views, floorplan):
     metal4.append(Wire(ground, "metal4", strap))
     tie_to_ring(drawing, shield_x, top_tie)
 
-    # The channel's second bus mirrors beside the strap over the tank span,
-    # fed by the image stubs of its net, so that neither tank bus sees more of
-    # it through the ground between them.
-    second = channel[1]
-    if not images:
-        raise LayoutError(f"floorplan: {second}, the channel's second bus, has no mirrored stub to feed its image")
-    low = min(tank_span[0], min(images)) - VIA // 2
-    image = Rect(image_x - BUS // 2, low, image_x + BUS // 2, max(spans[second]) + VIA // 2)
-    drawing.paint("metal4", image.x1, image.y1, image.x2, image.y2)
-    metal4.append(Wire(second, "metal4", image))
+    # The channel's second bus mirrors beside the strap over the tank span
+    # where image stubs of its net feed it, so that neither tank bus sees more
+    # of it through the ground between them.
+    if images:
+        second = channel[1]
+        low = min(tank_span[0], min(images)) - VIA // 2
+        image = Rect(image_x - BUS // 2, low, image_x + BUS // 2, max(spans[second]) + VIA // 2)
+        drawing.paint("metal4", image.x1, image.y1, image.x2, image.y2)
+        metal4.append(Wire(second, "metal4", image))
     check_spacing(metal4, "metal4", METAL4_SPACE)
 
     for index, net in enumerate(ports, start=1):

@@ -363,6 +363,11 @@ def draw_cross_coupled(primitive, unit):
     pad = pad_rect(outer, centre_y)
     drawing.paint("metal3", pad.x1, centre_y - PAD // 2, bridges[2].x2, centre_y + PAD // 2)
     pads["bottom"] = ("metal3", pad)
+    if primitive.right:
+        # The bottom net's run and pad mirrored on the right, unlabelled, so
+        # that each top plate's pad lies beside the same bottom wiring.
+        image = pad_rect(outer, centre_y, right=True)
+        drawing.paint("metal3", bridges[3].x1, centre_y - PAD // 2, image.x2, centre_y + PAD // 2)
 
     label_ports(drawing, primitive, pads, outer)
     return drawing.tcl()

@@ -38,7 +38,7 @@ PARTS = {
     "a1_tail": Part("a1_tail", "array", "nfet_g5v0d10v5", 4.0, 4.0, {"A": 9}),
     "bias_resistor": Part("bias_resistor", "res_string", "res_xhigh_po_0p35", 0.0, 40.0, {"A": 1}),
     "bias_cap": Part("bias_cap", "cap_array", "cap_mim_m3_1", 25.0, 25.0, {"A": 2}),
-    "sense": Part("res_string", "res_string", "res_xhigh_po_0p35", 0.0, 200.0, {"A": 8, "B": 8}),
+    "sense": Part("res_string", "res_string", "res_xhigh_po_0p35", 0.0, 100.0, {"A": 16, "B": 16}),
     "bypass": Part("cap_array", "cap_array", "cap_mim_m3_1", 6.04, 6.04, {"A": 2, "B": 2}),
     "filter": Part("filter_cap", "cap_array", "cap_mim_m3_1", 25.0, 25.0, {"A": 16}),
 }
@@ -487,7 +487,7 @@ def test_every_resistor_belongs_to_a_string(devices):
 
 @pytest.mark.parametrize("old, new", [
     ("XA1 r1p s1_1 b", "XA1 r1p s1_2 b"),
-    ("XB8 s2_7 r2n b", "XB8 s2_6 r2n b"),
+    ("XB16 s2_15 r2n b", "XB16 s2_14 r2n b"),
     ("XA3 s1_2 s1_3 b", "XA3 s1_2 s1_3 r1p"),
     ("Xsense tank_p cm_sense tank_n cm_sense avss", "Xsense tank_p cm_sense tank_n tank_p avss"),
     ("Xbias_resistor ibias a1_bias avss", "Xbias_resistor ibias a1_tail avss"),

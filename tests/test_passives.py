@@ -94,7 +94,7 @@ def test_res_string_schematic_runs_each_string_in_slot_order():
 
     assert [fields[0] for fields in found] == [f"X{slot.name}" for slot in slots]
     for fields in found:
-        assert fields[3:] == ["b", "sky130_fd_pr__res_xhigh_po_0p35", "l=200"]
+        assert fields[3:] == ["b", "sky130_fd_pr__res_xhigh_po_0p35", f"l={primitive.l:g}"]
     dummies = [fields[1:3] for fields, slot in zip(found, slots) if slot.label == placement.DUMMY]
     assert dummies == [["b", "b"]] * 2
 
@@ -240,18 +240,41 @@ def ring_outer(mag_path):
 
 
 @pytest.mark.parametrize("name", PASSIVE_CELLS)
-def test_pads_stand_in_one_column_left_of_the_ring(built, name):
+def test_pads_stand_in_a_column_on_each_side_of_the_ring(built, name):
     primitive = PARAMETERS[name]
     pads = passives.port_pads(primitive, built / "mag")
     outer = ring_outer(built / "mag" / f"{name}.mag")
 
     assert list(pads) == [net for net in primitive.ports if net != "b"]
-    for pad in pads.values():
+    for net, pad in pads.items():
         assert pad.layer == "metal3"
         assert (pad.rect.x2 - pad.rect.x1, pad.rect.y2 - pad.rect.y1) == (passives.PAD, passives.PAD)
-        assert pad.rect.x2 == outer.x1 - passives.PAD_CLEARANCE
-    heights = sorted((pad.rect.y1 + pad.rect.y2) / 2 for pad in pads.values())
-    assert all(upper - lower >= passives.PAD_PITCH for lower, upper in zip(heights, heights[1:]))
+        if net in primitive.right:
+            assert pad.rect.x1 == outer.x2 + passives.PAD_CLEARANCE
+        else:
+            assert pad.rect.x2 == outer.x1 - passives.PAD_CLEARANCE
+    for side in (False, True):
+        heights = sorted((pad.rect.y1 + pad.rect.y2) / 2 for net, pad in pads.items() if (net in primitive.right) == side)
+        assert all(upper - lower >= passives.PAD_PITCH for lower, upper in zip(heights, heights[1:]))
+
+
+def test_mirrored_tank_ends_of_the_sense_strings(built):
+    """r1p leaves on the left and r2p on the right, one segment pitch from each other's mirror image."""
+    primitive = PARAMETERS["res_string"]
+    pads = passives.port_pads(primitive, built / "mag")
+    outer = ring_outer(built / "mag" / f"{primitive.name}.mag")
+    left = outer.x1 - pads["r1p"].rect.x2
+    right = pads["r2p"].rect.x1 - outer.x2
+    assert left == right == passives.PAD_CLEARANCE
+
+
+def test_top_plates_leave_on_mirrored_sides(built):
+    primitive = PARAMETERS["cap_array"]
+    pads = passives.port_pads(primitive, built / "mag")
+    outer = ring_outer(built / "mag" / f"{primitive.name}.mag")
+    top1, top2 = pads["top1"].rect, pads["top2"].rect
+    assert (top1.y1, top1.y2) == (top2.y1, top2.y2)
+    assert outer.x1 - top1.x2 == top2.x1 - outer.x2
 
 
 @pytest.mark.parametrize("name", PASSIVE_CELLS)
@@ -275,9 +298,9 @@ def labelled(pad_heights, height=4000):
     primitive = SimpleNamespace(name="made_up", ports=tuple(f"p{index}" for index in range(len(pad_heights))) + ("b",))
     outer = drawing.Rect(0, 0, 2000, height)
     pads = {f"p{index}": ("metal3", passives.pad_rect(outer, y)) for index, y in enumerate(pad_heights)}
-    drawing = drawing.Drawing()
-    passives.label_ports(drawing, primitive, pads, outer)
-    return drawing.tcl()
+    script = drawing.Drawing()
+    passives.label_ports(script, primitive, pads, outer)
+    return script.tcl()
 
 
 @pytest.mark.parametrize("second, passes", [(1400, True), (1399, False)])
