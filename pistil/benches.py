@@ -23,9 +23,11 @@ FREQUENCIES = (12e6, 13e6, 14e6)
 # Supplies of the pushing runs: low, nominal, high
 SUPPLIES = (3.0, 3.3, 3.6)
 
-# Kick and transient of the oscillation bench, which the proof shares
+# Kick and transient of the oscillation bench, which the proof shares. The
+# run ends 100 cycles after the slowest start-up, 10.4 us after extraction,
+# with room to spare (doc/oscillator_core.rst, Extraction).
 KICK = {"kick_current": "10u", "kick_width": "50n", "kick_delay": "100n"}
-TRANSIENT = {"step": "1n", "max_step": "2n", "stop": "30u", "stop_seconds": 30e-6, "midway": "15u", "cycles": 100}
+TRANSIENT = {"step": "1n", "max_step": "2n", "stop": "20u", "stop_seconds": 20e-6, "midway": "10u", "cycles": 100}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 

@@ -176,9 +176,13 @@ def access(drawing, placed, port, shift=0, mirror=False):
 
 
 def too_close(first, second, space):
+    """Two shapes of one layer nearer than the spacing; shapes of one net may touch or overlap instead."""
     a, b = first.rect, second.rect
-    return (first.net != second.net and first.layer == second.layer
-            and a.x1 - space < b.x2 and b.x1 - space < a.x2 and a.y1 - space < b.y2 and b.y1 - space < a.y2)
+    if first.layer != second.layer:
+        return False
+    near = a.x1 - space < b.x2 and b.x1 - space < a.x2 and a.y1 - space < b.y2 and b.y1 - space < a.y2
+    touching = a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+    return near and not (first.net == second.net and touching)
 
 
 def check_spacing(wires, layer, space):

@@ -68,7 +68,15 @@ def test_spacing_at_the_limit_passes_and_one_unit_less_fails(order):
 
 def test_same_net_and_other_layers_may_touch():
     block_layout.check_spacing([wire("a", 0, 100), wire("a", 50, 200)], "metal3", 60)
+    block_layout.check_spacing([wire("a", 0, 100), wire("a", 100, 200)], "metal3", 60)
     block_layout.check_spacing([wire("a", 0, 100), Wire("b", "metal4", Rect(0, 0, 100, 80))], "metal3", 60)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_same_net_apart_by_less_than_the_spacing_fails(order):
+    block_layout.check_spacing([wire("a", 0, 100), wire("a", 160, 200)][::order], "metal3", 60)
+    with pytest.raises(LayoutError, match="within 60"):
+        block_layout.check_spacing([wire("a", 0, 100), wire("a", 101, 200)][::order], "metal3", 60)
 
 
 # FLOORPLAN
@@ -215,6 +223,7 @@ def test_ring_port_slides_along_its_ring_past_another_stub():
     ports, instances = block_layout.read_block(BESIDE, "core")
     cells = views()
     cells["three"].labels["m"] = block_layout.Label("via1", Rect(536, 0, 600, 64))
+    cells["two"].labels["p"] = block_layout.Label("via1", Rect(100, 600, 164, 664))
     cells["two"].labels["q"] = block_layout.Label("via1", Rect(100, 800, 164, 864))
     tcl, _, _ = block_layout.draw_block("core", ports, instances, cells, floorplan(beside=[["three", "0", "right", "top"]]))
     vias = re.findall(r"box values -?\d+ (-?\d+) -?\d+ (-?\d+)\npaint via1", tcl)
