@@ -247,41 +247,76 @@ Layout
 ------
 
 .. image:: oscillator_core_layout.png
-   :alt: Oscillator core layout, metal and via layers, the channel of buses on the left and the column of cells on the right
+   :alt: Oscillator core layout, metal and via layers, Cs and Cf on the left, the channel of buses, the column of matched cells on the tank axis and Rf on the right
 
-``python -m pistil.block_layout params/oscillator_core.toml build/cells/oscillator_core.spice build/mag build/gds`` (``make layouts``) places the primitive cells from the [layout] table of params/oscillator_core.toml and routes them in the block's own top cell, which it writes as Magic Tcl. The picture shows the metal and via layers of build/gds/oscillator_core.gds, rendered by ``$PYTHON_EXE -m pistil.picture build/gds/oscillator_core.gds doc/oscillator_core_layout.png --width 300 --height 1150`` on 2026-12-22.
+``python -m pistil.block_layout params/oscillator_core.toml build/cells/oscillator_core.spice build/mag build/gds`` (``make layouts``) places the primitive cells from the [layout] table of params/oscillator_core.toml and routes them in the block's own top cell, which it writes as Magic Tcl. The picture shows the metal and via layers of build/gds/oscillator_core.gds, rendered by ``$PYTHON_EXE -m pistil.picture build/gds/oscillator_core.gds doc/oscillator_core_layout.png --width 600 --height 1000`` on 2026-12-23. This is the second drawing. The first one, one column of cells beside one channel of buses, is described in the notes of 2026-12-22 and in the comparison below.
 
-The cells stand in one column, from the top: the loads (mirror_pmos, with its own n-tap ring), the pair, the tail, Cb, the sense strings, A1's pair, Cs, A1's tail, Cf and Rf. Every port of every cell is brought up to met3 at its label and runs left on a met3 stub to a met4 bus of its net in a channel beside the column. From left to right the buses are a1_bias, ibias, vcm_ref, cm_sense, pgate, tail, a1_tail, avss, tank_p, tank_n and avdd, each 0.6 um wide at a 1.2 um pitch.
+Floorplan
+~~~~~~~~~
 
-- The tank buses stand next to the cells, between avss and avdd, and both span the height from the highest to the lowest tank stub. Every stub of another net that passes them crosses both, and the two buses have an AC ground on their outer side.
-- a1_bias is the bus farthest from the tank, and its three stubs (A1's tail, Cf and Rf) lie below the lowest tank stub, so no a1_bias wire crosses or runs beside a tank wire. The extracted netlist holds no capacitance from either tank node to a1_bias.
-- The passive cells bring their ports out to pads in a column left of their own rings, so no stub crosses a capacitor plate or a resistor body.
-- A p-tap ring round the column and the channel, in the block's top cell, is tied to avss through a via stack under the avss bus. Every primitive keeps its own ring inside it (n-tap for mirror_pmos, p-tap for the rest), which holds LU.2 within each cell. ``make check-guard-rings`` checks the block's ring and every primitive's.
-- tank_p, tank_n and avdd leave at the top edge, and ibias, vcm_ref and avss at the bottom. Each port is labelled on its bus at the edge, and pgate, tail, a1_tail, a1_bias and cm_sense are labelled on the middle of their buses, so a layout fault keeps every net that a bench reads (design review R14).
+Every matched cell is centred on the tank axis, from the top: the loads (mirror_pmos, with its own n-tap ring), the pair, Cb (cap_array, the two halves cross-coupled on one common centroid), the sense strings (res_string, Rs1 and Rs2 interleaved as one string pair with end dummies), the tail, A1's pair and A1's tail. A matched pair is never split across the axis, because its centroids would then lie tens of um apart (design review R17). Cs and, below it, Cf stand left of the column, and Rf stands right of the bottom cells. Cs is drawn as two columns of eight units, so that it is as tall as the column.
 
-The floorplan is not mirror-symmetric about the tank axis, as "the pistil architecture", section "Oscillator core layout", asks. The tank nodes see the same bus length and the same neighbours in kind, but the tank_p stubs cross the tank_n bus, and the cells themselves are not mirrored. The extracted tank nodes read 407.7 and 404.5 fF at tt (section Results), 3.2 fF or 0.8 percent apart, and the schematic's are equal. The symmetric floorplan stays open in signoff/pending.
+Only the tank wiring is mirrored about the axis:
 
-The two nodes are far more sensitive to coupling into pgate than to any other net. pgate drives the gates of both loads, so a current coupled into it from one tank node returns to both nodes through the loads' transconductance. In the first drawing the out track and spine of mirror_pmos ran beside those of its reference (pgate), and pgate took 4.9 fF from tank_p and 1.2 fF from tank_n. The tank nodes then read 416.6 and 403.1 fF at tt, 13.5 fF apart, and the same deck with only those two capacitors removed read 405.2 and 408.3 fF. The reference track now runs between the two outputs (doc/primitives.rst), pgate takes 5.3 and 4.1 fF, and the nodes are 3.2 fF apart. These figures are from the admittance deck of the signoff runs of 2026-12-22, run again by hand on edited copies of the extracted netlist. Coupling to cm_sense (8.5 and 8.8 fF) and to tail (5.1 and 8.1 fF) moves both nodes alike.
+- Each matched cell with a tank port brings tank_p out on its left side and tank_n on its right, at mirrored places. The pair has d1 and g2 on the left and d2 and g1 on the right, mirror_pmos has out on the left and out2 on the right, Cb's top plates leave from the two upper units of its core, and the second sense string runs from the right, so that r2p lies one segment pitch from the mirror image of r1p. These are the ``right`` and ``both`` fields of params/primitives.toml (doc/primitives.rst).
+- The tank_p bus runs 25.5 um left of the axis and the tank_n bus 25.5 um right of it, on met4, both from the top edge down to the lowest tank stub. Each has a ground bus beside it on its outer side, avss on the left and a strap tied to the top of the block's ring on the right.
+- A port that has a spine on both sides of a matched cell (the pair's source, the loads' reference and source) gets a mirror image of its stub on the right, which ends where its bus would be. pgate, the second bus of the channel, also has an image on the right over the tank span, fed by the loads' image stub. So both tank stubs run beside the same wires of the same nets.
+- Every other bus runs in one channel left of the tank_p bus, from the axis outward: avss, pgate, tail, cm_sense, avdd, vcm_ref, ibias, a1_tail and a1_bias, 0.6 um wide at a 1.2 um pitch. A port that is not a tank port reaches its bus on a met3 stub, and a cell's ring port slides along its ring to the first height that no other stub uses.
 
-From ``signoff run signoff/oscillator_core.toml -j 5 -v`` on 2026-12-22, drc, lvs and pex pass. LVS matches 115 devices and 6 ports, each device with its size.
+What the first drawing got right is kept. a1_bias is the bus farthest from the tank, and its stubs (A1's tail, Cf and Rf) lie far below the lowest tank stub, so the netlist holds no capacitance from either tank node to a1_bias (design review R13). Rf is a string of its own in its own p-tap ring. The inner nets that a bench or the splice reads (pgate, tail, a1_tail, a1_bias and cm_sense) are labelled on their buses in the top cell (R14). mirror_pmos keeps its reference track between its two output tracks. The block has its own closed p-tap ring round everything, tied to avss at the top and the bottom of the avss bus, and ``make check-guard-rings`` checks it with every primitive's ring. tank_p, tank_n and avdd leave on met4 at the top edge, and ibias, vcm_ref and avss at the bottom.
+
+The centroid check (``make check-centroids``) lists the sense strings and Cb as matched groups of two, with spreads of 0.0 nm, beside the pair, the loads, the tail and A1's pair.
+
+Figures
+~~~~~~~
+
+From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit c93f01c), drc, lvs and pex pass on the RC netlist (section Extraction). LVS matches 131 devices and 6 ports, each device with its size. The first drawing's figures are from the signoff run of 2026-12-22 on its capacitance-only extraction. The coupling rows are ``python -m pistil.tank_wiring``, which ``make checks`` runs on the RC netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - First drawing
+     - Second drawing
    * - Area (oscillator_core.area_um2)
      - 77784 um2, 137.5 um by 565.7 um
+     - 38167 um2, 150.2 um by 254.1 um
    * - Wiring capacitance, every net (oscillator_core.wiring_fF)
-     - 1845.1 fF, 77 capacitors
-   * - Wiring capacitance on tank_p
-     - 108.7 fF, 42.9 fF of it to tank_n
-   * - Wiring capacitance on tank_n
-     - 113.1 fF
-   * - tank_p or tank_n to a1_bias
-     - none extracted
+     - 1845.1 fF
+     - 1806.4 fF
+   * - Wiring capacitance on tank_p, tank_n
+     - 108.7, 113.1 fF
+     - 66.1, 69.6 fF
+   * - Between tank_p and tank_n
+     - 42.9 fF
+     - 11.5 fF
+   * - tank_p, tank_n to pgate
+     - 5.3, 4.1 fF
+     - 4.95, 4.47 fF
+   * - tank_p, tank_n to cm_sense
+     - 8.5, 8.8 fF
+     - 9.49, 9.19 fF
+   * - tank_p, tank_n to tail
+     - 5.1, 8.1 fF
+     - 6.10, 9.41 fF
+   * - tank_p, tank_n to a1_bias
+     - none
+     - none
+   * - Tank nodes at tt, admittance bench
+     - 407.7, 404.5 fF
+     - TANK_NODES_RC
+   * - Node difference by the tank wiring check (differential mode)
+     - +3.67 fF
+     - +1.68 fF
 
-The cells fill about a third of the area. The column is as tall as the 209 um sense strings and the other cells stacked, and as wide as Cs, so most of the area beside the narrow cells is empty.
+The cells now fill about two thirds of the area, against a third in the first drawing. The tank wiring is shorter and the two tank buses stand 51 um apart instead of side by side, so each tank node carries some 40 fF less wiring and 31 fF less coupling to the other node, which the antiphase drive counts twice.
+
+Our own extraction checks
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m pistil.tank_wiring NETLIST`` reads the signed-off netlist, groups every piece of a net under its name and fails when either tank node couples more than 2 fF in total to a1_bias (design review R13), or when the two tank nodes differ by more than 2 fF in the admittance bench's differential mode. The bench holds the common mode, so its two node figures differ by the common-mode current that each coupling hands back into both nodes. The check therefore weights each coupling as the bench sees it: the other tank node twice, tail half on each node, pgate three times on its own node and minus twice on the other (the loads mirror Md at 2:1), and the rest once. A 1.5 fF capacitor planted from tank_p to a1_bias in a copy of the extracted netlist reads exactly 1.5 fF more on tank_p and nothing more on tank_n. On the first drawing's netlist the check read +3.67 fF where the admittance bench read +3.18 fF on the same netlist, while the plain wiring sums read -4.37 fF. The residual of 0.49 fF is mostly the loads' mirror, which returns 1.78 rather than 2 at 13 MHz (``tests/test_tank_wiring.py``, run of 2026-12-22).
+
+On the second drawing the check reads +1.68 fF, inside its 2 fF but not the 1 fF that the plan asks for. Its largest term is pgate, 0.48 fF more on tank_p, which the check counts five times. That coupling lies inside mirror_pmos, where the reference finger's drain strip crosses the out track on its way to the reference track, and no strip crosses the out2 track alike. The tank wiring of the block itself is mirrored (section Floorplan).
 
 Extraction
 ~~~~~~~~~~

@@ -334,13 +334,15 @@ def test_fixture_reads_oscillation_figures(ngspice):
 
 
 def test_oscillation_that_stops_prints_no_figures(ngspice, tmp_path):
-    # The cell latches at 20 us. Without the end-of-run check the window would
-    # sit on the cycles before it and report the full amplitude.
+    # The cell latches two thirds of the way through the run. Without the
+    # end-of-run check the window would sit on the cycles before it and report
+    # the full amplitude.
     half = AMPLITUDE / 2
+    latch = benches.TRANSIENT["stop_seconds"] * 2 / 3
     cell = f"""\
 .subckt oscillator_core tank_p tank_n ibias vcm_ref avdd avss
-Btank_p tank_p avss v = {COMMON_MODE!r} + (time < 20e-6 ? {half!r} * sin({TWO_PI * FREQUENCY!r} * time) : 0.15)
-Btank_n tank_n avss v = {COMMON_MODE!r} - (time < 20e-6 ? {half!r} * sin({TWO_PI * FREQUENCY!r} * time) : 0.15)
+Btank_p tank_p avss v = {COMMON_MODE!r} + (time < {latch!r} ? {half!r} * sin({TWO_PI * FREQUENCY!r} * time) : 0.15)
+Btank_n tank_n avss v = {COMMON_MODE!r} - (time < {latch!r} ? {half!r} * sin({TWO_PI * FREQUENCY!r} * time) : 0.15)
 Iload avdd avss dc {LOAD!r}
 Vtail tail avss dc {TAIL!r}
 Rbias ibias avss 100k

@@ -264,11 +264,12 @@ FREQUENCY_TOLERANCE = 1e-8
 
 
 def pushing_cell(slope, stops_at=None):
-    """Frequency PUSH_FREQUENCY * (1 + slope * (v(avdd) - 3.3)), latching at 20 us in the run at stops_at."""
+    """Frequency PUSH_FREQUENCY * (1 + slope * (v(avdd) - 3.3)), latching two thirds through the run at stops_at."""
     frequency_hz = f"{PUSH_FREQUENCY!r} * (1 + {slope!r} * (v(avdd) - 3.3))"
     half = f"{AMPLITUDE / 2!r} * sin({TWO_PI!r} * {frequency_hz} * time)"
     if stops_at is not None:
-        half = f"(time > 20e-6 && abs(v(avdd) - {stops_at!r}) < 0.05 ? 0.15 : {half})"
+        latch = benches.TRANSIENT["stop_seconds"] * 2 / 3
+        half = f"(time > {latch!r} && abs(v(avdd) - {stops_at!r}) < 0.05 ? 0.15 : {half})"
     return stand_in((f"{PUSH_COMMON_MODE!r} + {half}", f"{PUSH_COMMON_MODE!r} - {half}"))
 
 
@@ -362,7 +363,7 @@ def test_pushing_deck_steps_three_supplies():
     runs = re.findall(r"^alterparam supply=(\S+)\nreset\ntran 1n (\S+) 0 (\S+)\nwrite (\S+) (.*)$", PUSHING,
                       re.MULTILINE)
     assert [float(supply) for supply, *_ in runs] == [3.0, 3.3, 3.6]
-    assert {(stop, step) for _, stop, step, _, _ in runs} == {("30u", "2n")}
+    assert {(stop, step) for _, stop, step, _, _ in runs} == {(benches.TRANSIENT["stop"], benches.TRANSIENT["max_step"])}
     assert [raw for *_, raw, _ in runs] == ["pushing_3v0.raw", "pushing_3v3.raw", "pushing_3v6.raw"]
     assert {vectors for *_, vectors in runs} == {" ".join(frequency.TRACES)}
 
@@ -376,4 +377,4 @@ def test_pushing_deck_steps_three_supplies():
 def test_window_is_shared():
     lines = window_lines(OSCILLATION)
     assert len(lines) == 6
-    assert window_lines(STARTUP) == [line.replace("td=15u", "td=20u") for line in lines]
+    assert window_lines(STARTUP) == [line.replace(f"td={benches.TRANSIENT['midway']}", "td=20u") for line in lines]
