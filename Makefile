@@ -19,7 +19,7 @@ EXTRACTED ?= $(RC_NETLIST)
 SUPPLIES := avss avdd
 SOURCES := $(wildcard pistil/*.py) $(PARAMS)
 
-.PHONY: all venv layouts schematics benches extractions checks check-guard-rings check-centroids check-tank-wiring \
+.PHONY: all venv layouts primitive-layouts schematics benches extractions checks check-guard-rings check-primitive-rings check-centroids check-tank-wiring \
 	signoff test clean \
 	link-forms link-report link-benchmark
 
@@ -34,6 +34,9 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 layouts: $(GDS) $(BLOCK_GDS)
+
+# The primitives alone, for the primitives' own faults
+primitive-layouts: $(GDS)
 
 $(GDS) &: $(SOURCES) $(VENV)/.done
 	$(PYTHON) -m pistil.layout $(PARAMS) build/mag build/gds $(PRIMITIVES)
@@ -65,6 +68,9 @@ checks: check-guard-rings check-centroids check-tank-wiring
 
 check-guard-rings: $(GDS) $(BLOCK_GDS)
 	$(PYTHON) -m pistil.rings $(PARAMS) $(GDS) $(BLOCK_GDS)
+
+check-primitive-rings: $(GDS)
+	$(PYTHON) -m pistil.rings $(PARAMS) $(GDS)
 
 check-centroids: $(GDS)
 	$(PYTHON) -m pistil.centroid $(PARAMS) build/mag $(PRIMITIVES)

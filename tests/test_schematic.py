@@ -118,7 +118,7 @@ def test_sense_strings_run_in_series(rendered):
         chain = [instance[1:3] for instance in live if instance[0][1] == "AB"[int(string) - 1]]
         assert chain[0][0] == f"r{string}p" and chain[-1][1] == f"r{string}n"
         assert all(first[1] == second[0] for first, second in zip(chain, chain[1:]))
-        assert len(chain) == 8
+        assert len(chain) == params.load(PARAMETERS)["res_string"].segments
 
 
 def test_guard_ring_is_empty(rendered):

@@ -158,7 +158,11 @@ def test_planted_coupling_reads_exactly(form, request, tmp_path):
 
 @pytest.fixture(scope="module")
 def admittance_at_tt(drawn_block, tmp_path_factory):
-    """The admittance bench at tt on the drawn core, as signoff sim runs it: the figures and the netlist."""
+    """The admittance bench at tt on the drawn core, as signoff sim runs it: the figures and the netlist.
+
+    The block drawn in the test's folder has no RC netlist of its own, so signoff extracts it with
+    capacitance only, and the check reads the netlist that signoff simulated.
+    """
     program = shutil.which("signoff")
     if program is None:
         pytest.fail("signoff is not on PATH")
@@ -166,11 +170,10 @@ def admittance_at_tt(drawn_block, tmp_path_factory):
     deck = folder / "admittance.sp"
     deck.write_text(benches.render(DESIGN, LINKS, LIMITS)["admittance.sp"])
     settings = params.read_toml(ROOT / "signoff" / "oscillator_core.toml")
-    cell = [entry for entry in settings["cell"] if entry["name"] == DESIGN.name][0]
     lines = [f'include = "{ROOT / settings["include"]}"', "", "[[cell]]", f'name = "{DESIGN.name}"',
              f'layout = "{drawn_block / "gds" / "oscillator_core.gds"}"',
              f'schematic = "{drawn_block / "cells" / "oscillator_core.spice"}"',
-             f'parasitics = "{cell["parasitics"]}"', "", "[spice]",
+             'parasitics = "c"', "", "[spice]",
              *[f'{key} = "{value}"' for key, value in settings.get("spice", {}).items()],
              "", "[[bench]]", 'name = "admittance"', f'deck = "{deck}"']
     (folder / "oscillator_core.toml").write_text("\n".join(lines) + "\n")
