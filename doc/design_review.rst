@@ -146,14 +146,44 @@ A fourth review read the layout plan and ran the schematic decks with planted co
      - signoff's RC netlists name a net's pieces after labels and terminals, such as d2__label1xt2, while the splice accepted only NET__ followed by digits, so it found no drain of A1 in an extracted pair_nmos.
      - high
      - The splice accepts NET__ with any suffix and follows A1's output drains into the pair's instance in a hierarchical netlist.
-     - ``tests/test_cmfb_loop.py``: the splice on the drawn block and on pair_nmos, each extracted with resistance by ``signoff extract`` at test time, moves exactly two drains that are NET__ pieces, beside the hand-written cases. The signed-off block is extracted with capacitance only (doc/oscillator_core.rst, section Layout), and the cmfb_loop rows pass on it.
+     - ``tests/test_cmfb_loop.py``: the splice on the drawn block and on pair_nmos, each extracted with resistance by ``signoff extract`` at test time, moves exactly two drains that are NET__ pieces, beside the hand-written cases. The second drawing is signed off on its own RC netlist, whose pgate pieces are named NET__ followed by Magic's suffix (``tests/test_rc_netlist.py`` splices it and moves two drains), and the cmfb_loop rows pass on it (doc/oscillator_core.rst, section Results, signoff run of 2026-12-23).
    * - R13
      - At fast with 5 pF on both tank nodes, 2 fF from each tank node to a1_bias took cmfb_phase_margin_loaded from 66.9 to 51.1 degrees.
      - high
      - Cf of 2.53 pF from a1_bias to avss and Rf cut to one 40 um segment, so that A1's tail current still comes up in time at power-up. a1_bias is routed away from every tank wire.
-     - ``tests/test_bias_coupling.py``, which plants 2 fF per node on the schematic and asks for 55 degrees. cmfb_phase_margin_loaded on the extracted cell, 69.0 degrees at worst, and startup_time, 8.8 to 10.5 us, from the signoff run of doc/oscillator_core.rst, section Results. The extracted netlist holds no capacitance from either tank node to a1_bias.
+     - ``tests/test_bias_coupling.py``, which plants 2 fF per node on the schematic and asks for 55 degrees. On the second drawing's RC netlist cmfb_phase_margin_loaded is 70.2 degrees at worst and startup_time 8.9 to 10.4 us (signoff run of 2026-12-23). ``python -m pistil.tank_wiring`` fails when either tank node couples more than 2 fF to a1_bias, and ``make checks`` runs it on the RC netlist, which holds none (``tests/test_tank_wiring.py``).
    * - R14
      - Under a layout fault signoff keeps only the names labelled in the top cell, so a bench that reads pgate, tail or another inner net would crash.
      - medium
      - pgate, tail, a1_tail, a1_bias and cm_sense are labelled on their buses in the top cell, beside the ports.
-     - ``tests/test_block_layout.py`` extracts the drawn block with Magic and finds every port and inner name, and a copy with one label deleted loses that name. Every layout fault was run once on the extracted cell and gave a verdict (doc/oscillator_core.rst, section Faults).
+     - ``tests/test_block_layout.py`` extracts the drawn block with Magic and finds every port and inner name, and a copy with one label deleted loses that name. Every fault entry was run on the second drawing (doc/oscillator_core.rst, section Faults) and gave a verdict, except shorted_tank, whose copy could not build the RC netlist and now builds the layouts alone.
+
+Review of the read-out OTA and the core's second drawing
+--------------------------------------------------------
+
+"Design review of the read-out OTA and the core's second drawing" found the cases below. R15 and R19 belong to the read-out OTA and stand in signoff/pending with its schematic and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - From the plan's own timings the core's transients on the RC netlist would take some 24 to 60 minutes on two cores, before DRC, LVS, pytest and the OTA.
+     - high
+     - The design note counts the transients per configuration and keeps the time of a whole CI run on two cores. The oscillation, pushing and proof transients stop at 20 us instead of 30 us, and KLU stays on.
+     - The whole spec of the RC netlist at 30 us and at 20 us, compared by ``python -m pistil.window_study``: every figure at tt, slow and fast moves by under half a tenth of its row's window (doc/oscillator_core.rst, section Extraction). The timed CI run on two cores quoted there.
+   * - R17
+     - Placing Rs1 and Rs2, or the two halves of Cb, on either side of the tank axis puts each pair's centroids tens of um apart.
+     - medium
+     - Rs1 and Rs2 stay one interleaved string pair with end dummies and Cb one common-centroid cap_array, both centred on the axis. Only the tank buses, their stubs and the pins are mirrored.
+     - ``make check-centroids``, which lists the sense strings and Cb as matched groups (spread 0.0 nm), and ``tests/test_block_layout.py``, which places every column cell on the axis. The tank capacitance rows on the RC netlist (doc/oscillator_core.rst, section Results).
+   * - R18
+     - signoff simulates the project's own RC netlist from build/, and a fault copy remakes only what its build step makes, so a patched size would be simulated at the unpatched size.
+     - medium
+     - The make rule of the RC netlist depends on the layout and both parameter sets, and every fault that patches the layout, the schematic or the sizing runs ``make ... extractions`` in its copy.
+     - Each fault entry fails its named row (doc/oscillator_core.rst, section Faults). A copy built by hand with undersized_pair held the pair's fingers at 0.42 um / 2 um in its RC netlist (2026-12-23).

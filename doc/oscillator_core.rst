@@ -224,7 +224,7 @@ The cmfb_loop bench (section Benches) reads the loop gain with a double-injectio
 
 The least margin is at fast with 5 pF on both nodes, 13.9 degrees above the 55 of the specification, and the highest loop gain at 13 MHz is at fast with no ground capacitance, 7.3 dB under the -20 dB of our own row cmfb_gain_13mhz. The schematic with the same Rf and Cf reads 68.7 degrees and -24.4 dB there (``signoff run``, 2026-12-22, before the layout). The extracted tank nodes carry some 160 fF more each, which lowers the tank common-mode pole, so the loop gain at 13 MHz falls by 2.9 dB while the margin holds. Ground capacitance lowers the margin and the loop gain at 13 MHz together, because it lowers the tank common-mode pole, so the two rows bind at opposite ends of the range. In the extracted cell 5 pF on tank_p alone and on tank_n alone agree within 0.003 dB at 13 MHz and to every printed digit of the margin. The sizing probe of 2026-12-21, a script of its own with the same probe on a sweep from 10 Hz, gave the same margins to 0.1 degree and unity-gain frequencies within 0.1 kHz on the schematic of that day.
 
-The loop is slow, with unity gain at 27 to 140 kHz. The oscillation bench measures over 22 to 30 us, and a 60 us run at slow shows how far the common mode has settled by then. With no ground capacitance it reads -9.3 mV at 30 us and -7.9 mV at 60 us, and with 5 pF on tank_p -14.6 mV and -8.5 mV. The 30 us figures lie further from vcm_ref in both cases.
+The loop is slow, with unity gain at 27 to 140 kHz, so the common mode still settles while the oscillation bench measures, over its last 100 cycles, which end at 20 us (section Extraction). A 60 us run at slow on the first drawing showed how far it had settled at 30 us. With no ground capacitance it read -9.3 mV at 30 us and -7.9 mV at 60 us, and with 5 pF on tank_p -14.6 mV and -8.5 mV. The shorter run reads the common mode further from vcm_ref still, by up to 7.2 mV at slow, on the safe side of the row.
 
 Benches
 -------
@@ -304,7 +304,7 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit 
      - none
    * - Tank nodes at tt, admittance bench
      - 407.7, 404.5 fF
-     - TANK_NODES_RC
+     - 334.1, 332.4 fF (1.7 fF apart)
    * - Node difference by the tank wiring check (differential mode)
      - +3.67 fF
      - +1.68 fF
@@ -321,38 +321,137 @@ On the second drawing the check reads +1.68 fF, inside its 2 fF but not the 1 fF
 Extraction
 ~~~~~~~~~~
 
-The block is signed off on the capacitance-only extraction (``parasitics = "c"`` in signoff/oscillator_core.toml), with ngspice's KLU solver. Magic's resistance extraction, as signoff runs it, writes 77,651 resistors. 76,616 of them are on avss, about half of those along the sides of the block's own ring, and 29 are on each tank net. The timings below are from 2026-12-22. The tt oscillation deck of the signoff run was run again with ngspice in four scratch folders at once, and the RC run is ``signoff sim`` of the same bench at tt on a scratch configuration with ``parasitics = "rc"``.
+The block is signed off on its own RC netlist, build/extracted/oscillator_core_rc.spice, which signoff takes through ``extracted`` in signoff/oscillator_core.toml and checks against the schematic and Magic's capacitance. ``make extractions`` builds it with ``python -m pistil.rc_netlist``, from the block's GDS, the schematic and the parameter sets, so every fault that patches the layout, the schematic or the sizing rebuilds it in its own copy (design review R18). Magic extracts the flattened block with its resistance extraction (``extresist``), and the reduction then joins every piece of avss into the one node avss and every piece of avdd into avdd, and drops each resistor whose ends then sit on one supply. Every other resistor is kept. Magic's ``extresist ignore`` and ``include`` left the supply resistors in place in a scratch run of 2026-12-22, so the reduction is our own, and ``tests/test_rc_netlist.py`` checks on the drawn block that no resistor has both ends on one supply, that the kept resistors are exactly Magic's resistors off the supplies and that every capacitor of Magic's RC output is present.
+
+Magic's RC output counts every coupling capacitor twice, once between the two nets and once more from each net's pieces to the substrate, because its resistance extraction moves each coupling to the substrate as well. The reduction therefore scales the capacitors of each pair of nets to that pair's value in Magic's capacitance-only extraction of the same run, and restores the pairs that the RC output lost (44 on this drawing). Every pair then equals the capacitance-only extraction within rounding (1806.4 fF against 3981.1 fF in the raw RC output). One piece of each net keeps the plain net name, so that the benches and the splice of the cmfb_loop bench still find tail, pgate and the rest.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - ``signoff extract``
-     - Elements
-     - Oscillation deck at tt, KLU
-     - Without KLU
-   * - Schematic
-     -
-     - 115 devices
-     - 23.4 s
-     - 24.4 s
-   * - Extracted, capacitance
-     - 6.6 s
-     - 115 devices, 77 capacitors
-     - 22.9 s
-     - 24.2 s
-   * - Extracted, resistance and capacitance
-     - 35.1 s
-     - 115 devices, 306 capacitors, 77,651 resistors
-     - not finished after 30 minutes, signoff's time-out
-     -
+   * - Figure
+     - Value
+   * - Magic's resistors, raw
+     - 58,650: 53,830 on avss, 2,450 on avdd, 283 on each tank net
+   * - RC netlist
+     - 131 devices, 2,370 resistors, 3,249 capacitors, 1806.4 fF
+   * - ``make extractions`` (Magic and the reduction)
+     - 15 s
+   * - ``signoff extract``, capacitance only
+     - 4 s
+   * - One tt oscillation deck of 20 us, capacitance only
+     - 41.5 s; 13.301233 MHz, 1.810047 V, -8.07 mV
+   * - The same deck on the RC netlist
+     - 55.3 s; 13.301127 MHz, 1.809433 V, -7.97 mV
 
-With and without KLU the two extracted capacitance runs print the same figures to every digit, and so do the two schematic runs. At more than 75 times the time of a capacitance run, the RC netlist would take CI far past its 60 minutes, and no shortening of the benches that keeps what a row measures would bring it back, so no bench was shortened. Wire resistance on the tank is small against the cell. The tank buses are met4 at about 0.05 ohm per square and some 320 um long, about 25 ohm from end to end, against the 53.5 kohm of the link at resonance. The splice of the cmfb_loop bench is still tested on the RC netlist (design review R12).
+The two decks are the tt oscillation deck of the signoff run of 2026-12-23 (commit c93f01c), run with ngspice on one thread each in two scratch folders at once, while other signoff runs loaded the machine, so the times are long but their ratio of 1.33 holds. Wire resistance moves the frequency by -8 ppm and the amplitude by -0.03 percent. The first drawing's raw RC extraction held 67,613 resistors on avss, most of them along the sides of its long ring, and 1,758 off the supplies.
+
+IR drop on the supplies
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The signed-off RC netlist holds avss and avdd as one node each, which is safe only while the wiring drop is small. The core draws about 72 uA from its supplies. On avss the tail mirror returns 50 uA (45 uA of tail and the 5 uA reference) and A1's tail 22.5 uA. On avdd the loads and Md draw about 56 uA and the sense side of A1 about 11 uA. Each source or drain reaches its pin through the finger's via1, a met2 track along the row, the cell's met1 spine, the via stack at the port's label, a met3 stub and the met4 bus of the net. The two worst paths are the far finger of the tail mirror's upper row (its track joins the spine through a via1 at each end of 9.6 um of met1) and the far finger of M4 on the loads' single row. On avss the pin is at the bottom edge, 35 um below the mirror's stub, and on avdd it is at the top edge, 15 um above the loads' stub.
+
+The hand calculation takes 0.125 ohm per square for met1 and met2, 0.047 ohm per square for met3 and met4, 4.5 ohm per via1 cut, 3.41 ohm per via2 or via3 cut, 9.3 ohm per mcon and 185 ohm (n+) or 585 ohm (p+) per licon, from the Magic technology file of the sky130A PDK (extract section, style ngspice), the same values that the extraction uses. Every via of these stacks is a single cut in the GDS. The track term sums each segment's current, with 2.5 uA per mirror unit and 11.25 uA per load finger. The contact term assumes that the current spreads evenly over the finger's licons. The operating point is ngspice ``op`` at tt (3.3 V, 27 C, 5 uA into ibias, vcm_ref 1.5 V, with the nominal link of the operating-point bench) on the full RC netlist, and the figure is the largest |V(piece) - V(pin)| over all 33,570 avss pieces and all 1,524 avdd pieces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - avss, far finger of M0 (upper row)
+     - avdd, far finger of M4
+   * - Bus, met4 0.6 um
+     - 2.38 ohm at 50 uA and 0.40 ohm at 72.5 uA, 0.148 mV
+     - 1.17 ohm at 67.5 uA, 0.079 mV
+   * - Via3 at the bus
+     - 3.41 ohm, 0.171 mV
+     - 3.41 ohm, 0.192 mV
+   * - Stub, met3 0.4 um
+     - 0.63 ohm (5.4 um), 0.032 mV
+     - 2.10 ohm (17.9 um), 0.118 mV
+   * - Via2 at the label
+     - 3.41 ohm, 0.171 mV
+     - 3.41 ohm, 0.192 mV
+   * - Spine, met1 0.32 um, and its two via1
+     - 12.74 ohm at 25 uA, 0.319 mV
+     - none (the track meets the via2)
+   * - Track, met2 0.32 um, to the far tap
+     - 22.0 ohm, 10 taps, 0.305 mV
+     - 7.96 ohm, 5 taps, 0.275 mV
+   * - Via1 of the finger
+     - 4.5 ohm, 0.011 mV
+     - 4.5 ohm, 0.051 mV
+   * - Wiring, pin to the finger's met1, by hand
+     - 1.155 mV
+     - 0.906 mV
+   * - Contacts and met1 strip of the finger, by hand
+     - 19.3 ohm (11 licon), 0.048 mV
+     - 44.2 ohm (14 licon), 0.497 mV
+   * - Pin to source, by hand
+     - 1.20 mV
+     - 1.40 mV
+   * - Operating point, full RC netlist, largest piece
+     - 1.171 mV (avss__t160, source of that finger)
+     - 3.031 mV (avdd__t9, source of that finger)
+
+On avss the two figures agree within 3 percent. The operating point lies slightly lower because 3.9 uA of the 71.3 uA return through the block's own ring to its tie beside the pin. On avdd the wiring agrees within 2 uV at the foot of the finger's contacts (0.908 mV in the operating point), but the operating point puts another 2.12 mV inside the finger. Magic attaches each device terminal at one point of the contact stripe and carries the current along that stripe of p+ diffusion (224 ohm per 0.34 um) to the licons. In the device the current crosses the whole 5 um channel edge, so by hand that step is the 44 ohm above, not the 190 ohm of the extraction. The A1 paths are smaller. By hand, A1's tail reaches 0.44 mV at its far tap (0.50 mV at a source in the operating point), and the sense side of A1, fed through 217 um of the avdd bus, reaches 0.43 mV (0.59 mV at a drain).
+
+The same ``op`` on the signed-off netlist, with each supply one node, reads a tail current of 44.216 uA against 44.229 uA on the full netlist (0.03 percent) and a tank common mode of 1.49826 V against 1.49960 V (1.3 mV). The common mode moves because A1's tail sources sit about 0.5 mV nearer avss than the sources of the mirror's reference fingers. A1's tail current is therefore 0.6 percent higher (22.050 against 21.918 uA), and the excess flows in the sense side, since Md's current is held by the loads. The 1.3 mV shift is small against the 75 mV of the common_mode row. Every figure is from runs of 2026-12-23 on the second drawing (commit c93f01c) at tt.
+
+.. code-block:: shell
+
+   .venv/bin/python -m pistil.rc_netlist build/gds/oscillator_core.gds oscillator_core \
+       build/cells/oscillator_core.spice build/scratch/oscillator_core_rc_full.spice \
+       --join avss --join avdd --every-supply-resistor
+   ngspice -b op.sp    # 13.7 s on one thread, 0.5 s on build/extracted/oscillator_core_rc.spice
+
+The deck op.sp includes the tt kit files that tests/test_bias_coupling.py lists, the netlist under test, ``.option klu`` and the sources and link of build/benches/oscillator_core/operating_point.sp, with ``set num_threads=1``, ``op`` and ``write op.raw``. It is a scratch deck and is not committed. It saves the drain current of every MOS. The node voltages are read from op.raw with spicelib. On the full netlist ngspice converges only after true gmin stepping, and the reduced netlist converges directly.
+
+Transients and CI time
+^^^^^^^^^^^^^^^^^^^^^^
+
+A signoff run of the core holds 91 transients: 67 oscillation runs (49 at tt, of which 40 are mismatch samples, and 9 at each of slow and fast), 9 pushing runs in three decks, 3 start-up runs and 12 in the six proof decks. The fault copies add 15 more: 3 oscillation runs for opened_sense_resistor and 12 proof runs for swapped_inversion. The oscillation, pushing and proof transients were 30 us long and now stop at 20 us (``pistil.benches.TRANSIENT``). The window is the last 100 cycles, 7.1 to 8.3 us across the band, and the slowest start-up after extraction reaches 90 percent of its swing at 10.4 us, so the window starts after 11.7 us. The start-up bench keeps its own 40 us.
+
+To show that the shorter run reads the same figures, the whole spec of the RC netlist was run at both lengths: ``signoff run signoff/oscillator_core.toml --only spec -j 3`` with the transients at 30 us in a copy of the project, and the signed-off run below at 20 us, both of 2026-12-23. ``python -m pistil.window_study signoff/oscillator_core.limits.toml signoff/oscillator_core.toml --before A --after B`` compares every figure at tt, slow and fast with a tenth of its row's window (max less min). All 87 figures with a window pass, and so do the 200 mismatch samples with ``--samples``. The largest moves are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, where
+     - 30 us
+     - 20 us
+     - Move, share of a tenth of the window
+   * - common_mode_band, slow, C1 21.5 pF, C2 15 pF
+     - -9.80 mV
+     - -17.05 mV
+     - 0.48
+   * - common_mode, slow
+     - -8.46 mV
+     - -11.83 mV
+     - 0.22
+   * - c2_inversion, slow, 5 pF
+     - +0.621 %
+     - +0.638 %
+     - 0.04
+   * - amplitude_band, slow, C1 17.3 pF, C2 15 pF
+     - 1.5306 V
+     - 1.5272 V
+     - 0.02
+   * - supply_pushing, slow
+     - 0.00203 %
+     - 0.00216 %
+     - 0.01
+   * - frequency_band, any state
+     - 
+     - 
+     - under 0.001
+
+The common mode moves most, because the CMFB loop is slow (unity gain at 27 to 140 kHz) and still settles during the window. The shorter run reads it further from vcm_ref, on the safe side. Every other figure moves by a few percent of a tenth or less.
+
+TIMING_PARAGRAPH
 
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 5 -v``, run on 2026-12-22 on the extracted cell (capacitance only, section Layout). Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. The last column is the least and greatest figure over the three corners from the same command on the schematic with the same Rf and Cf, run on 2026-12-22 before the layout was added to the configuration. cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
+From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-23 at commit c93f01c on the RC netlist of the second drawing (section Extraction), with the transients at 20 us. Each cell gives the least and greatest figure at that corner. The band rows span the four band states, and amplitude_ground, cmfb_phase_margin_loaded and cmfb_gain_13mhz the four ground combinations. The last column is the least and greatest figure over the three corners of the first drawing, signed off on its capacitance-only extraction with 30 us transients (``signoff run``, 2026-12-22). cmfb_gain_13mhz is a row of our own in signoff/oscillator_core.toml, and startup_time and supply_pushing are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -363,121 +462,121 @@ From ``signoff run signoff/oscillator_core.toml -j 5 -v``, run on 2026-12-22 on 
      - slow
      - fast
      - 40 samples at tt
-     - Schematic, three corners
+     - First drawing, capacitance, three corners
    * - negative_conductance
      - 3 or more
-     - 7.43
-     - 5.72
-     - 9.33
-     - 7.28 to 7.54
+     - 7.37
+     - 5.68
+     - 9.23
+     - 7.25 to 7.46
      - 5.72 to 9.33
    * - supply_current
      - 0 to 400 uA
      - 71.57
      - 71.54
-     - 71.62
-     - 69.63 to 73.05
-     - 71.54 to 71.63
+     - 71.63
+     - 70.04 to 73.05
+     - 71.54 to 71.62
    * - amplitude
      - 1.0 to 2.5 V
-     - 1.811
-     - 1.770
-     - 1.817
-     - 1.759 to 1.854
-     - 1.774 to 1.822
+     - 1.809
+     - 1.768
+     - 1.816
+     - 1.765 to 1.848
+     - 1.770 to 1.817
    * - amplitude_band
      - 1.0 to 2.5 V
-     - 1.496 to 1.942
-     - 1.466 to 1.893
-     - 1.501 to 1.948
+     - 1.491 to 1.941
+     - 1.462 to 1.893
+     - 1.497 to 1.948
      -
-     - 1.466 to 1.957
+     - 1.466 to 1.948
    * - amplitude_ground
      - 1.0 to 2.5 V
-     - 1.230 to 1.496
-     - 1.192 to 1.466
-     - 1.233 to 1.501
+     - 1.220 to 1.491
+     - 1.181 to 1.462
+     - 1.227 to 1.497
      -
-     - 1.204 to 1.499
+     - 1.192 to 1.501
    * - frequency_band
      - 12 to 14 MHz
-     - 12.098 to 13.881
-     - 12.094 to 13.875
-     - 12.101 to 13.886
+     - 12.107 to 13.896
+     - 12.103 to 13.890
+     - 12.110 to 13.900
      -
-     - 12.111 to 13.915
+     - 12.094 to 13.886
    * - common_mode
      - -75 to 75 mV
-     - -5.26
-     - -8.41
-     - -1.69
-     - -15.90 to 5.18
-     - -8.07 to -1.53
+     - -7.97
+     - -11.83
+     - -1.66
+     - -18.23 to 2.17
+     - -8.41 to -1.69
    * - common_mode_band
      - -75 to 75 mV
-     - -5.41 to -5.17
-     - -9.72 to -8.41
-     - -1.76 to -1.15
+     - -10.54 to -7.31
+     - -17.05 to -11.92
+     - -2.59 to -1.45
      -
-     - -9.37 to -1.46
+     - -9.72 to -1.15
    * - cmfb_phase_margin, _mismatch
      - 55 deg or more
-     - 118.5
-     - 111.0
      - 119.5
-     - 116.8 to 119.6
-     - 111.7 to 124.8
+     - 111.6
+     - 120.3
+     - 117.9 to 121.2
+     - 111.0 to 119.5
    * - cmfb_phase_margin_loaded
      - 55 deg or more
-     - 79.1 to 118.5
-     - 93.0 to 111.0
-     - 68.9 to 119.5
+     - 80.3 to 119.5
+     - 93.8 to 111.6
+     - 70.2 to 120.3
      -
-     - 68.7 to 124.8
+     - 68.9 to 119.5
    * - cmfb_gain_13mhz
      - -20 dB or less
-     - -44.4 to -28.7
-     - -44.5 to -30.5
-     - -44.2 to -27.3
+     - -43.7 to -29.0
+     - -43.6 to -30.7
+     - -43.6 to -27.5
      -
-     - -53.0 to -24.4
+     - -44.5 to -27.3
    * - tank_capacitance_p
      - 0 to 600 fF
-     - 407.7
-     - 429.7
-     - 387.4
-     - 405.6 to 410.4
-     - 225.4 to 265.8
+     - 334.1
+     - 355.6
+     - 314.2
+     - 330.3 to 337.5
+     - 387.4 to 429.7
    * - tank_capacitance_n
      - 0 to 600 fF
-     - 404.5
-     - 426.8
-     - 383.9
-     - 401.5 to 406.5
-     - 225.4 to 265.8
+     - 332.4
+     - 354.0
+     - 312.3
+     - 328.8 to 336.0
+     - 383.9 to 426.8
    * - c2_inversion
      - -2 to 2 %
-     - -0.182 to +0.635
-     - -0.169 to +0.616
-     - -0.192 to +0.649
+     - -0.191 to +0.654
+     - -0.179 to +0.638
+     - -0.199 to +0.665
      -
-     - -0.149 to +0.584 (tt only)
+     - -0.192 to +0.649
    * - startup_time (stretch)
      - 0 to 50 us
-     - 9.55
-     - 10.42
-     - 8.84
+     - 9.62
+     - 10.38
+     - 8.87
      -
-     - 8.82 to 10.29
+     - 8.84 to 10.42
    * - supply_pushing (stretch)
      - -0.05 to 0.05 %
-     - -0.00032
-     - 0.00190
-     - -0.00036
+     - -0.00024
+     - 0.00216
+     - -0.00034
      -
-     - -0.00041 to 0.00102
+     - -0.00036 to 0.00190
 
-Every row is met on the extracted cell at every corner, sample, band state and ground combination. c2_inversion is from the signoff run of doc/proof.rst (``-j 6``, 2026-12-22), which read every other row of this table to the printed digits. It was added to the configuration after the schematic run of the last column, and its schematic figures are from ``signoff sim signoff/oscillator_core.toml proof --corner tt --schematic`` of 2026-12-22 (doc/proof.rst). Extraction adds some 160 fF to each tank node in the admittance bench's differential mode, about half of it the met3 and met4 between the two tank nets, which the antiphase drive counts twice. The tank nodes then differ by 3.2 fF at tt, where the schematic's are equal (section Layout). The frequency band keeps 94 kHz at the 12 MHz state and 114 kHz at the 14 MHz state, against 111 and 85 kHz on the schematic. The 12 MHz end moved down by only 17 kHz, because the node capacitance sits in series with C1 and C2 and adds about 80 fF to a tank of some 20 pF. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
+Every row is met on the RC netlist at every corner, sample, band state and ground combination, and no row needed a change of the layout. Each tank node carries about 73 fF less than in the first drawing, and the two nodes are 1.7 fF apart at tt, against 3.2 fF. The frequency band keeps 103 kHz at the 12 MHz state and 100 kHz at the 14 MHz state, against 94 and 114 kHz in the first drawing, because the lighter tank raises every frequency. The common-mode figures lie further from vcm_ref than in the first drawing, because the 20 us run ends before the slow CMFB loop has settled as far (section Extraction), and the loaded margin gains 1.2 degrees from the lighter tank. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
 
 The pushing table below is from a schematic run of the same command (``-j 5``) on 2026-12-22, with the earlier Rf of 2.95 Mohm and no Cf, when the pushing bench joined the signoff configuration. signoff judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
 
@@ -512,12 +611,14 @@ A second simulation bounds the figure's own error. The tt deck of that run was r
 Faults
 ------
 
-The faults are patches in tests/faults that signoff plants in a copy of the project, where it builds the layouts, schematics and benches again. Each names the row or check that must catch it. The figures are from ``signoff run signoff/oscillator_core.toml -j 5 -v`` on 2026-12-22, on the extracted cell, where every fault was run once. An earlier run of the same day, before the track change of mirror_pmos, gave the same verdicts.
+The faults are patches in tests/faults that signoff plants in a copy of the project, where it builds the layouts, schematics, benches and the RC netlist again (design review R18). Each names the row or check that must catch it. The figures are from ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit c93f01c), on the RC netlist of the second drawing, where every fault entry was run. Once, in a copy of the project built by hand with undersized_pair applied and ``make layouts schematics benches extractions``, the RC netlist held the 12 pair fingers at 0.42 um / 2 um, so a fault copy simulates its own patched netlist.
 
-- undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um in the parameter set, so the schematic and the layout shrink together. gneg_ratio falls to 0.853 at slow and 1.710 at fast, and spec:negative_conductance catches it at all three corners.
-- removed_sense_bypass leaves Cb out of the schematic and out of the layout's column, so the sense network keeps its pole at cm_sense and loses the zero that Cb sets with the strings. With 5 pF on both tank nodes the margin falls to 40.8 degrees at fast, and spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees).
-- opened_sense_resistor moves the tank_p end of Rs1 onto a net of its own, rsp_open, in the schematic and in the layout, where the pad of r1p reaches a bus that nothing else touches. The common-mode error is then -13.5 mV at slow and -2.3 mV at fast, against -8.4 and -1.7 mV for the intact cell, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
-- shorted_tank draws a met1 strap in the block's top cell from the pair's d1 label (tank_p) to its d2 label (tank_n). LVS fails with "the ports tank_p and tank_n are shorted".
+- undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um in the parameter set, so the schematic and the layout shrink together. gneg_ratio falls to 0.848 at slow and 1.697 at fast, and spec:negative_conductance catches it at all three corners.
+- removed_sense_bypass leaves Cb out of the schematic and out of the layout's column. With 5 pF on both tank nodes the margin falls to 42.2 degrees at fast, and spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees).
+- opened_sense_resistor moves the tank_p end of Rs1 onto a net of its own, rsp_open, in the schematic and in the layout, where the pad of r1p reaches a bus of its own in the channel. The common-mode error is then -23.2 mV at tt, -20.6 mV at slow and -7.5 mV at fast, against -7.97, -11.83 and -1.66 mV for the intact cell, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
+- shorted_tank draws a met1 strap in the block's top cell from the pair's d1 spine (tank_p) to its d2 spine (tank_n), in the lane below the pair's lowest wires. LVS fails with "the ports tank_p and tank_n are shorted". Magic's resistance extraction of the shorted layout stops with a crash (exit -11), and in the run above that made the fault's build fail, which is no catch. lvs reads the layout alone, so this fault's copy now builds the layouts without the RC netlist, and a copy built that way by hand fails LVS with the same message (2026-12-23). The fault run of the full signoff run is the next one, in CI.
 - deleted_guard_ring draws the block without its own p-tap ring. The primitives keep theirs, and ``make check-guard-rings`` prints "no guard ring" for oscillator_core alone and exits non-zero.
-- swapped_inversion exchanges C1 and C2 inside ``invert_c2`` alone. The calibration keeps ``invert_c1``, and the planted 5 pF comes back 6.71 to 6.72 percent high, so spec:c2_inversion catches it 4.7 points past the limit at every corner (doc/proof.rst).
+- swapped_inversion exchanges C1 and C2 inside ``invert_c2`` alone. The planted 5 pF comes back 6.70 percent high at worst, and spec:c2_inversion catches it at every corner (doc/proof.rst).
 - cut_spacing is the primitives' fault of the same name: two via1 cuts 0.15 um apart on the ring of every array primitive. Inside the block, DRC fails on via.2 at five places, one in each transistor primitive.
+
+The primitives' own faults (signoff/primitives.toml) build the primitive cells alone (``make primitive-layouts``) and deleted_guard_ring there runs ``make check-primitive-rings``. Without their rings the cells shrink, and the block's router then found two stubs too close, which stopped the build of the block in that copy.

@@ -44,8 +44,8 @@ Each primitive is drawn at the size the oscillator core uses. The cascodes are f
      - ``D D D D`` / ``D A B D`` / ``D B A D`` / ``D D D D``
      - top1 top2 bottom b
    * - res_string
-     - A and B, 8 segments each of res_xhigh_po_0p35, 200 um long (Rs1, Rs2)
-     - ``D A B B A A B B A A B B A A B B A D``
+     - A and B, 16 segments each of res_xhigh_po_0p35, 100 um long (Rs1, Rs2)
+     - ``D`` and ``A B B A`` eight times, then ``D``
      - r1p r1n r2p r2n b
    * - guard_ring
      - none, a bare p+ tap ring with a 6 um by 6 um opening
@@ -65,7 +65,7 @@ Each primitive is drawn at the size the oscillator core uses. The cascodes are f
      - r1p r1n b
    * - filter_cap
      - A, 16 units of cap_mim_m3_1 25 um x 25 um, 20.2 pF (Cs)
-     - ``A A A A`` in each of 4 rows
+     - ``A A`` in each of 8 rows
      - top1 bottom b
    * - bias_cap
      - A, 2 units of cap_mim_m3_1 25 um x 25 um, 2.53 pF (Cf)
@@ -83,7 +83,7 @@ A lone capacitor matches nothing, so filter_cap and bias_cap have no dummies. Th
 Layout
 ------
 
-**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. Tracks and spines follow the port order, except that in a mirror with two outputs the reference sits between out and out2. In the oscillator core the reference of mirror_pmos is pgate, and with out beside ref, 3.6 fF more from pgate to tank_p than to tank_n made the two tank nodes read 13.5 fF apart in the admittance bench (doc/oscillator_core.rst, section Layout). The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
+**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. A port listed in the primitive's ``right`` field has its spine right of the array instead, at the rank of the left port that it mirrors, and a port listed in ``both`` has a spine on each side, the right one labelled as well. The two channels are then equally wide, so the cell is symmetric about the array's centre. In the oscillator core the pair has d2 and g1 on the right and its source on both sides, and mirror_pmos has out2 on the right and its reference and source on both sides, so that each tank node leaves its cell at the mirror image of the other's port. Tracks and spines follow the port order, except that in a mirror with two outputs the reference sits between out and out2. In the oscillator core the reference of mirror_pmos is pgate, and in the first drawing, with out beside ref, 3.6 fF more from pgate to tank_p than to tank_n made the two tank nodes read 13.5 fF apart in the admittance bench. With the reference between the outputs, the extracted mirror_pmos alone still holds 3.68 fF from out to ref and 3.20 fF from out2 to ref, because the reference finger's drain strip crosses the out track on its way to its own track and no reference strip crosses the out2 track (``signoff extract signoff/primitives.toml mirror_pmos``, 2026-12-23). The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
 
 The array kind is drawn the same way, with one finger group and its spines d, g and s.
 
@@ -97,15 +97,15 @@ Two rows keep every n diffusion within 15 um of the ring's tap (LU.2). A transis
 
 A single capacitor (filter_cap, bias_cap) needs no crossing. Its units stand on a grid with 1.5 um between them, none mirrored. A met4 link runs down each column over the top plates to a met4 bus in the gap above the core. The bottom plates are joined by met3 bridges along each row, and between rows at the plates' far side from the links. The generator's bottom-plate strips stop short of the plate edges, which keeps the gaps between rows clear on met4.
 
-**Resistor string.** The segments stand side by side at the generator's own 0.83 um pitch, and each string runs in series through its segments in placement order, starting at the lower head of its first segment. Links between neighbouring segments run at head level, and longer links run on one met1 track beyond the heads, A above and B below. The dummy heads run out to the ring.
+**Resistor string.** The segments stand side by side at the generator's own 0.83 um pitch, and each string runs in series through its segments in placement order, starting at the lower head of its first segment. A string whose p end is listed in ``right`` runs from its last segment instead, so that in the sense strings r2p stands one segment pitch from the mirror image of r1p. Links between neighbouring segments run at head level, and longer links run on one met1 track beyond the heads, A above and B below. The dummy heads run out to the ring.
 
-**Port pads.** Every capacitor and resistor cell brings its ports out to pads in one column left of its ring, where the block reaches them on met3 from the left. Each pad is a 1 um by 1 um met3 square, its right edge 0.8 um left of the ring's outer edge, and pad centres are at least 2 um apart. b has no pad. It is labelled on the ring's met1 on the left side, at the lowest height that is at least 2 um from every pad centre, so that a wire can leave it to the left between the pads. A cell whose pads come closer, or whose ring has no such height, is refused.
+**Port pads.** Every capacitor and resistor cell brings its ports out to pads in one column left of its ring, where the block reaches them on met3 from the left, and the ports listed in ``right`` to a second column right of the ring. Each pad is a 1 um by 1 um met3 square, its right edge 0.8 um left of the ring's outer edge, and pad centres are at least 2 um apart. b has no pad. It is labelled on the ring's met1 on the left side, at the lowest height that is at least 2 um from every pad centre, so that a wire can leave it to the left between the pads. A cell whose pads come closer, or whose ring has no such height, is refused.
 
-- cap_array: each top plate climbs on a via4 at the centre of its left-hand core unit and runs left on met5, over the units and the ring, to a via4 and via3 stack on its pad. bottom leaves the left bridge on met3 along the core's horizontal centre line, between the two dummies.
+- cap_array: each top plate climbs on a via4 at the centre of its left-hand core unit and runs left on met5, over the units and the ring, to a via4 and via3 stack on its pad. bottom leaves the left bridge on met3 along the core's horizontal centre line, between the two dummies. With top2 in ``right``, as in the core's Cb, top2 leaves from the upper-right unit to the right instead, the mirror image of top1, and an unlabelled image of bottom's run and pad lies on the right, so that both top-plate pads see the same bottom wiring.
 - filter_cap, bias_cap: the top bus runs left on met4 over the ring to a via3 on its pad. bottom drops from the lower-left plate into the gap below the core and runs left on met3.
-- res_string, bias_resistor: each port's head takes a via1 and runs on met2 along its segment to its pad's height, then on met3 left to the pad. Pads of lower-end ports stand above the lower heads and climb from left to right, and pads of upper-end ports stand below the upper heads and fall from left to right, so no port's met3 crosses another port's met2. A segment too short for its pads at 2 um pitch is refused.
+- res_string, bias_resistor: each port's head takes a via1 and runs on met2 along its segment to its pad's height, then on met3 left to the pad. Pads of lower-end ports stand above the lower heads and climb from the left edge inwards, then from the right edge inwards for the pads on the right, and pads of upper-end ports stand below the upper heads and fall in the same order, so no port's met3 crosses another port's met2 and no two pads share a height. A segment too short for its pads at 2 um pitch is refused.
 
-.. list-table:: Pads in each cell's own coordinates (um), from the build of the sign-off run below
+.. list-table:: Pads in each cell's own coordinates (um), from the build of commit c93f01c (2026-12-23)
    :header-rows: 1
 
    * - Cell
@@ -113,20 +113,20 @@ A single capacitor (filter_cap, bias_cap) needs no crossing. Its units stand on 
      - Pad centres (y)
      - b label centre (y)
    * - cap_array
-     - -3.6 to -2.6
-     - top1 21.6, bottom 16.38, top2 11.16
+     - -3.6 to -2.6, and 41.2 to 42.2 for top2
+     - top1 21.6, top2 21.6, bottom 16.38
      - -1.5
    * - res_string
-     - -3.775 to -2.775
-     - r1n -91.945, r2n -93.945, r2p -95.945, r1p -97.945
-     - -104.15
+     - -3.775 to -2.775, and 30.165 to 31.165 for r2p and r1n
+     - r2p -41.945, r1n -43.945, r2n -45.945, r1p -47.945
+     - -54.15
    * - bias_resistor
      - -3.775 to -2.775
      - r1n 17.945, r1p -17.945
      - -24.15
    * - filter_cap
      - -3.6 to -2.6
-     - top1 106.85, bottom -0.75
+     - top1 214.45, bottom -0.75
      - 1.25
    * - bias_cap
      - -3.6 to -2.6

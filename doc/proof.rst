@@ -66,7 +66,7 @@ Eq. 8 gives the C2 at which \|Z_link\| is stationary in C2, while a negative-con
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -v -j 6`` on 2026-12-22, on the extracted cell (capacitance only, doc/oscillator_core.rst, Layout). The calibration frequency and the effective C1 are the same in both runs of a corner.
+From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit c93f01c), on the RC netlist of the core's second drawing with the transients at 20 us (doc/oscillator_core.rst, Extraction). The calibration frequency and the effective C1 are the same in both runs of a corner.
 
 .. list-table::
    :header-rows: 1
@@ -79,59 +79,59 @@ From ``signoff run signoff/oscillator_core.toml -v -j 6`` on 2026-12-22, on the 
      - Inverted C2
      - c2_error_pct (-2 to 2)
    * - tt
-     - 13.1992973 MHz
-     - 18.89891 pF
+     - 13.2116447 MHz
+     - 18.86033 pF
      - 5 pF
-     - 13.4017529 MHz
-     - 5.031749 pF
-     - +0.635
+     - 13.4151238 MHz
+     - 5.032704 pF
+     - +0.654
    * - tt
      -
      -
      - 15 pF
-     - 12.7929560 MHz
-     - 14.97263 pF
-     - -0.182
+     - 12.8027120 MHz
+     - 14.97141 pF
+     - -0.191
    * - slow
-     - 13.1946035 MHz
-     - 18.91360 pF
+     - 13.2069164 MHz
+     - 18.87509 pF
      - 5 pF
-     - 13.3966885 MHz
-     - 5.030810 pF
-     - +0.616
+     - 13.4100164 MHz
+     - 5.031876 pF
+     - +0.638
    * - slow
      -
      -
      - 15 pF
-     - 12.7890759 MHz
-     - 14.97458 pF
-     - -0.169
+     - 12.7988296 MHz
+     - 14.97319 pF
+     - -0.179
    * - fast
-     - 13.2034032 MHz
-     - 18.88607 pF
+     - 13.2157519 MHz
+     - 18.84752 pF
      - 5 pF
-     - 13.4061879 MHz
-     - 5.032432 pF
-     - +0.649
+     - 13.4195666 MHz
+     - 5.033232 pF
+     - +0.665
    * - fast
      -
      -
      - 15 pF
-     - 12.7963166 MHz
-     - 14.97121 pF
-     - -0.192
+     - 12.8060434 MHz
+     - 14.97022 pF
+     - -0.199
 
-The cell adds 186 to 214 fF to C1, most at slow. The swing over the window is 1.75 to 1.82 V peak in the calibration runs and at 5 pF, and 1.54 to 1.58 V at 15 pF. The peak of the second half of each window lies within 0.015 percent of the first, read from the run's raw files.
+The cell adds 148 to 175 fF to C1, most at slow, against 186 to 214 fF on the first drawing, whose errors were +0.616 to +0.649 percent at 5 pF and -0.169 to -0.192 percent at 15 pF (``signoff run``, 2026-12-22). The swing over the window is 1.75 to 1.82 V peak in the calibration runs and at 5 pF, and 1.53 to 1.57 V at 15 pF. Read from the run's raw files, the peak of the second half of each window lies 0.11 to 0.47 percent above the first, against 0.015 percent in the 30 us runs, so the swing still grows a little at 20 us. The inversion reads the frequency alone, and the same spec at 30 us moved c2_error_pct by 0.016 points at most (doc/oscillator_core.rst, Extraction).
 
 Known answers
 -------------
 
-``tests/test_proof.py`` runs the whole chain on a stand-in cell (tests/cases/proof/standin.spice): 200 fF across the tank and a limited negative conductance of -50 uS tanh(v / 0.4 V) x 0.4 V, about three times the link's loss at its lower resonance. The expected values come from ``pistil.link``, never from the command's output. These figures are from the test run of 2026-12-22.
+``tests/test_proof.py`` runs the whole chain on a stand-in cell (tests/cases/proof/standin.spice): 200 fF across the tank and a limited negative conductance of -100 uS tanh(v / 0.2 V) x 0.2 V, about six times the link's loss at its lower resonance, so that it settles well inside a 20 us run. The expected values come from ``pistil.link``, never from the command's output. These figures are from the test run of 2026-12-23.
 
-- Frequencies. The calibration and the two planted runs read 13.196994, 13.399472 and 12.789282 MHz. They lie 45.4, 50.3 and 11.4 ppm below the link's lower resonance with C1 of 18.9 pF, moved by the trapezoidal rule's error at 0.5 ns, within the test's 100 ppm. What is left is the gap between the zero-phase and \|Z\|-peak frequencies. Twice or half the stand-in's capacitance would move a frequency by 1900 to 5100 ppm.
-- Effective C1. 18.90612 pF against 18.9 pF (0.02 pF allowed). A factor of 2 in the stand-in moves it by +0.2 or -0.1 pF.
-- Inverted C2. 5.02426 pF (+0.485 percent) and 14.98930 pF (-0.071 percent), close to the method's offset above (+0.54 and -0.09 percent).
-- Time step. At a quarter of the proof's step the calibration and the 5 pF frequencies rise by 134.5 and 138.6 ppm, against 134.3 and 138.5 ppm from (2 / h) atan(omega h / 2), and c2_error_pct moves from +0.4853 to +0.5317, 0.046 points.
+- Frequencies. The calibration and the two planted runs read 13.196950, 13.399427 and 12.789230 MHz. They lie 48.8, 53.7 and 15.5 ppm below the link's lower resonance with C1 of 18.9 pF, moved by the trapezoidal rule's error at 0.5 ns, within the test's 100 ppm. What is left is the gap between the zero-phase and \|Z\|-peak frequencies. Twice or half the stand-in's capacitance would move a frequency by 1900 to 5100 ppm.
+- Effective C1. 18.90626 pF against 18.9 pF (0.02 pF allowed). A factor of 2 in the stand-in moves it by +0.2 or -0.1 pF.
+- Inverted C2. 5.02592 pF (+0.518 percent) and 14.98994 pF (-0.067 percent), close to the method's offset above (+0.54 and -0.09 percent).
+- Time step. At a quarter of the proof's step the calibration and the 5 pF frequencies rise by 134.4 and 138.6 ppm, against 134.3 and 138.5 ppm from (2 / h) atan(omega h / 2), and c2_error_pct moves from +0.4828 to +0.5293, 0.047 points.
 - Inversion alone. The calibration returns C1 to 1e-9 from the zero-phase frequency for three values of C1 and two reference values of C2. The inversion agrees with a numerical search for the maximum of \|Z_link\| over C2 to 1e-6.
 
 The test file's checks were also run against deliberate errors in a scratch copy: twice and half the stand-in's capacitance, C1 and C2 exchanged in the deck, the swapped inversion below, the other root of eq. 8, the sign of the error flipped, a calibration from the planted frequency and the 2 ns step. Each made at least one test fail.
@@ -161,17 +161,17 @@ tests/faults/swapped_inversion.patch exchanges C1 and C2 inside ``invert_c2`` al
      - Past the limit
      - 15 pF read as
    * - tt
-     - 5.3357 pF (+6.715 percent)
-     - 4.71 points
-     - 15.0060 pF (+0.040 percent)
-   * - slow
-     - 5.3356 pF (+6.711 percent)
-     - 4.71 points
-     - 15.0081 pF (+0.054 percent)
-   * - fast
-     - 5.3358 pF (+6.715 percent)
-     - 4.72 points
+     - 5.3348 pF (+6.696 percent)
+     - 4.70 points
      - 15.0045 pF (+0.030 percent)
+   * - slow
+     - 5.3347 pF (+6.695 percent)
+     - 4.69 points
+     - 15.0064 pF (+0.043 percent)
+   * - fast
+     - 5.3347 pF (+6.694 percent)
+     - 4.69 points
+     - 15.0032 pF (+0.021 percent)
 
 These figures are the fault's own runs in the signoff run above (the command's output in each run folder of the fault's copy). They equal the patched ``invert_c2`` applied to the frequencies of the intact runs, because the patch leaves the simulations as they are. The catch at 5 pF is 4.7 points past the limit at every corner, so it is not weak. The 15 pF runs alone would not catch the swap. Table I's link is nearly symmetric in C1 and C2, so the swap is a few percent at 5 pF. On the phase-dip link it is many times the limit, and ``tests/test_proof.py`` applies the same patch to a copy of ``pistil.link`` and shows it there, as well as in the chain at 5 pF on Table I.
 

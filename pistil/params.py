@@ -164,7 +164,12 @@ def _field(name, table, key, kind):
                      for index, item in enumerate(value))
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"{name}.{key}: expected a number, got {value!r}")
-    if not math.isfinite(value):
+    try:
+        finite = math.isfinite(value)
+    except OverflowError:
+        raise ParameterError(f"{name}.{key}: expected a finite number, got an integer of {len(str(abs(value)))} "
+                             f"digits") from None
+    if not finite:
         raise ParameterError(f"{name}.{key}: expected a finite number, got {value!r}")
     if kind is int and value != int(value):
         raise ParameterError(f"{name}.{key}: expected a whole number, got {value!r}")

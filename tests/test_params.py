@@ -216,3 +216,47 @@ def test_core_primitives_load():
     assert (parameters["filter_cap"].counts, parameters["filter_cap"].dummies) == ({"A": 16}, 0)
     assert (parameters["bias_cap"].counts, parameters["bias_cap"].dummies) == ({"A": 2}, 0)
     assert parameters["filter_cap"].ports == parameters["bias_cap"].ports == ("top1", "bottom", "b")
+
+
+@pytest.mark.parametrize("table, message", [
+    (array().replace("w = 4.0", "w = 1" + "0" * 400), "tail.w: expected a finite number, got an integer of 401 digits"),
+    (array().replace("fingers = 9", "fingers = 9" + "0" * 400),
+     "tail.fingers: expected a finite number, got an integer of 401 digits"),
+])
+def test_huge_integer_is_refused_in_one_line(tmp_path, table, message):
+    with pytest.raises(params.ParameterError, match=re.escape(message)):
+        params.load(write_set(tmp_path, table))
+
+
+# PORTS ON THE RIGHT
+
+PAIR = """
+[pair]
+kind = "pair"
+device = "nfet_g5v0d10v5"
+w = 5.0
+l = 1.0
+fingers = 2
+rows = 1
+dummies = 1
+ring = "p"
+"""
+
+
+def test_sided_ports_load(tmp_path):
+    pair = params.load(write_set(tmp_path, PAIR + 'right = ["d2", "g1"]\nboth = ["s"]\n'))["pair"]
+    assert (pair.right, pair.both) == (("d2", "g1"), ("s",))
+
+
+@pytest.mark.parametrize("table, message", [
+    (PAIR + 'right = ["d3"]\n', "pair.right: ['d3'] must name distinct ports"),
+    (PAIR + 'right = ["b"]\n', "pair.right: ['b'] must name distinct ports"),
+    (PAIR + 'right = ["d2", "d2"]\n', "pair.right: ['d2', 'd2'] must name distinct ports"),
+    (PAIR + 'right = "d2"\n', "pair.right: expected a list of port names"),
+    (PAIR + 'right = ["d2"]\nboth = ["d2"]\n', "pair.both: ['d2'] must name distinct ports"),
+    (PAIR + 'both = [1]\n', "pair.both: expected a list of port names"),
+    (array() + 'right = ["d"]\n', "tail: unknown field(s) right"),
+])
+def test_bad_sided_ports_are_refused(tmp_path, table, message):
+    with pytest.raises(params.ParameterError, match=re.escape(message)):
+        params.load(write_set(tmp_path, table))

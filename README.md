@@ -13,9 +13,9 @@ make
 make test
 ```
 
-`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells) and bench deck (build/benches) from source, runs our two layout checks (`make check-guard-rings` and `make check-centroids`, doc/primitives.rst) on every primitive, and runs `signoff run` on every configuration in signoff/. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
+`make` sets up a virtual environment in .venv, builds every layout (build/mag, build/gds), schematic (build/cells), bench deck (build/benches) and the oscillator core's RC netlist (`make extractions`, build/extracted) from source, runs our layout checks (`make check-guard-rings` and `make check-centroids` on every primitive, doc/primitives.rst, and `make check-tank-wiring` on the core's RC netlist), and runs `signoff run` on every configuration in signoff/. `make primitive-layouts` and `make check-primitive-rings` build and check the primitive cells alone, for the primitives' own faults. `make test` runs pytest, including the ngspice AC check of the link inversion and the known-answer cases of the oscillator core benches.
 
-The oscillator core (doc/oscillator_core.rst) names its primitives and its floorplan in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block`, its layout is placed and routed from the primitive cells by `python -m pistil.block_layout`, and its benches are rendered from benches/oscillator_core by `python -m pistil.benches`, all through `make`. signoff judges its rows on the extracted layout. `$PYTHON_EXE -m pistil.picture GDS PNG` renders a layout's metal and via layers with KLayout's Python module, as for the picture in the design note. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. The proof bench (doc/proof.rst) is a command as well, `python -m pistil.proof`: it runs the cell with the link at a calibration C2 of 10 pF and at the planted C2, and inverts the two frequencies with `pistil.link` to the C2 that row c2_inversion judges. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
+The oscillator core (doc/oscillator_core.rst) names its primitives and its floorplan in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block`, its layout is placed and routed from the primitive cells by `python -m pistil.block_layout`, and its benches are rendered from benches/oscillator_core by `python -m pistil.benches`, all through `make`. signoff judges its rows on our own RC netlist, which `python -m pistil.rc_netlist` writes from Magic's resistance extraction with each supply joined into one node, and `python -m pistil.tank_wiring` checks the tank nodes' coupling on the same netlist. `python -m pistil.window_study` compares the spec figures of two signoff runs (values.csv) with a tenth of each row's window, as for the transient length in the design note. `$PYTHON_EXE -m pistil.picture GDS PNG` renders a layout's metal and via layers with KLayout's Python module, as for the picture in the design note. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. The proof bench (doc/proof.rst) is a command as well, `python -m pistil.proof`: it runs the cell with the link at a calibration C2 of 10 pF and at the planted C2, and inverts the two frequencies with `pistil.link` to the C2 that row c2_inversion judges. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
 
 The link math (`pistil.link`, doc/link.rst) has three targets of its own. `make link-report` runs the AC check and writes doc/link_check.rst, `make link-forms` derives the forms with sympy into pistil/link_forms.py, and `make link-benchmark` times `invert_c2` against scipy root finding. The two generated files are committed.
 
