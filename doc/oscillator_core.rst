@@ -249,7 +249,7 @@ Layout
 .. image:: oscillator_core_layout.png
    :alt: Oscillator core layout, metal and via layers, Cs and Cf on the left, the channel of buses, the column of matched cells on the tank axis and Rf on the right
 
-``python -m pistil.block_layout params/oscillator_core.toml build/cells/oscillator_core.spice build/mag build/gds`` (``make layouts``) places the primitive cells from the [layout] table of params/oscillator_core.toml and routes them in the block's own top cell, which it writes as Magic Tcl. The picture shows the metal and via layers of build/gds/oscillator_core.gds, rendered by ``$PYTHON_EXE -m pistil.picture build/gds/oscillator_core.gds doc/oscillator_core_layout.png --width 600 --height 1000`` on 2026-12-23. This is the second drawing. The first one, one column of cells beside one channel of buses, is described in the notes of 2026-12-22 and in the comparison below.
+``python -m pistil.block_layout params/oscillator_core.toml build/cells/oscillator_core.spice build/mag build/gds`` (``make layouts``) places the primitive cells from the [layout] table of params/oscillator_core.toml and routes them in the block's own top cell, which it writes as Magic Tcl. The picture shows the metal and via layers of build/gds/oscillator_core.gds, rendered by ``$PYTHON_EXE -m pistil.picture build/gds/oscillator_core.gds doc/oscillator_core_layout.png --width 600 --height 1000`` on 2026-12-23. This is the second drawing. The first one, one column of cells beside one channel of buses, is described in this note as of commit b80afb9 and compared in the table below.
 
 Floorplan
 ~~~~~~~~~
@@ -309,14 +309,14 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit 
      - +3.67 fF
      - +1.68 fF
 
-The cells now fill about two thirds of the area, against a third in the first drawing. The tank wiring is shorter and the two tank buses stand 51 um apart instead of side by side, so each tank node carries some 40 fF less wiring and 31 fF less coupling to the other node, which the antiphase drive counts twice.
+The cells now fill about two thirds of the area, against a third in the first drawing. The tank wiring is shorter and the two tank buses stand 51 um apart instead of side by side, so each tank node carries some 43 fF less wiring, 31 fF of it the coupling to the other node, which the antiphase drive counts twice.
 
 Our own extraction checks
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m pistil.tank_wiring NETLIST`` reads the signed-off netlist, groups every piece of a net under its name and fails when either tank node couples more than 2 fF in total to a1_bias (design review R13), or when the two tank nodes differ by more than 2 fF in the admittance bench's differential mode. The bench holds the common mode, so its two node figures differ by the common-mode current that each coupling hands back into both nodes. The check therefore weights each coupling as the bench sees it: the other tank node twice, tail half on each node, pgate three times on its own node and minus twice on the other (the loads mirror Md at 2:1), and the rest once. A 1.5 fF capacitor planted from tank_p to a1_bias in a copy of the extracted netlist reads exactly 1.5 fF more on tank_p and nothing more on tank_n. On the first drawing's netlist the check read +3.67 fF where the admittance bench read +3.18 fF on the same netlist, while the plain wiring sums read -4.37 fF. The residual of 0.49 fF is mostly the loads' mirror, which returns 1.78 rather than 2 at 13 MHz (``tests/test_tank_wiring.py``, run of 2026-12-22).
+``python -m pistil.tank_wiring NETLIST`` reads the signed-off netlist, groups every piece of a net under its name and fails when either tank node couples more than 2 fF in total to a1_bias (design review R13), or when the two tank nodes differ by more than 2 fF in the admittance bench's differential mode. The bench holds the common mode, so its two node figures differ by the common-mode current that each coupling hands back into both nodes. The check therefore weights each coupling as the bench sees it: the other tank node twice, tail half on each node, pgate three times on its own node and minus twice on the other (the loads mirror Md at 2:1), and the rest once. A 1.5 fF capacitor planted from tank_p to a1_bias in a copy of the extracted netlist reads exactly 1.5 fF more on tank_p and nothing more on tank_n. On the first drawing's netlist the check read +3.67 fF where the admittance bench read +3.18 fF on the same netlist, while the plain wiring sums read -4.37 fF. The residual of 0.49 fF is mostly the loads' mirror, which returns 1.78 rather than 2 at 13 MHz (``signoff sim`` of the admittance bench and ``tests/test_tank_wiring.py``, runs of 2026-12-23 on the first drawing).
 
-On the second drawing the check reads +1.68 fF, inside its 2 fF but not the 1 fF that the plan asks for. Its largest term is pgate, 0.48 fF more on tank_p, which the check counts five times. That coupling lies inside mirror_pmos, where the reference finger's drain strip crosses the out track on its way to the reference track, and no strip crosses the out2 track alike. The tank wiring of the block itself is mirrored (section Floorplan).
+On the second drawing's RC netlist the check reads +1.68 fF and the admittance bench +1.74 fF at tt (334.10 and 332.36 fF, signoff run of 2026-12-23), inside the check's 2 fF but not the 1 fF that the plan sets as the goal. The largest term is pgate, 0.48 fF more on tank_p, which counts five times. That coupling lies inside mirror_pmos, whose extraction alone holds 3.68 fF from out to ref and 3.20 fF from out2 to ref (doc/primitives.rst). Of its diffusion tracks, out lies nearest the fingers and out2 between ref and s. A scratch copy that took the reference finger's drain up to its gate track, so that no reference strip crosses the out track, still read 3.63 and 3.22 fF and failed DRC on met1 spacing (2026-12-23), so that crossing is not the cause, and the cause is not found yet. The tank wiring of the block itself is mirrored (section Floorplan). The goal stands open in signoff/pending.
 
 Extraction
 ~~~~~~~~~~

@@ -83,7 +83,7 @@ A lone capacitor matches nothing, so filter_cap and bias_cap have no dummies. Th
 Layout
 ------
 
-**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. A port listed in the primitive's ``right`` field has its spine right of the array instead, at the rank of the left port that it mirrors, and a port listed in ``both`` has a spine on each side, the right one labelled as well. The two channels are then equally wide, so the cell is symmetric about the array's centre. In the oscillator core the pair has d2 and g1 on the right and its source on both sides, and mirror_pmos has out2 on the right and its reference and source on both sides, so that each tank node leaves its cell at the mirror image of the other's port. Tracks and spines follow the port order, except that in a mirror with two outputs the reference sits between out and out2. In the oscillator core the reference of mirror_pmos is pgate, and in the first drawing, with out beside ref, 3.6 fF more from pgate to tank_p than to tank_n made the two tank nodes read 13.5 fF apart in the admittance bench. With the reference between the outputs, the extracted mirror_pmos alone still holds 3.68 fF from out to ref and 3.20 fF from out2 to ref, because the reference finger's drain strip crosses the out track on its way to its own track and no reference strip crosses the out2 track (``signoff extract signoff/primitives.toml mirror_pmos``, 2026-12-23). The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
+**Transistor arrays.** Each row has a gate channel above it and a diffusion channel below it. Every channel holds one met2 track per net, 0.32 um wide on a 0.7 um pitch. Gate contacts rise on met1 to their track and source and drain strips drop on met1 to theirs, each with one via1. The tracks of a net are joined by a met1 spine on the left of the array, and each spine of a port carries its label. A port listed in the primitive's ``right`` field has its spine right of the array instead, at the rank of the left port that it mirrors, and a port listed in ``both`` has a spine on each side, the right one labelled as well. The two channels are then equally wide, so the cell is symmetric about the array's centre. In the oscillator core the pair has d2 and g1 on the right and its source on both sides, and mirror_pmos has out2 on the right and its reference and source on both sides, so that each tank node leaves its cell at the mirror image of the other's port. Tracks and spines follow the port order, except that in a mirror with two outputs the reference sits between out and out2. In the oscillator core the reference of mirror_pmos is pgate, and in the first drawing, with out beside ref, 3.6 fF more from pgate to tank_p than to tank_n made the two tank nodes read 13.5 fF apart in the admittance bench. With the reference between the outputs, the extracted mirror_pmos alone still holds 3.68 fF from out to ref and 3.20 fF from out2 to ref (``signoff extract signoff/primitives.toml mirror_pmos``, 2026-12-23). The out track lies nearest the fingers. Taking the reference finger's drain up to its gate track, so that it crosses no output track, left 3.63 and 3.22 fF in a scratch copy, so the difference has another cause, not found yet. The b tracks run out to the ring on both sides. Fingers are separate devices with 1 um of clear diffusion between them, so no diffusion is shared. This costs area, but every finger has the same surroundings, and LVS sees plain parallel devices.
 
 The array kind is drawn the same way, with one finger group and its spines d, g and s.
 
