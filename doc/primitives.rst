@@ -213,7 +213,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 50 mV across each string about 1.5 V, body at 0 V
      - r1_mohm, r2_mohm, ratio
 
-.. list-table:: ``signoff run signoff/primitives.toml -j 3 -v`` (2026-12-22, signoff 1.6c, with the five core cells and the pad column). A second run of the same day, after the reference track of mirror_pmos moved between its outputs, gave the same figures to the digits shown, except the wiring of mirror_pmos below
+.. list-table:: ``signoff run signoff/primitives.toml`` in .ci/run on a fresh clone of commit 371ca19 (2026-12-23, signoff 1.6c, on two cores), with the mirrored ports of the core's second drawing
    :header-rows: 1
 
    * - Row
@@ -245,7 +245,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      -
      -
      -
-     - 6.68 (-5.70 to 6.68)
+     - -7.25 (-7.25 to 4.31)
    * - pair_pmos_mismatch (%)
      - -5 to 5
      -
@@ -263,7 +263,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      -
      -
      -
-     - 2.107 (1.961 to 2.107), 2.117 (1.931 to 2.117)
+     - 2.132 (1.942 to 2.132), 2.118 (1.925 to 2.118)
    * - cascode_nmos_rout (Mohm)
      - 6.4 or more
      - 126.5
@@ -311,7 +311,7 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      -
      -
      -
-     - 1.0079 (0.9940 to 1.0079)
+     - 0.9925 (0.9925 to 1.0061)
 
 .. list-table:: Area and wiring from the same run
    :header-rows: 1
@@ -320,8 +320,8 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - Area (um2)
      - Wiring (fF)
    * - pair_nmos
-     - 592.5
-     - 47.6
+     - 621.7
+     - 48.7
    * - pair_pmos
      - 487.6
      - 90.1
@@ -329,8 +329,8 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 1673.9
      - 114.5
    * - mirror_pmos
-     - 538.8
-     - 102.0
+     - 567.3
+     - 106.9
    * - cascode_nmos
      - 403.7
      - 22.4
@@ -338,11 +338,11 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 487.6
      - 89.8
    * - cap_array
-     - 1633.9
-     - 38.1
+     - 1704.3
+     - 39.5
    * - res_string
-     - 4194.8
-     - 21.8
+     - 3817.9
+     - 35.4
    * - guard_ring
      - 57.3
      - 0
@@ -356,15 +356,15 @@ The rows of our own configuration (signoff/primitives.toml) are measured on the 
      - 374.2
      - 3.4
    * - filter_cap
-     - 12936
-     - 1105.6
+     - 13235
+     - 1108.2
    * - bias_cap
      - 1785.8
      - 148.1
 
-In the same run every cell was clean in DRC (Magic and the KLayout deck), every cell but guard_ring matched its schematic in LVS, and both faults were caught. cut_spacing draws two via1 cuts 0.15 um apart on each transistor cell's ring and fails drc (via.2, first reported on a1_pair). deleted_guard_ring leaves out the ring of every transistor cell, and ``make check-guard-rings`` then prints "no guard ring". The run ended in SIGNOFF OPEN, because the LVS item of guard_ring stands open in signoff/pending. Every other group passed: drc, pex, spec, faults and lock. lef, rebuilt and goals have nothing to judge in this configuration.
+In the same run every cell was clean in DRC (Magic and the KLayout deck), every cell but guard_ring matched its schematic in LVS, and both faults were caught. cut_spacing draws two via1 cuts 0.15 um apart on each transistor cell's ring and fails drc (via.2, first reported on a1_pair). deleted_guard_ring leaves out the ring of every transistor cell, and ``make check-primitive-rings`` then prints "no guard ring". Both faults build the primitive cells alone (``make primitive-layouts``), because the shrunken cells of deleted_guard_ring leave the core's router two stubs too close. The run ended in SIGNOFF OPEN, because the LVS item of guard_ring stands open in signoff/pending. Every other group passed: drc, pex, spec and faults. lock, lef, rebuilt and goals had nothing to judge, lock because a clone in /tmp has no ../shared/lock beside it. ``signoff lock`` in the project folder passes.
 
-The pad column made cap_array 70 um2 and res_string 338 um2 larger than in the run before it (1563.6 and 3856.8 um2), and raised their wiring from 28.2 and 16.1 fF. The pad routes added 0.4 fF to each top plate of cap_array, so the ratio stayed at 0.99999. Every other figure of the table above is the same as in that run to the digits shown, but for the worst cap_ratio_mismatch sample, which moved from 0.99805 to 0.99806.
+The second drawing of the core changed five cells against the run of 2026-12-22: pair_nmos and mirror_pmos gained a spine channel on the right (from 592.5 and 538.8 um2), cap_array a pad column on the right and the image of its bottom run (from 1633.9 um2), res_string became 16 segments of 100 um with pads on both sides (from 4194.8 um2 and 21.8 fF, which now counts the heads of 34 segments), and filter_cap two columns of eight units (from 12936 um2). The mismatch samples of this run are other draws than those of 2026-12-22, because the cells hold more devices, so the three mismatch rows moved within their limits. Every figure at the corners is the same as before to the digits shown.
 
 Almost all of the wiring of filter_cap and bias_cap lies between top1 and bottom (902.7 fF and 112.7 fF). Magic books metal4-over-metal3 overlap capacitance (84 aF/um2) under each unit's top-plate contact, about 51 fF for a 25 um unit, although the field there should end on the capm plate, which belongs to the capacitor. If that booking is spurious, the extracted Cs and Cf read about 4.5 percent high. It has not been checked against the kit's documentation or a field solver. cap_array carries the same booking, about 2.7 fF per 6.04 um unit, inside its cap_top1 and cap_top2 figures.
 
