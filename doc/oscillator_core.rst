@@ -446,7 +446,7 @@ To show that the shorter run reads the same figures, the whole spec of the RC ne
 
 The common mode moves most, because the CMFB loop is slow (unity gain at 27 to 140 kHz) and still settles during the window. The shorter run reads it further from vcm_ref, on the safe side. Every other figure moves by a few percent of a tenth or less.
 
-TIMING_PARAGRAPH
+.ci/run on a fresh clone of commit 371ca19 on two cores (``taskset -c 0,1``, ``env -i`` and an empty HOME, 2026-12-23) passed in 4085 s, past the 60 minutes. The core's spec check took 1984 s, with the oscillation runs at 29.8 s each on average and the proof's commands at 195 s, and its faults 1483 s, nearly all of it the twelve proof transients of swapped_inversion, which signoff runs one after another in the fault's copy. pytest took 441 s. The same deck took 18.0 s on the capacitance-only netlist and 29.7 s on the RC netlist, one at a time on a quiet core, so wire resistance costs 65 percent of every transient. The proof now runs at a 1 ns step instead of 0.5 ns (doc/proof.rst, Time step), which moves c2_error_pct by 0.15 points at most and saves about a third of its time.
 
 Results
 -------
@@ -576,7 +576,7 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v``, run on 2026-12-23 at 
      -
      - -0.00036 to 0.00190
 
-Every row is met on the RC netlist at every corner, sample, band state and ground combination, and no row needed a change of the layout. Each tank node carries about 73 fF less than in the first drawing, and the two nodes are 1.7 fF apart at tt, against 3.2 fF. The frequency band keeps 103 kHz at the 12 MHz state and 100 kHz at the 14 MHz state, against 94 and 114 kHz in the first drawing, because the lighter tank raises every frequency. The common-mode figures lie further from vcm_ref than in the first drawing, because the 20 us run ends before the slow CMFB loop has settled as far (section Extraction), and the loaded margin gains 1.2 degrees from the lighter tank. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
+Every row is met on the RC netlist at every corner, sample, band state and ground combination, and no row needed a change of the layout. c2_inversion in this table is from the proof's earlier 0.5 ns step. At its 1 ns step it reads -0.154 to +0.514 percent (doc/proof.rst). Each tank node carries about 73 fF less than in the first drawing, and the two nodes are 1.7 fF apart at tt, against 3.2 fF. The frequency band keeps 103 kHz at the 12 MHz state and 100 kHz at the 14 MHz state, against 94 and 114 kHz in the first drawing, because the lighter tank raises every frequency. The common-mode figures lie further from vcm_ref than in the first drawing, because the 20 us run ends before the slow CMFB loop has settled as far (section Extraction), and the loaded margin gains 1.2 degrees from the lighter tank. The oscillation bench reads every frequency about 0.23 percent low from its 2 ns step, as the pushing paragraphs below explain, so the true margin at the 12 MHz end is some 28 kHz larger.
 
 The pushing table below is from a schematic run of the same command (``-j 5``) on 2026-12-22, with the earlier Rf of 2.95 Mohm and no Cf, when the pushing bench joined the signoff configuration. signoff judges supply_pushing like every other row, at each corner's process, temperature and resistor and capacitor models. The frequencies below are the post script's output in each run folder of that run.
 

@@ -22,9 +22,9 @@ Each corner holds four transients, not three. signoff runs the command once for 
 Time step
 ~~~~~~~~~
 
-The proof runs with a 0.5 ns largest step (``tran 0.25n 30u 0 0.5n``), a quarter of the oscillation bench's. The trapezoidal rule reads an LC tank (omega h)^2 / 12 slow, about 0.23 percent at 2 ns (doc/oscillator_core.rst, Results). The calibration books most of that as capacitance. The error grows with the square of the frequency, though, so the 5 pF run, 1.5 percent above the calibration, is read some 70 ppm slower again, and at 5 pF each ppm of frequency between the two runs moves C2 by about 0.0092 points. At 15 pF the same ppm moves it by about 0.0008 points. These sensitivities are from ``pistil.link`` on the Table I link with C1 of 18.9 pF.
+The proof runs with a 1 ns largest step (``tran 0.5n 20u 0 1n``), half the oscillation bench's. It ran at 0.5 ns until the core was signed off on its RC netlist, where the proof's twelve transients and the twelve of the fault's copy took CI past its 60 minutes on two cores (doc/oscillator_core.rst, Extraction). The trapezoidal rule reads an LC tank (omega h)^2 / 12 slow, about 0.23 percent at 2 ns (doc/oscillator_core.rst, Results). The calibration books most of that as capacitance. The error grows with the square of the frequency, though, so the 5 pF run, 1.5 percent above the calibration, is read some 70 ppm slower again, and at 5 pF each ppm of frequency between the two runs moves C2 by about 0.0092 points. At 15 pF the same ppm moves it by about 0.0008 points. These sensitivities are from ``pistil.link`` on the Table I link with C1 of 18.9 pF.
 
-The step was compared at tt on the extracted cell, with ``proof.prove`` run on the header and netlist of a ``signoff sim`` run in scratch folders on 2026-12-22.
+The step was compared at tt on the first drawing's capacitance-only extraction, with ``proof.prove`` run on the header and netlist of a ``signoff sim`` run in scratch folders on 2026-12-22, with 30 us transients.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The step was compared at tt on the extracted cell, with ``proof.prove`` run on t
      - 12.767331 MHz
      - -0.110
      - +0.038
-   * - 0.5 ns (the proof's)
+   * - 0.5 ns (the proof's until 2026-12-23)
      - 13.199297 MHz
      - 13.401753 MHz
      - 12.792956 MHz
@@ -54,7 +54,7 @@ The step was compared at tt on the extracted cell, with ``proof.prove`` run on t
      - +0.682
      - -0.196
 
-From 0.5 ns to 0.125 ns the frequencies rise by 133.4, 137.4 and 125.6 ppm, and the inverted C2 moves by 0.047 points at 5 pF and 0.014 points at 15 pF, under the 0.2 points that a tenth of the limit allows. From 2 ns to 0.5 ns the same 5 pF moved by 0.745 points, which is why the proof does not take the oscillation bench's step. With four such runs at once on an 8-core machine, each 0.125 ns pair of transients took 418 s, against 112 s at 0.5 ns and 31 s at 2 ns.
+From 0.5 ns to 0.125 ns the frequencies rise by 133.4, 137.4 and 125.6 ppm, and the inverted C2 moves by 0.047 points at 5 pF and 0.014 points at 15 pF, under the 0.2 points that a tenth of the limit allows. From 2 ns to 0.5 ns the same 5 pF moved by 0.745 points, which is why the proof does not take the oscillation bench's step. On the second drawing's RC netlist, the six runs of the row at 1 ns against the signed-off run at 0.5 ns (``signoff sim signoff/oscillator_core.toml proof --corner tt,slow,fast --samples 0``, 2026-12-23, compared by ``python -m pistil.window_study``) move c2_error_pct by -0.151 to -0.150 points at 5 pF and +0.044 points at 15 pF, under the 0.4 points that a tenth of the row's window allows. Each command, two transients, took about 130 s at 1 ns with six at once, against 195 s at 0.5 ns in the CI run of commit 371ca19. With four such runs at once on an 8-core machine, each 0.125 ns pair of transients took 418 s, against 112 s at 0.5 ns and 31 s at 2 ns.
 
 The step also explains the cell capacitance that the plan quotes. On the schematic at tt (``signoff sim signoff/oscillator_core.toml proof --corner tt --schematic``, 2026-12-22), the effective C1 is 18.912 pF at 2 ns and 18.824 pF at 0.5 ns. The 124 fF that the cell adds at 0.5 ns is the admittance bench's small-signal figure (244.7 fF per node, 122 fF across the tank) within 2 fF. The 212 fF, 1.75 times that figure, that the 2 ns run gave is mostly the step's frequency error, which the calibration takes for capacitance.
 
@@ -66,7 +66,7 @@ Eq. 8 gives the C2 at which \|Z_link\| is stationary in C2, while a negative-con
 Results
 -------
 
-From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit c93f01c), on the RC netlist of the core's second drawing with the transients at 20 us (doc/oscillator_core.rst, Extraction). The calibration frequency and the effective C1 are the same in both runs of a corner.
+From ``signoff sim signoff/oscillator_core.toml proof --corner tt,slow,fast --samples 0 -j 6`` on 2026-12-23, on the RC netlist of the core's second drawing with the 1 ns step and 20 us transients (doc/oscillator_core.rst, Extraction). The calibration frequency and the effective C1 are the same in both runs of a corner.
 
 .. list-table::
    :header-rows: 1
@@ -79,59 +79,59 @@ From ``signoff run signoff/oscillator_core.toml -j 4 -v`` on 2026-12-23 (commit 
      - Inverted C2
      - c2_error_pct (-2 to 2)
    * - tt
-     - 13.2116447 MHz
-     - 18.86033 pF
+     - 13.2059917 MHz
+     - 18.87798 pF
      - 5 pF
-     - 13.4151238 MHz
-     - 5.032704 pF
-     - +0.654
+     - 13.4092082 MHz
+     - 5.025180 pF
+     - +0.504
    * - tt
      -
      -
      - 15 pF
-     - 12.8027120 MHz
-     - 14.97141 pF
-     - -0.191
+     - 12.7975586 MHz
+     - 14.97806 pF
+     - -0.146
    * - slow
-     - 13.2069164 MHz
-     - 18.87509 pF
+     - 13.2012611 MHz
+     - 18.89277 pF
      - 5 pF
-     - 13.4100164 MHz
-     - 5.031876 pF
-     - +0.638
+     - 13.4040980 MHz
+     - 5.024386 pF
+     - +0.488
    * - slow
      -
      -
      - 15 pF
-     - 12.7988296 MHz
-     - 14.97319 pF
-     - -0.179
+     - 12.7936761 MHz
+     - 14.97981 pF
+     - -0.135
    * - fast
-     - 13.2157519 MHz
-     - 18.84752 pF
+     - 13.2101051 MHz
+     - 18.86514 pF
      - 5 pF
-     - 13.4195666 MHz
-     - 5.033232 pF
-     - +0.665
+     - 13.4136572 MHz
+     - 5.025704 pF
+     - +0.514
    * - fast
      -
      -
      - 15 pF
-     - 12.8060434 MHz
-     - 14.97022 pF
-     - -0.199
+     - 12.8008923 MHz
+     - 14.97689 pF
+     - -0.154
 
-The cell adds 148 to 175 fF to C1, most at slow, against 186 to 214 fF on the first drawing, whose errors were +0.616 to +0.649 percent at 5 pF and -0.169 to -0.192 percent at 15 pF (``signoff run``, 2026-12-22). The swing over the window is 1.75 to 1.82 V peak in the calibration runs and at 5 pF, and 1.53 to 1.57 V at 15 pF. Read from the run's raw files, the peak of the second half of each window lies 0.11 to 0.47 percent above the first, against 0.015 percent in the 30 us runs, so the swing still grows a little at 20 us. The inversion reads the frequency alone, and the same spec at 30 us moved c2_error_pct by 0.016 points at most (doc/oscillator_core.rst, Extraction).
+The cell adds 165 to 193 fF to C1 at 1 ns, and 148 to 175 fF in the signed-off run of 2026-12-23 at 0.5 ns (commit c93f01c), where c2_error_pct was +0.638 to +0.665 percent at 5 pF and -0.179 to -0.199 percent at 15 pF. On the first drawing at 0.5 ns the errors were +0.616 to +0.649 and -0.169 to -0.192 percent (``signoff run``, 2026-12-22). In the 0.5 ns runs the swing over the window was 1.75 to 1.82 V peak in the calibration runs and at 5 pF, and 1.53 to 1.57 V at 15 pF. Read from the run's raw files, the peak of the second half of each window lay 0.11 to 0.47 percent above the first, against 0.015 percent in the 30 us runs, so the swing still grows a little at 20 us. The inversion reads the frequency alone, and the same spec at 30 us moved c2_error_pct by 0.016 points at most (doc/oscillator_core.rst, Extraction).
 
 Known answers
 -------------
 
 ``tests/test_proof.py`` runs the whole chain on a stand-in cell (tests/cases/proof/standin.spice): 200 fF across the tank and a limited negative conductance of -100 uS tanh(v / 0.2 V) x 0.2 V, about six times the link's loss at its lower resonance, so that it settles well inside a 20 us run. The expected values come from ``pistil.link``, never from the command's output. These figures are from the test run of 2026-12-23.
 
-- Frequencies. The calibration and the two planted runs read 13.196950, 13.399427 and 12.789230 MHz. They lie 48.8, 53.7 and 15.5 ppm below the link's lower resonance with C1 of 18.9 pF, moved by the trapezoidal rule's error at 0.5 ns, within the test's 100 ppm. What is left is the gap between the zero-phase and \|Z\|-peak frequencies. Twice or half the stand-in's capacitance would move a frequency by 1900 to 5100 ppm.
-- Effective C1. 18.90626 pF against 18.9 pF (0.02 pF allowed). A factor of 2 in the stand-in moves it by +0.2 or -0.1 pF.
-- Inverted C2. 5.02592 pF (+0.518 percent) and 14.98994 pF (-0.067 percent), close to the method's offset above (+0.54 and -0.09 percent).
-- Time step. At a quarter of the proof's step the calibration and the 5 pF frequencies rise by 134.4 and 138.6 ppm, against 134.3 and 138.5 ppm from (2 / h) atan(omega h / 2), and c2_error_pct moves from +0.4828 to +0.5293, 0.047 points.
+- Frequencies. The calibration and the two planted runs read 13.191271, 13.393483 and 12.784062 MHz. They lie 49.7, 54.7 and 16.3 ppm below the link's lower resonance with C1 of 18.9 pF, moved by the trapezoidal rule's error at 1 ns, within the test's 100 ppm. What is left is the gap between the zero-phase and \|Z\|-peak frequencies. Twice or half the stand-in's capacitance would move a frequency by 1900 to 5100 ppm.
+- Effective C1. 18.92404 pF against 18.92366 pF, the drawn 18.9 pF moved by the step's error at 1 ns (0.02 pF allowed). A factor of 2 in the stand-in moves it by +0.2 or -0.1 pF.
+- Inverted C2. 5.01670 pF (+0.334 percent) and 14.99605 pF (-0.026 percent), the method's offset above (+0.54 and -0.09 percent) less the step's share.
+- Time step. At a quarter of the proof's step the calibration and the 5 pF frequencies rise by 538.1 and 554.8 ppm, against 537.0 and 553.6 ppm from (2 / h) atan(omega h / 2), and c2_error_pct moves from +0.3341 to +0.5200, 0.186 points.
 - Inversion alone. The calibration returns C1 to 1e-9 from the zero-phase frequency for three values of C1 and two reference values of C2. The inversion agrees with a numerical search for the maximum of \|Z_link\| over C2 to 1e-6.
 
 The test file's checks were also run against deliberate errors in a scratch copy: twice and half the stand-in's capacitance, C1 and C2 exchanged in the deck, the swapped inversion below, the other root of eq. 8, the sign of the error flipped, a calibration from the planted frequency and the 2 ns step. Each made at least one test fail.

@@ -15,11 +15,11 @@ PORTS = 6    # tank_p tank_n ibias vcm_ref avdd avss
 # specification, so the effective C1 is found in the middle of the band.
 CALIBRATION_C2 = 10e-12
 
-# The oscillation bench's transient at a quarter of its step. At 2 ns the
-# trapezoidal rule reads the tank about 0.23 percent slow, and the part of that
-# which the calibration does not take out moves the inverted 5 pF by some 0.75
-# points (doc/proof.rst).
-TRANSIENT = dict(benches.TRANSIENT, step="0.25n", max_step="0.5n")
+# The oscillation bench's transient at half its step. At 2 ns the trapezoidal
+# rule reads the tank about 0.23 percent slow, and the part of that which the
+# calibration does not take out moves the inverted 5 pF by some 0.75 points; at
+# 1 ns it is about 0.15 points (doc/proof.rst).
+TRANSIENT = dict(benches.TRANSIENT, step="0.5n", max_step="1n")
 
 DECK = "proof.sp"
 TIMEOUT = 1200

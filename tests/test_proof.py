@@ -65,20 +65,21 @@ def trapezoidal(hz, step):
 
 
 # TOLERANCES
-# The 0.5 ns step reads every frequency 135 to 150 ppm low, and the expected
+# The 1 ns step reads every frequency 540 to 590 ppm low, and the expected
 # frequencies take that from the trapezoidal rule. What is left is the cell
-# running at zero phase, 7 to 45 ppm below the peak of |Z_link|. Doubling the
+# running at zero phase, 16 to 55 ppm below the peak of |Z_link|. Doubling the
 # stand-in's 200 fF moves a frequency by -3900 to -5100 ppm and halving it by
 # +1900 to +2600 ppm. C1 and C2 exchanged in the deck move it by +1900 to
 # +4200 ppm.
 FREQUENCY_TOLERANCE = 100e-6
 
-# The step's low reading adds 0.006 pF. A factor of 2 in the stand-in's
-# capacitance moves C1 by +0.2 or -0.1 pF.
+# The expected C1 takes the step's low reading (0.024 pF at 1 ns) from the
+# trapezoidal rule. A factor of 2 in the stand-in's capacitance moves C1 by
+# +0.2 or -0.1 pF.
 C1_TOLERANCE = 0.02e-12
 
 # Eq. 8 reads a zero-phase oscillation at 5 pF as 0.54 % high and at 15 pF as
-# 0.09 % low, and the step moves that by -0.05 points. C1 and C2 exchanged in
+# 0.09 % low, and the 1 ns step moves that by -0.19 points. C1 and C2 exchanged in
 # the inversion give 5.33 pF and the other root of eq. 8 gives 20 pF. A factor
 # of 2 in the stand-in is taken up by the calibration.
 C2_TOLERANCE = 0.01
@@ -138,8 +139,10 @@ def test_frequencies_known_answer(proved, planted_c2):
 @pytest.mark.parametrize("planted_c2", PLANTED, ids=PLANTED_IDS)
 def test_calibrated_c1_known_answer(proved, planted_c2):
     result, _ = proved(planted_c2)
-    print(f"C1 {result.c1 * 1e12:.5f} pF, expected {C1 * 1e12:.5f} pF")
-    assert result.c1 == pytest.approx(C1, rel=0, abs=C1_TOLERANCE)
+    stepped = trapezoidal(zero_phase(C1, REFERENCE_C2), MAX_STEP)
+    expected = float(link.invert_c1(TWO_PI * stepped, dataclasses.replace(NOMINAL, c2=REFERENCE_C2))[()])
+    print(f"C1 {result.c1 * 1e12:.5f} pF, expected {expected * 1e12:.5f} pF after the step, {C1 * 1e12:.5f} pF drawn")
+    assert result.c1 == pytest.approx(expected, rel=0, abs=C1_TOLERANCE)
 
 
 @pytest.mark.parametrize("planted_c2", PLANTED, ids=PLANTED_IDS)
