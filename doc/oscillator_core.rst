@@ -446,7 +446,7 @@ To show that the shorter run reads the same figures, the whole spec of the RC ne
 
 The common mode moves most, because the CMFB loop is slow (unity gain at 27 to 140 kHz) and still settles during the window. The shorter run reads it further from vcm_ref, on the safe side. Every other figure moves by a few percent of a tenth or less.
 
-.ci/run on a fresh clone of commit 371ca19 on two cores (``taskset -c 0,1``, ``env -i`` and an empty HOME, 2026-12-23) passed in 4085 s, past the 60 minutes. The core's spec check took 1984 s, with the oscillation runs at 29.8 s each on average and the proof's commands at 195 s, and its faults 1483 s, nearly all of it the twelve proof transients of swapped_inversion, which signoff runs one after another in the fault's copy. pytest took 441 s. The same deck took 18.0 s on the capacitance-only netlist and 29.7 s on the RC netlist, one at a time on a quiet core, so wire resistance costs 65 percent of every transient. The proof now runs at a 1 ns step instead of 0.5 ns (doc/proof.rst, Time step), which moves c2_error_pct by 0.15 points at most and saves about a third of its time.
+.ci/run on a fresh clone of commit 371ca19 on two cores (``taskset -c 0,1``, ``env -i`` and an empty HOME, 2026-12-23) passed in 4085 s, past the 60 minutes. The core's spec check took 1984 s, with the oscillation runs at 29.8 s each on average and the proof's commands at 195 s, and its faults 1483 s, nearly all of it the twelve proof transients of swapped_inversion, which signoff runs one after another in the fault's copy. pytest took 441 s. The same deck took 18.0 s on the capacitance-only netlist and 29.7 s on the RC netlist, one at a time on a quiet core, so wire resistance costs 65 percent of every transient. The proof now runs at a 1 ns step instead of 0.5 ns (doc/proof.rst, Time step), which moves c2_error_pct by 0.15 points at most. .ci/run on a fresh clone of commit 3c52c54, in the same way, then passed in 2776 s: the core's spec check 1575 s (oscillation runs 27.4 s each on average, proof commands 105 s), its faults 748 s and pytest 330 s. That is within the hour, but past the 40 minutes that leave the read-out OTA room. The largest items left are the 67 oscillation transients, 65 percent dearer on the RC netlist, and the twelve proof transients of swapped_inversion, run one after another.
 
 Results
 -------
@@ -616,9 +616,9 @@ The faults are patches in tests/faults that signoff plants in a copy of the proj
 - undersized_pair cuts each finger of pair_nmos from 5 um / 1 um to 0.42 um / 2 um in the parameter set, so the schematic and the layout shrink together. gneg_ratio falls to 0.848 at slow and 1.697 at fast, and spec:negative_conductance catches it at all three corners.
 - removed_sense_bypass leaves Cb out of the schematic and out of the layout's column. With 5 pF on both tank nodes the margin falls to 42.2 degrees at fast, and spec:cmfb_phase_margin_loaded catches it (four of the twelve runs under 55 degrees).
 - opened_sense_resistor moves the tank_p end of Rs1 onto a net of its own, rsp_open, in the schematic and in the layout, where the pad of r1p reaches a bus of its own in the channel. The common-mode error is then -23.2 mV at tt, -20.6 mV at slow and -7.5 mV at fast, against -7.97, -11.83 and -1.66 mV for the intact cell, so spec:common_mode does not catch it. L1 shorts the tank nodes at DC, so Rs2 alone still senses the true common mode (design review R2). The miss is listed in signoff/pending.
-- shorted_tank draws a met1 strap in the block's top cell from the pair's d1 spine (tank_p) to its d2 spine (tank_n), in the lane below the pair's lowest wires. LVS fails with "the ports tank_p and tank_n are shorted". Magic's resistance extraction of the shorted layout stops with a crash (exit -11), and in the run above that made the fault's build fail, which is no catch. lvs reads the layout alone, so this fault's copy now builds the layouts without the RC netlist, and a copy built that way by hand fails LVS with the same message (2026-12-23). The fault run of the full signoff run is the next one, in CI.
+- shorted_tank draws a met1 strap in the block's top cell from the pair's d1 spine (tank_p) to its d2 spine (tank_n), in the lane below the pair's lowest wires. LVS fails with "the ports tank_p and tank_n are shorted". Magic's resistance extraction of the shorted layout stops with a crash (exit -11), and in the run above that made the fault's build fail, which is no catch. lvs reads the layout alone, so this fault's copy now builds the layouts without the RC netlist. In .ci/run of commit 3c52c54 it fails LVS with the same message.
 - deleted_guard_ring draws the block without its own p-tap ring. The primitives keep theirs, and ``make check-guard-rings`` prints "no guard ring" for oscillator_core alone and exits non-zero.
-- swapped_inversion exchanges C1 and C2 inside ``invert_c2`` alone. The planted 5 pF comes back 6.70 percent high at worst, and spec:c2_inversion catches it at every corner (doc/proof.rst).
+- swapped_inversion exchanges C1 and C2 inside ``invert_c2`` alone. At the proof's 1 ns step the planted 5 pF comes back 6.57 percent high (6.70 percent at 0.5 ns in the run above), and spec:c2_inversion catches it at every corner (.ci/run of commit 3c52c54, doc/proof.rst).
 - cut_spacing is the primitives' fault of the same name: two via1 cuts 0.15 um apart on the ring of every array primitive. Inside the block, DRC fails on via.2 at five places, one in each transistor primitive.
 
 The primitives' own faults (signoff/primitives.toml) build the primitive cells alone (``make primitive-layouts``) and deleted_guard_ring there runs ``make check-primitive-rings``. Without their rings the cells shrink, and the block's router then found two stubs too close, which stopped the build of the block in that copy.

@@ -161,21 +161,21 @@ tests/faults/swapped_inversion.patch exchanges C1 and C2 inside ``invert_c2`` al
      - Past the limit
      - 15 pF read as
    * - tt
-     - 5.3348 pF (+6.696 percent)
-     - 4.70 points
-     - 15.0045 pF (+0.030 percent)
+     - 5.3286 pF (+6.571 percent)
+     - 4.57 points
+     - 15.0112 pF (+0.075 percent)
    * - slow
-     - 5.3347 pF (+6.695 percent)
-     - 4.69 points
-     - 15.0064 pF (+0.043 percent)
+     - 5.3285 pF (+6.570 percent)
+     - 4.57 points
+     - 15.0131 pF (+0.087 percent)
    * - fast
-     - 5.3347 pF (+6.694 percent)
-     - 4.69 points
-     - 15.0032 pF (+0.021 percent)
+     - 5.3284 pF (+6.569 percent)
+     - 4.57 points
+     - 15.0100 pF (+0.066 percent)
 
-These figures are the fault's own runs in the signoff run above (the command's output in each run folder of the fault's copy). They equal the patched ``invert_c2`` applied to the frequencies of the intact runs, because the patch leaves the simulations as they are. The catch at 5 pF is 4.7 points past the limit at every corner, so it is not weak. The 15 pF runs alone would not catch the swap. Table I's link is nearly symmetric in C1 and C2, so the swap is a few percent at 5 pF. On the phase-dip link it is many times the limit, and ``tests/test_proof.py`` applies the same patch to a copy of ``pistil.link`` and shows it there, as well as in the chain at 5 pF on Table I.
+These figures are the fault's own runs at the 1 ns step in .ci/run of commit 3c52c54 (2026-12-23, the command's output in each run folder of the fault's copy). They equal the patched ``invert_c2`` applied to the frequencies of the intact runs, because the patch leaves the simulations as they are. The catch at 5 pF is 4.6 points past the limit at every corner, so it is not weak. The 15 pF runs alone would not catch the swap. Table I's link is nearly symmetric in C1 and C2, so the swap is a few percent at 5 pF. On the phase-dip link it is many times the limit, and ``tests/test_proof.py`` applies the same patch to a copy of ``pistil.link`` and shows it there, as well as in the chain at 5 pF on Table I.
 
 Run time
 --------
 
-The spec check runs the command six times and the fault's copy six times more, 24 transients of the extracted cell in all. On two cores (``taskset -c 0,1``, ``env -i`` and an empty HOME) .ci/run on a fresh clone took 123 to 131 s for each command run, two transients each, so about 13 minutes of one core go to the proof in the spec check and as many in the fault's copy. In that run the core's spec check took 1138 s, its faults 954 s, and the whole of .ci/run 2608 s, against 1352 s for the last run before the proof. These times are from the CI run of commit 6cfd522 on 2026-12-22.
+The spec check runs the command six times and the fault's copy six times more, 24 transients of the extracted cell in all. In .ci/run on a fresh clone of commit 3c52c54 on two cores (``taskset -c 0,1``, ``env -i`` and an empty HOME, 2026-12-23), on the RC netlist at the 1 ns step, each command run took 105 s on average, two transients each, so about 10.5 minutes of one core go to the proof in the spec check and as many in the fault's copy. In that run the core's spec check took 1575 s, its faults 748 s, and the whole of .ci/run 2776 s. At the 0.5 ns step the same CI took 4085 s (commit 371ca19), with 195 s for each command run.
