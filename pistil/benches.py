@@ -29,7 +29,8 @@ SUPPLIES = (3.0, 3.3, 3.6)
 KICK = {"kick_current": "10u", "kick_width": "50n", "kick_delay": "100n"}
 TRANSIENT = {"step": "1n", "max_step": "2n", "stop": "20u", "stop_seconds": 20e-6, "midway": "10u", "cycles": 100}
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+            "t": 1e12}
 
 
 class BenchError(ValueError):
@@ -40,7 +41,7 @@ def spice_number(text):
     """A SPICE value such as '17.3p' or '1meg' as a float."""
     if isinstance(text, (int, float)) and not isinstance(text, bool):
         return float(text)
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\s*", str(text), re.IGNORECASE)
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkgt])?\s*", str(text), re.IGNORECASE)
     if not match:
         raise BenchError(f"not a SPICE number: {text!r}")
     value = float(match.group(1))

@@ -249,23 +249,18 @@ def _primitive(name, table):
         raise ParameterError(f"{name}: {sum(values['units'])} units do not split evenly over {values['rows']} rows")
 
     primitive = Primitive(name=name, kind=kind, **values)
-    if "right" in table:
-        right = table["right"]
-        if not isinstance(right, list) or not all(isinstance(port, str) for port in right):
-            raise ParameterError(f"{name}.right: expected a list of port names, got {right!r}")
-        wrong = [port for port in right if port not in primitive.ports or port == "b"]
-        if wrong or len(set(right)) != len(right):
-            raise ParameterError(f"{name}.right: {right!r} must name distinct ports of {primitive.ports[:-1]}")
-        primitive = dataclasses.replace(primitive, right=tuple(right))
-    if "both" in table:
-        both = table["both"]
-        if not isinstance(both, list) or not all(isinstance(port, str) for port in both):
-            raise ParameterError(f"{name}.both: expected a list of port names, got {both!r}")
-        wrong = [port for port in both if port not in primitive.ports or port == "b" or port in primitive.right]
-        if wrong or len(set(both)) != len(both):
-            raise ParameterError(f"{name}.both: {both!r} must name distinct ports of {primitive.ports[:-1]} "
-                                 f"that are not in right")
-        primitive = dataclasses.replace(primitive, both=tuple(both))
+    for key in ("right", "both"):
+        if key not in table:
+            continue
+        sided = table[key]
+        if not isinstance(sided, list) or not all(isinstance(port, str) for port in sided):
+            raise ParameterError(f"{name}.{key}: expected a list of port names, got {sided!r}")
+        taken = primitive.right if key == "both" else ()
+        wrong = [port for port in sided if port not in primitive.ports or port == "b" or port in taken]
+        if wrong or len(set(sided)) != len(sided):
+            rest = " that are not in right" if key == "both" else ""
+            raise ParameterError(f"{name}.{key}: {sided!r} must name distinct ports of {primitive.ports[:-1]}{rest}")
+        primitive = dataclasses.replace(primitive, **{key: tuple(sided)})
     try:
         placement.rows_for(primitive)
     except ValueError as error:

@@ -1,11 +1,10 @@
 import re
 from dataclasses import dataclass
-from functools import reduce
 from pathlib import Path
 
 from pistil import params as parameters
 from pistil import placement
-from pistil.drawing import RING_CLEARANCE, RING_TAP, WIRE, Drawing, Rect, draw_ring, gencell, read_mag
+from pistil.drawing import RING_CLEARANCE, RING_TAP, WIRE, Drawing, Rect, bounds, draw_ring, gencell, read_mag
 
 # Capacitor array, in internal units
 UNIT_GAP = 300        # clear met3 between neighbouring units
@@ -37,10 +36,6 @@ LINK_SPACE = 60
 class Generated:
     name: str
     layers: dict
-
-
-def bounds(rects):
-    return reduce(Rect.union, rects)
 
 
 def touches(first, second):

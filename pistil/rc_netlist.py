@@ -9,7 +9,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from pistil.layout import run_magic
+from pistil.benches import BenchError, spice_number
+from pistil.drawing import run_magic
 from pistil.netlist import NetlistError, logical_lines, one, subcircuits, terminals
 
 # sky130 layers whose texts name nets, and the metals' label and pin purposes,
@@ -18,10 +19,6 @@ LABELLED = set(range(64, 73)) | {122}
 UNPRINTED = {(layer, purpose) for layer in range(67, 73) for purpose in (5, 16)}
 
 PIECE = re.compile(r"^(.+)\.([nt])(\d+)$")
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt])?$", re.IGNORECASE)
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
-         "t": 1e12}
-
 RC_NETLIST = "{cell}.rc.spice"
 C_NETLIST = "{cell}.c.spice"
 
@@ -56,10 +53,10 @@ class Reduced:
 
 # READING
 def value_of(token):
-    match = NUMBER.match(token)
-    if not match:
+    try:
+        return spice_number(token)
+    except BenchError:
         return None
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def read_netlist(text, cell, source):

@@ -60,6 +60,8 @@ def read_links(text):
     (" 3u ", 3e-6),
     ("-4.7k", -4.7e3),
     (".5n", 0.5e-9),
+    ("12.3a", 12.3e-18),
+    ("2T", 2e12),
 ])
 def test_spice_number(text, value):
     assert benches.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
