@@ -5,6 +5,7 @@ PARAMS := params/primitives.toml
 PRIMITIVES := pair_nmos mirror_nmos guard_ring pair_pmos mirror_pmos cascode_nmos cascode_pmos cap_array res_string \
 	a1_pair a1_tail bias_resistor filter_cap bias_cap
 BLOCK := params/oscillator_core.toml
+OTA := params/readout_ota.toml
 LINKS := params/links.toml
 CONFIGS := primitives oscillator_core readout_ota
 
@@ -13,6 +14,8 @@ CELLS := $(PRIMITIVES:%=build/cells/%.spice)
 BLOCK_CELL := build/cells/oscillator_core.spice
 BLOCK_GDS := build/gds/oscillator_core.gds
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
+OTA_CELLS := build/cells/readout_ota.spice build/cells/readout_buffer.spice
+OTA_DECKS := $(addprefix build/benches/readout_ota/,openloop.sp commonmode.sp input_load.sp)
 RC_NETLIST := build/extracted/oscillator_core_rc.spice
 # The tank wiring check reads the signed-off netlist unless pointed elsewhere
 EXTRACTED ?= $(RC_NETLIST)
@@ -44,7 +47,7 @@ $(GDS) &: $(SOURCES) $(VENV)/.done
 $(BLOCK_GDS): $(GDS) $(BLOCK_CELL) $(BLOCK)
 	$(PYTHON) -m pistil.block_layout $(BLOCK) $(BLOCK_CELL) build/mag build/gds
 
-schematics: $(CELLS) $(BLOCK_CELL)
+schematics: $(CELLS) $(BLOCK_CELL) $(OTA_CELLS)
 
 $(CELLS) &: $(SOURCES) $(wildcard templates/primitives/*.j2) $(VENV)/.done
 	$(PYTHON) -m pistil.schematic $(PARAMS) build/cells
@@ -52,10 +55,16 @@ $(CELLS) &: $(SOURCES) $(wildcard templates/primitives/*.j2) $(VENV)/.done
 $(BLOCK_CELL): $(SOURCES) $(BLOCK) $(wildcard templates/primitives/*.j2 templates/blocks/*.j2) $(VENV)/.done
 	$(PYTHON) -m pistil.block $(BLOCK) $(PARAMS) build/cells
 
-benches: $(BENCH_DECKS)
+$(OTA_CELLS) &: $(SOURCES) $(OTA) $(wildcard templates/primitives/*.j2 templates/blocks/*.j2) $(VENV)/.done
+	$(PYTHON) -m pistil.block $(OTA) $(PARAMS) build/cells
+
+benches: $(BENCH_DECKS) $(OTA_DECKS)
 
 $(BENCH_DECKS) &: $(SOURCES) $(BLOCK) $(LINKS) signoff/oscillator_core.limits.toml $(wildcard benches/oscillator_core/*.j2 templates/link/*.j2) $(VENV)/.done
 	$(PYTHON) -m pistil.benches $(BLOCK) $(PARAMS) $(LINKS) signoff/oscillator_core.limits.toml build/benches/oscillator_core
+
+$(OTA_DECKS) &: $(SOURCES) $(OTA) signoff/readout_ota.limits.toml $(wildcard benches/readout_ota/*.j2) $(VENV)/.done
+	$(PYTHON) -m pistil.benches $(OTA) $(PARAMS) signoff/readout_ota.limits.toml build/benches/readout_ota
 
 # Magic's wire resistance, with the pieces of each supply joined into one node
 extractions: $(RC_NETLIST)

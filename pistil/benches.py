@@ -112,6 +112,14 @@ def currents(design):
 
 
 def render(design, links, limits_path):
+    """Deck text of every bench of the block, keyed by file name."""
+    renderers = {"oscillator_core": render_core, "readout_ota": render_ota}
+    if design.name not in renderers:
+        raise BenchError(f"no benches are known for block {design.name}")
+    return renderers[design.name](design, links, limits_path)
+
+
+def render_core(design, links, limits_path):
     """Deck text of every oscillator core bench, keyed by file name."""
     nominal = links[design.link]
     environment = schematic.environment(BENCHES / "oscillator_core")
@@ -145,17 +153,64 @@ def render(design, links, limits_path):
             "startup.sp": startup, "pushing.sp": pushing}
 
 
+# READ-OUT OTA
+LOAD = "0.5p"    # on each output
+
+# Open-loop sweep, which the post script reads over its whole span
+OPEN_LOOP = {"points": 100, "start": 1.0, "stop": 1e10}
+OPEN_LOOP_DATA = "openloop.raw"
+
+# The buffer under the tank's swing: each band edge at the least and the
+# greatest amplitude. The stage settles within ten of Rb Cf (0.2 us) before
+# the last cycles are averaged.
+SWINGS = (1.0, 2.5)       # V peak differential
+EDGES = (12e6, 14e6)
+SETTLE = 1e-6
+COMMON_MODE = {"cycles": 20, "step": "0.1n", "max_step": "2n"}
+
+# Input load frequency, the middle of the band
+LOAD_FREQUENCY = 13e6
+
+
+def render_ota(design, links, limits_path):
+    """Deck text of every read-out OTA bench, keyed by file name."""
+    environment = schematic.environment(BENCHES / "readout_ota")
+    common = {"ibias": design.ibias, "vocm": design.vocm, "cload": LOAD}
+
+    openloop = environment.get_template("openloop.sp.j2").render(common, data=OPEN_LOOP_DATA, **OPEN_LOOP)
+
+    cases = []
+    for frequency in EDGES:
+        for swing in SWINGS:
+            stop = SETTLE + COMMON_MODE["cycles"] / frequency
+            cases.append({"label": f"{frequency / 1e6:g}mhz_{swing:.1f}v", "frequency": f"{frequency:.6g}",
+                          "swing": swing, "start": f"{SETTLE:.9g}", "stop": f"{stop:.9g}"})
+    commonmode = environment.get_template("commonmode.sp.j2").render(common, cases=cases, **COMMON_MODE)
+
+    input_load = environment.get_template("input_load.sp.j2").render(common, frequency=LOAD_FREQUENCY)
+    return {"openloop.sp": openloop, "commonmode.sp": commonmode, "input_load.sp": input_load}
+
+
 # COMMAND LINE
 def design_arguments(parser):
     parser.add_argument("block", type=Path, help="block sizing (TOML)")
     parser.add_argument("primitives", type=Path, help="primitive parameter set (TOML)")
-    parser.add_argument("links", type=Path, help="link values (TOML)")
+    parser.add_argument("links", type=Path, nargs="?", help="link values (TOML), for a block with a link")
 
 
 def load_design(arguments):
-    """Primitive set, block and links that design_arguments name, the block's own link among them."""
+    """Primitive set, block and links that design_arguments name, the block's own link among them.
+
+    A block without a link gets an empty table of links and takes no file.
+    """
     primitives = params.load(arguments.primitives)
     design = block.load(arguments.block, primitives)
+    if not design.link:
+        if arguments.links is not None:
+            raise BenchError(f"{design.name} has no link, but {arguments.links} was given")
+        return primitives, design, {}
+    if arguments.links is None:
+        raise BenchError(f"{design.name} runs with link {design.link!r}, but no link file was given")
     links = link.load(arguments.links)
     if design.link not in links:
         raise BenchError(f"{arguments.links}: no link named {design.link!r}")
@@ -171,7 +226,7 @@ def environment_value(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m pistil.benches", description="Render the oscillator core benches.")
+    parser = argparse.ArgumentParser(prog="python -m pistil.benches", description="Render a block's benches.")
     design_arguments(parser)
     parser.add_argument("limits", type=Path, help="the block's limits file")
     parser.add_argument("outdir", type=Path, help="folder for the rendered decks")

@@ -19,9 +19,10 @@ class Block:
     name: str
     kit: str
     parts: dict    # role: Primitive
-    link: str
-    vcm_ref: float
     ibias: float
+    link: str = ""         # oscillator core only
+    vcm_ref: float = 0.0   # oscillator core only
+    vocm: float = 0.0      # read-out OTA only
 
     @property
     def primitives(self):
@@ -54,6 +55,41 @@ STRUCTURE = {
         "bypass": ("cap_array", ("top1", "top2", "bottom", "b")),
         "filter": ("cap_array", ("top1", "bottom", "b")),
     },
+    "readout_ota": {
+        "bias": ("mirror", ("ref", "out", "out2", "s", "b")),
+        "pair": ("pair", ("d1", "d2", "g1", "g2", "s", "b")),
+        "fold": ("mirror", ("ref", "out", "out2", "s", "b")),
+        "cascode_p": ("array", ("d", "g", "s", "b")),
+        "cascode_n": ("array", ("d", "g", "s", "b")),
+        "sink_p": ("cascode", ("d", "g_cas", "g", "s", "b")),
+        "sink_n": ("cascode", ("d", "g_cas", "g", "s", "b")),
+        "trim_p": ("cascode", ("d", "g_cas", "g", "s", "b")),
+        "trim_n": ("cascode", ("d", "g_cas", "g", "s", "b")),
+        "casn_source": ("array", ("d", "g", "s", "b")),
+        "casn_diode": ("array", ("d", "g", "s", "b")),
+        "casp_sink": ("array", ("d", "g", "s", "b")),
+        "casp_diode": ("array", ("d", "g", "s", "b")),
+        "sense": ("res_string", ("r1p", "r1n", "r2p", "r2n", "b")),
+        "sense_cap": ("cap_array", ("top1", "top2", "bottom", "b")),
+        "a2_pair": ("pair", ("d1", "d2", "g1", "g2", "s", "b")),
+        "a2_tail": ("array", ("d", "g", "s", "b")),
+        "a2_load": ("mirror", ("ref", "out", "s", "b")),
+        "cmfb_diode": ("array", ("d", "g", "s", "b")),
+        "cin_p": ("cap_array", ("top1", "bottom", "b")),
+        "cin_n": ("cap_array", ("top1", "bottom", "b")),
+        "cf_p": ("cap_array", ("top1", "bottom", "b")),
+        "cf_n": ("cap_array", ("top1", "bottom", "b")),
+        "rb": ("res_string", ("r1p", "r1n", "r2p", "r2n", "b")),
+    },
+}
+
+# Cells drawn around a block from roles of its own sizing file, each with those roles
+OUTER = {"readout_ota": {"readout_buffer": ("cin_p", "cin_n", "cf_p", "cf_n", "rb")}}
+
+# Operating conditions of each block's benches: name and whether it is a number
+CONDITIONS = {
+    "oscillator_core": {"link": False, "vcm_ref": True, "ibias": True},
+    "readout_ota": {"vocm": True, "ibias": True},
 }
 
 
@@ -121,49 +157,79 @@ def load(path, primitives):
             raise params.ParameterError(f"{path}: primitives.{role} names {primitive!r}, "
                                         f"which the primitive parameter set does not hold")
 
+    if name not in CONDITIONS:
+        raise params.ParameterError(f"{name}: no block of that name, expected one of {sorted(CONDITIONS)}")
     conditions = data.get("conditions")
     if not isinstance(conditions, dict):
         raise params.ParameterError(f"{path}: no [conditions] table")
-    unknown = sorted(set(conditions) - {"link", "vcm_ref", "ibias"})
+    fields = CONDITIONS[name]
+    unknown = sorted(set(conditions) - set(fields))
     if unknown:
         raise params.ParameterError(f"{path}: conditions: unknown field(s) {', '.join(unknown)}")
-    link = conditions.get("link")
-    if not isinstance(link, str) or not link:
-        raise params.ParameterError(f"{path}: conditions.link: expected the name of a link, got {link!r}")
+    values = {}
+    for key, numeric in fields.items():
+        if numeric:
+            values[key] = _number(path, conditions, key)
+            continue
+        text = conditions.get(key)
+        if not isinstance(text, str) or not text:
+            raise params.ParameterError(f"{path}: conditions.{key}: expected the name of a link, got {text!r}")
+        values[key] = text
 
     result = Block(name=name, kit=data["kit"], parts={role: primitives[primitive] for role, primitive in used.items()},
-                   link=link,
-                   vcm_ref=_number(path, conditions, "vcm_ref"),
-                   ibias=_number(path, conditions, "ibias"))
+                   **values)
     check(result, primitives)
     return result
 
 
+def _subcircuit(cell, block, roles):
+    values = {"name": cell, "ota": block.name, "primitives": {role: block.primitives[role] for role in roles}}
+    return schematic.environment(TEMPLATES).get_template(f"{cell}.spice.j2").render(values)
+
+
+def render_cells(block, primitives):
+    """Netlist text of the block and of each cell drawn around it, keyed by cell name.
+
+    Each text holds its subcircuit, the block's when it is an outer cell, and
+    every primitive subcircuit that they instantiate, each once.
+    """
+    check(block, primitives)
+    outer = OUTER.get(block.name, {})
+    taken = {role for roles in outer.values() for role in roles}
+    own = [role for role in block.primitives if role not in taken]
+    texts = {}
+    for cell, roles in [(block.name, own)] + list(outer.items()):
+        blocks = [_subcircuit(cell, block, roles)]
+        used = roles
+        if cell != block.name:
+            blocks.append(_subcircuit(block.name, block, own))
+            used = list(roles) + own
+        names = dict.fromkeys(block.primitives[role] for role in used)
+        texts[cell] = "\n".join(blocks + [schematic.render(primitives[name]) for name in names])
+    return texts
+
+
 def render(block, primitives):
     """The block's subcircuit, followed by every primitive subcircuit it instantiates, each once."""
-    check(block, primitives)
-    values = {"name": block.name, "primitives": block.primitives}
-    text = schematic.environment(TEMPLATES).get_template(f"{block.name}.spice.j2").render(values)
-    for name in dict.fromkeys(block.primitives.values()):
-        text += "\n" + schematic.render(primitives[name])
-    return text
+    return render_cells(block, primitives)[block.name]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pistil.block", description="Render a block schematic.")
     parser.add_argument("block", type=Path, help="block sizing (TOML)")
     parser.add_argument("primitives", type=Path, help="primitive parameter set (TOML)")
-    parser.add_argument("outdir", type=Path, help="folder for CELL.spice")
+    parser.add_argument("outdir", type=Path, help="folder for CELL.spice, one for each cell")
     arguments = parser.parse_args(argv)
     try:
         primitives = params.load(arguments.primitives)
         block = load(arguments.block, primitives)
-        text = render(block, primitives)
+        texts = render_cells(block, primitives)
     except params.ParameterError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     arguments.outdir.mkdir(parents=True, exist_ok=True)
-    (arguments.outdir / f"{block.name}.spice").write_text(text)
+    for cell, text in texts.items():
+        (arguments.outdir / f"{cell}.spice").write_text(text)
     return 0
 
 

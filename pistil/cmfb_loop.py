@@ -10,16 +10,27 @@ from pistil import benches, link, params, schematic, spice
 from pistil.netlist import NetlistError as LoopError
 from pistil.netlist import logical_lines, one, subcircuits, terminals
 
-# Where A1's output correction enters the loop, per block: the gate net of the
-# devices that carry it, the net their drains feed, and the primitive role whose
-# fingers they are. The splice finds the devices wherever the netlist draws them.
-CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "role": "a1_pair"}}
+# Where the CMFB amplifier's output correction enters the loop, per block: the
+# gate net of the devices that carry it, the net their drains feed, and the
+# primitive role whose fingers they are. The splice finds the devices wherever
+# the netlist draws them. In the core these are A1's reference-side fingers on
+# pgate, in the OTA the output fingers of A2's mirror on the CMFB diode.
+CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "role": "a1_pair"},
+              "readout_ota": {"gate": "a2_mirror", "drain": "cmfb", "role": "a2_load"}}
+
+# Fingers that carry the correction, per kind of the role's primitive: one side
+# of a pair, the output of a mirror
+CARRIERS = {"pair": "fingers", "mirror": "out_fingers"}
 
 JOINED = "a1_out"
 
-# Bench nodes of the cell's ports; the spliced cell adds the joined node and the drain net
-BENCH_NODES = {"tank_p": "tank_p", "tank_n": "tank_n", "ibias": "ibias", "vcm_ref": "vcm_ref",
-               "avdd": "avdd", "avss": "0"}
+# Bench nodes of each block's ports; the spliced cell adds the joined node and the drain net
+BENCH_NODES = {
+    "oscillator_core": {"tank_p": "tank_p", "tank_n": "tank_n", "ibias": "ibias", "vcm_ref": "vcm_ref",
+                        "avdd": "avdd", "avss": "0"},
+    "readout_ota": {"in_p": "in_p", "in_n": "in_n", "out_p": "out_p", "out_n": "out_n", "vocm": "vocm",
+                    "ibias": "ibias", "avdd": "avdd", "avss": "0"},
+}
 
 SWEEP = {"points": 100, "start": 1.0, "stop": 1e9}
 TOP = 13e6    # loop gain reported at the oscillation frequency
@@ -183,10 +194,10 @@ def splice(text, cell, gate, drain, count, models, joined=JOINED):
 
 
 def expected(design, primitives):
-    """Gate net, drain net, finger count and models of the devices that carry A1's output correction.
+    """Gate net, drain net, finger count and models of the devices that carry the CMFB's output correction.
 
-    The count is the fingers per side of the pair primitive that the block's
-    role of that name draws.
+    The count is the fingers per side of the pair, or the output fingers of the
+    mirror, that the block's role of that name draws.
     """
     if design.name not in CORRECTION:
         raise LoopError(f"no correction path is known for block {design.name}")
@@ -195,9 +206,11 @@ def expected(design, primitives):
     if role not in design.primitives:
         raise LoopError(f"{design.name}: no primitive role {role}")
     primitive = primitives[design.primitives[role]]
-    if primitive.kind != "pair":
-        raise LoopError(f"{design.name}: {role} must be a pair, but {primitive.name} is a {primitive.kind}")
-    return path["gate"], path["drain"], primitive.fingers, {primitive.model}
+    if primitive.kind not in CARRIERS:
+        article = "an" if primitive.kind[0] in "aeiou" else "a"
+        raise LoopError(f"{design.name}: {role} must be one of {', '.join(CARRIERS)}, "
+                        f"but {primitive.name} is {article} {primitive.kind}")
+    return path["gate"], path["drain"], getattr(primitive, CARRIERS[primitive.kind]), {primitive.model}
 
 
 # MARGINS
@@ -259,13 +272,13 @@ def margins(frequency, loop, top=TOP):
     )
 
 
-def read_data(path):
-    """Frequency and complex loop gain from the ngspice raw file of one AC plot holding the vector loop."""
+def read_data(path, vector="loop"):
+    """Frequency and complex loop gain from the ngspice raw file of one AC plot holding the named vector."""
     try:
-        waves = spice.read_raw(path, "AC Analysis", ("frequency", "loop"))
+        waves = spice.read_raw(path, "AC Analysis", ("frequency", vector))
     except spice.SpiceError as error:
         raise LoopError(str(error)) from None
-    frequency, loop = (numpy.asarray(waves[name], dtype=complex) for name in ("frequency", "loop"))
+    frequency, loop = (numpy.asarray(waves[name], dtype=complex) for name in ("frequency", vector))
     if numpy.any(frequency.imag != 0):
         raise LoopError(f"{path}: the frequency is not real")
     return frequency.real, loop
@@ -273,16 +286,23 @@ def read_data(path):
 
 # DECK AND RUN
 def deck(cell, ports, header, netlist, nominal, design, drain, joined=JOINED, data=DATA):
-    """Probe deck for the spliced cell, its ports mapped to bench nodes."""
-    nodes = dict(BENCH_NODES, **{joined: joined, drain: drain})
+    """Probe deck for the spliced cell, its ports mapped to bench nodes.
+
+    nominal is the block's link, or None for a block that has none.
+    """
+    if design.name not in BENCH_NODES:
+        raise LoopError(f"no probe bench is known for block {design.name}")
+    nodes = dict(BENCH_NODES[design.name], **{joined: joined, drain: drain})
     unknown = [port for port in ports if port not in nodes]
     if unknown:
         raise LoopError(f"ports of {cell} with no bench node: {', '.join(unknown)}")
-    template = schematic.environment(benches.BENCHES / "oscillator_core").get_template("cmfb_loop.sp.j2")
+    values = {"ibias": design.ibias, "vcm_ref": design.vcm_ref, "vocm": design.vocm, "cload": benches.LOAD}
+    if nominal is not None:
+        values.update(link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2)
+    template = schematic.environment(benches.BENCHES / design.name).get_template("cmfb_loop.sp.j2")
     return template.render(
         cell=cell, ports=[nodes[port] for port in ports], header=header, netlist=netlist,
-        link=link.netlist(nominal, c1="{c1}", c2="{c2}"), c1=nominal.c1, c2=nominal.c2,
-        ibias=design.ibias, vcm_ref=design.vcm_ref, joined=joined, drain=drain, data=data, **SWEEP)
+        joined=joined, drain=drain, data=data, **values, **SWEEP)
 
 
 def simulate(text, folder):
@@ -326,7 +346,7 @@ def main(argv=None):
         spliced = splice(text, design.name, gate, drain, count, models)
         (folder / "spliced.spice").write_text(spliced.text)
         text = deck(design.name, spliced.ports, header.resolve(), (folder / "spliced.spice").resolve(),
-                    links[design.link], design, drain)
+                    links[design.link] if design.link else None, design, drain)
         frequency, loop = simulate(text, folder)
         result = margins(frequency, loop)
     except (params.ParameterError, link.LinkError, benches.BenchError, LoopError) as error:

@@ -180,7 +180,7 @@ def test_garbled_sizing_is_refused():
      "{path}: expected a cell name, got 'oscillator core'"),
     ("unknown_link.toml", 'name = "oscillator_core"\n', "", "{path}: expected a cell name, got None"),
     ("unknown_link.toml", 'name = "oscillator_core"', 'name = "other_core"',
-     "other_core: no block of that name, expected one of ['oscillator_core']"),
+     "other_core: no block of that name, expected one of ['oscillator_core', 'readout_ota']"),
     ("nokit.toml", 'kit = "nokit"\n', "", "{path}: kit None is not supported, only 'sky130A'"),
     ("no_primitives.toml", "ibias = 5e-06\n", "ibias = 5e-06\n\n[primitives]\n", "{path}: no [primitives] table"),
 ])
@@ -542,7 +542,7 @@ EVERY_ROLE_BUT_PAIR = sorted(set(ROLES) - {"pair"})
     (dataclasses.replace(DESIGN, parts={"pair": DESIGN.parts["pair"]}),
      f"oscillator_core: primitives differ from the schematic's roles (missing {EVERY_ROLE_BUT_PAIR}, not drawn [])"),
     (dataclasses.replace(DESIGN, name="other_core"),
-     "other_core: no block of that name, expected one of ['oscillator_core']"),
+     "other_core: no block of that name, expected one of ['oscillator_core', 'readout_ota']"),
     (with_parts(pair=PRIMITIVES["mirror_nmos"]),
      "oscillator_core: primitives.pair must be a pair, but mirror_nmos is a mirror"),
     (with_parts(filter=PRIMITIVES["cap_array"]),

@@ -75,7 +75,7 @@ ROLES = DESIGN.primitives
 @pytest.mark.parametrize("name, roles, message", [
     ("other_core", ROLES, "no correction path is known for block other_core"),
     ("oscillator_core", {role: name for role, name in ROLES.items() if role != "a1_pair"}, "no primitive role a1_pair"),
-    ("oscillator_core", dict(ROLES, a1_pair="mirror_nmos"), "a1_pair must be a pair, but mirror_nmos is a mirror"),
+    ("oscillator_core", dict(ROLES, a1_pair="a1_tail"), "a1_pair must be one of pair, mirror, but a1_tail is an array"),
 ], ids=["block", "role", "kind"])
 def test_expected_path_refuses(name, roles, message):
     with pytest.raises(LoopError, match=message):

@@ -1,0 +1,27 @@
+readout_ota open loop: differential gain and phase with 0.5 pF on each output
+* Rendered by python -m pistil.benches from benches/readout_ota/openloop.sp.j2.
+* The post script reads the gain from {{ data }} and prints the margins.
+
+* CELL
+* Each output holds the opposite input at DC through Lhold, which is open at
+* every analysed frequency. The drive is differential through Cdrive.
+Vdd avdd 0 {vdd}
+Ibias avdd ibias dc {{ ibias }}
+Vocm vocm 0 dc {{ vocm }}
+Xdut in_p in_n out_p out_n vocm ibias avdd 0 readout_ota
+Cload_p out_p 0 {{ cload }}
+Cload_n out_n 0 {{ cload }}
+Lhold_p out_n in_p 1G
+Lhold_n out_p in_n 1G
+Cdrive_p drive_p in_p 1
+Cdrive_n drive_n in_n 1
+Vdrive_p drive_p 0 dc 0 ac 0.5
+Vdrive_n drive_n 0 dc 0 ac 0.5 180
+
+.control
+ac dec {{ points }} {{ start }} {{ stop }}
+let gain = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
+write {{ data }} gain
+.endc
+
+.end
