@@ -23,6 +23,10 @@ Cground_n in_n 0 1
 Vprobe {{ joined }} {{ drain }} dc 0 ac {vinject}
 Iprobe 0 {{ joined }} dc 0 ac {iinject}
 
+* A mismatched cell can find a false operating point with the outputs past
+* the rails, so the solver starts from the output common mode.
+.nodeset v(out_p)={{ vocm }} v(out_n)={{ vocm }} v(in_p)={{ vocm }} v(in_n)={{ vocm }}
+
 .control
 ac dec {{ points }} {{ start }} {{ stop }}
 let vx_v = v({{ joined }})

@@ -14,6 +14,10 @@ Cload_n out_n 0 {{ cload }}
 Vtank_p tank_p 0 dc {{ vocm }} sin({{ vocm }} {swing/2} {freq} 0 0 0)
 Vtank_n tank_n 0 dc {{ vocm }} sin({{ vocm }} {swing/2} {freq} 0 0 180)
 
+* A mismatched cell can find a false operating point with the outputs past
+* the rails, so the solver starts from the output common mode.
+.nodeset v(out_p)={{ vocm }} v(out_n)={{ vocm }}
+
 .control
 set numdgt=12
 {% for case in cases %}

@@ -15,6 +15,10 @@ Vsense_n tank_n pin_n dc 0
 Vtank_p tank_p 0 dc {{ vocm }} ac 0.5
 Vtank_n tank_n 0 dc {{ vocm }} ac 0.5 180
 
+* A mismatched cell can find a false operating point with the outputs past
+* the rails, so the solver starts from the output common mode.
+.nodeset v(out_p)={{ vocm }} v(out_n)={{ vocm }}
+
 .control
 set numdgt=12
 ac lin 1 {{ frequency }} {{ frequency }}

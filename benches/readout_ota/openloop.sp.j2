@@ -18,6 +18,10 @@ Cdrive_n drive_n in_n 1
 Vdrive_p drive_p 0 dc 0 ac 0.5
 Vdrive_n drive_n 0 dc 0 ac 0.5 180
 
+* A mismatched cell can find a false operating point with the outputs past
+* the rails, so the solver starts from the output common mode.
+.nodeset v(out_p)={{ vocm }} v(out_n)={{ vocm }} v(in_p)={{ vocm }} v(in_n)={{ vocm }}
+
 .control
 ac dec {{ points }} {{ start }} {{ stop }}
 let gain = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
