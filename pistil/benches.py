@@ -161,8 +161,9 @@ OPEN_LOOP = {"points": 100, "start": 1.0, "stop": 1e10}
 OPEN_LOOP_DATA = "openloop.raw"
 
 # The buffer under the tank's swing: each band edge at the least and the
-# greatest amplitude. The stage settles within ten of Rb Cf (0.2 us) before
-# the last cycles are averaged.
+# greatest amplitude. The last cycles are averaged after five of Rb Cf
+# (0.2 us). A 2 ns step reads the common mode within 6 uV of a 0.2 ns step
+# (doc/readout_ota.rst, Benches).
 SWINGS = (1.0, 2.5)       # V peak differential
 EDGES = (12e6, 14e6)
 SETTLE = 1e-6
@@ -172,12 +173,24 @@ COMMON_MODE = {"cycles": 20, "step": "0.1n", "max_step": "2n"}
 LOAD_FREQUENCY = 13e6
 
 
+# Device groups of the OTA whose currents the open-loop bench prints at its
+# operating point: role and pattern letter. A stack's lower level carries it.
+OTA_GROUPS = {"tail": ("bias", "O"), "fold": ("fold", "O"), "sink": ("sink_p", "G"), "trim": ("trim_p", "G"),
+              "cmfb_diode": ("cmfb_diode", "A"), "a2_tail": ("a2_tail", "A")}
+
+
 def render_ota(design, links, limits_path):
     """Deck text of every read-out OTA bench, keyed by file name."""
     environment = schematic.environment(BENCHES / "readout_ota")
     common = {"ibias": design.ibias, "vocm": design.vocm, "cload": LOAD}
 
-    openloop = environment.get_template("openloop.sp.j2").render(common, data=OPEN_LOOP_DATA, **OPEN_LOOP)
+    currents = {}
+    for group, (role, letter) in OTA_GROUPS.items():
+        part = design.parts[role]
+        currents[group] = [device_current(f"{block.instance(role)}.X{slot.name}", part.model)
+                           for slot in schematic.slots(part) if slot.label == letter]
+    openloop = environment.get_template("openloop.sp.j2").render(common, data=OPEN_LOOP_DATA, currents=currents,
+                                                                 **OPEN_LOOP)
 
     cases = []
     for frequency in EDGES:
