@@ -176,3 +176,95 @@ def test_cli_refuses_a_bad_input(tmp_path, sizing, limits, message):
     assert result.stderr.startswith("error: ") and message in result.stderr
     assert "Traceback" not in result.stderr
     assert not outdir.exists()
+
+
+# READ-OUT OTA
+OTA_SIZING = ROOT / "params" / "readout_ota.toml"
+OTA_LIMITS = ROOT / "signoff" / "readout_ota.limits.toml"
+OTA = block.load(OTA_SIZING, params.load(PRIMITIVES))
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def run_with(arguments, outdir):
+    return subprocess.run([sys.executable, "-m", "pistil.benches", *map(str, arguments), str(outdir)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.fixture(scope="module")
+def ota_decks():
+    return benches.render(OTA, {}, OTA_LIMITS)
+
+
+def read_cases(text):
+    """Frequency, swing, transient stop and every measurement window of each common-mode case, by label."""
+    cases = {}
+    for part in text.split("\nalterparam freq=")[1:]:
+        lines = part.splitlines()
+        label = re.fullmatch(r"echo case (\S+)", next(line for line in lines if line.startswith("echo case ")))[1]
+        swing = re.fullmatch(rf"alterparam swing=({NUMBER})", lines[1])[1]
+        stop = re.fullmatch(rf"tran \S+ ({NUMBER}) 0 \S+", next(line for line in lines if line.startswith("tran ")))[1]
+        windows = re.findall(rf"^meas tran \S+ \w+ \S+ from=({NUMBER}) to=({NUMBER})$", part, re.MULTILINE)
+        assert label not in cases, f"case {label} twice"
+        windows = [(float(start), float(end)) for start, end in windows]
+        cases[label] = (float(lines[0]), float(swing), float(stop), windows)
+    return cases
+
+
+def test_ota_decks(ota_decks):
+    assert sorted(ota_decks) == ["commonmode.sp", "input_load.sp", "openloop.sp"]
+    for name, text in ota_decks.items():
+        assert "{{" not in text and "{%" not in text, name
+        assert "Ibias avdd ibias dc 5e-06\nVocm vocm 0 dc 1.5\n" in text, name
+
+
+# The post script counts the points of this sweep and reads this vector.
+def test_openloop_sweep_is_the_post_script_one(ota_decks):
+    lines = ota_decks["openloop.sp"].splitlines()
+
+    assert "ac dec 100 1.0 10000000000.0" in lines
+    assert "write openloop.raw gain" in lines
+
+
+def test_commonmode_cases(ota_decks):
+    cases = read_cases(ota_decks["commonmode.sp"])
+
+    assert sorted(cases) == ["12mhz_1.0v", "12mhz_2.5v", "14mhz_1.0v", "14mhz_2.5v"]
+    assert {(frequency, swing) for frequency, swing, _, _ in cases.values()} == {
+        (12e6, 1.0), (12e6, 2.5), (14e6, 1.0), (14e6, 2.5)}
+    for label, (frequency, swing, stop, windows) in cases.items():
+        assert label == f"{frequency / 1e6:g}mhz_{swing:.1f}v"
+        assert len(windows) == 3, label
+        for start, end in windows:
+            assert end == stop, label
+            assert (end - start) * frequency == pytest.approx(20, rel=1e-8, abs=0), label
+            assert start == pytest.approx(1e-6, rel=1e-12, abs=0), label
+
+
+def test_commonmode_cases_read_their_own_swing(ota_decks):
+    text = ota_decks["commonmode.sp"]
+    for label, (_, swing, _, _) in read_cases(text).items():
+        part = text[text.index(f"* {label}:"):text.index(f"echo case {label}")]
+        assert f"let gain = out_peak_v / {swing}\n" in part, label
+
+
+def test_ota_cli_takes_no_link_file(tmp_path, ota_decks):
+    result = run_with([OTA_SIZING, PRIMITIVES, OTA_LIMITS], tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(ota_decks)
+    for name, text in ota_decks.items():
+        assert (tmp_path / name).read_text() == text
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([OTA_SIZING, PRIMITIVES, LINKS, OTA_LIMITS], f"error: readout_ota has no link, but {LINKS} was given\n"),
+    ([SIZING, PRIMITIVES, LIMITS],
+     "error: oscillator_core runs with link 'table1_passive', but no link file was given\n"),
+], ids=["ota_with_links", "core_without_links"])
+def test_cli_refuses_a_link_file_that_does_not_fit(tmp_path, arguments, message):
+    outdir = tmp_path / "benches"
+    result = run_with(arguments, outdir)
+
+    assert result.returncode == 1
+    assert result.stderr == message
+    assert not outdir.exists()

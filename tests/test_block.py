@@ -183,6 +183,8 @@ def test_garbled_sizing_is_refused():
      "other_core: no block of that name, expected one of ['oscillator_core', 'readout_ota']"),
     ("nokit.toml", 'kit = "nokit"\n', "", "{path}: kit None is not supported, only 'sky130A'"),
     ("no_primitives.toml", "ibias = 5e-06\n", "ibias = 5e-06\n\n[primitives]\n", "{path}: no [primitives] table"),
+    ("unknown_link.toml", "ibias = 5e-06\n", "ibias = 5e-06\nvocm = 1.5\n",
+     "{path}: conditions: unknown field(s) vocm"),
 ])
 def test_edited_sizing_is_refused(tmp_path, case, old, new, message):
     path = edited_case(tmp_path, case, old, new)
@@ -500,6 +502,15 @@ def test_broken_string_is_caught(netlist, old, new):
         for ends in STRINGS.values():
             for first, last in ends:
                 follow(devices, first, last)
+
+
+# The core as rendered at ebadb23, before the block tools drew a second block
+def test_core_is_rendered_as_before(netlist):
+    assert netlist == (CASES / "oscillator_core_ebadb23.spice").read_text()
+
+
+def test_core_has_no_outer_cell(netlist):
+    assert block.render_cells(DESIGN, PRIMITIVES) == {"oscillator_core": netlist}
 
 
 def test_cli_writes_the_rendered_block(tmp_path, netlist):

@@ -19,6 +19,8 @@ CELL = block.render(DESIGN, PRIMITIVES)
 FLAT = (CASES / "flat_schematic.spice").read_text()
 HIERARCHICAL = (CASES / "hierarchical.spice").read_text()
 EXTRACTED = (CASES / "rc_extracted.spice").read_text()
+OTA = block.load(ROOT / "params" / "readout_ota.toml", PRIMITIVES)
+OTA_CELL = block.render_cells(OTA, PRIMITIVES)["readout_ota"]
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -26,6 +28,7 @@ PORTS = ["tank_p", "tank_n", "ibias", "vcm_ref", "avdd", "avss"]
 SPLICED_PORTS = PORTS + ["a1_out", "pgate"]
 HEADER = ".subckt oscillator_core " + " ".join(PORTS)
 BENCH_GRID = numpy.logspace(0, 9, 901)    # 1 Hz to 1 GHz, 100 points a decade as in the bench
+OTA_PORTS = ["in_p", "in_n", "out_p", "out_n", "vocm", "ibias", "avdd", "avss"]
 
 
 def edited(text, old, new):
@@ -70,13 +73,17 @@ def test_expected_path():
 
 # expected() reads only the block's name and its roles
 ROLES = DESIGN.primitives
+OTA_ROLES = OTA.primitives
 
 
 @pytest.mark.parametrize("name, roles, message", [
     ("other_core", ROLES, "no correction path is known for block other_core"),
     ("oscillator_core", {role: name for role, name in ROLES.items() if role != "a1_pair"}, "no primitive role a1_pair"),
     ("oscillator_core", dict(ROLES, a1_pair="a1_tail"), "a1_pair must be one of pair, mirror, but a1_tail is an array"),
-], ids=["block", "role", "kind"])
+    ("readout_ota", {role: name for role, name in OTA_ROLES.items() if role != "a2_load"},
+     "no primitive role a2_load"),
+    ("readout_ota", dict(OTA_ROLES, a2_load="a2_tail"), "a2_load must be one of pair, mirror, but a2_tail is an array"),
+], ids=["block", "role", "kind", "ota_role", "ota_kind"])
 def test_expected_path_refuses(name, roles, message):
     with pytest.raises(LoopError, match=message):
         cmfb_loop.expected(types.SimpleNamespace(name=name, primitives=roles), PRIMITIVES)
@@ -95,6 +102,80 @@ def test_splice_block_schematic():
         cmfb_loop.splice(spliced.text, DESIGN.name, gate, drain, count, models, joined="a1_again")
     again = cmfb_loop.splice(spliced.text, DESIGN.name, gate, "a1_out", count, models, joined="a1_again")
     assert again.moved == spliced.moved
+
+
+# READ-OUT OTA
+# The correction is A2's mirror output, two pfet fingers drawn inside Xa2_load.
+A2_LOAD = "Xa2_load a2_mirror cmfb avdd avdd a2_load"
+A2_FINGER_2 = f"XO2 out ref s b {PFET} w=4 l=1 nf=1\n"
+
+
+def splice_ota(text):
+    return cmfb_loop.splice(text, "readout_ota", "a2_mirror", "cmfb", 2, {PFET})
+
+
+def test_expected_path_of_the_ota():
+    assert cmfb_loop.expected(OTA, PRIMITIVES) == ("a2_mirror", "cmfb", 2, {PFET})
+
+
+# a2_load draws as many out fingers as reference fingers, so a mirror of 2 and 18 tells them apart
+def test_expected_count_is_the_mirror_output():
+    design = types.SimpleNamespace(name="readout_ota", primitives=dict(OTA_ROLES, a2_load="mirror_nmos"))
+    assert (PRIMITIVES["mirror_nmos"].ref_fingers, PRIMITIVES["mirror_nmos"].out_fingers) == (2, 18)
+
+    assert cmfb_loop.expected(design, PRIMITIVES) == ("a2_mirror", "cmfb", 18, {NFET})
+
+
+def test_splice_ota_schematic():
+    spliced = splice_ota(OTA_CELL)
+
+    assert spliced.moved == ["Xa2_load.XO1", "Xa2_load.XO2"]
+    assert spliced.ports == OTA_PORTS + ["a1_out", "cmfb"]
+
+    # Only the header and the load's instance change, and the load's copy moves its out fingers alone
+    copy = subcircuit(OTA_CELL, "a2_load")
+    copy = edited(copy, ".subckt a2_load ref out s b\n", ".subckt a2_load_a1_out ref out s b a1_out\n")
+    copy = edited(edited(copy, "\nXO1 out ", "\nXO1 a1_out "), "\nXO2 out ", "\nXO2 a1_out ")
+    copy = edited(copy, ".ends a2_load\n", ".ends a2_load_a1_out\n")
+    header = ".subckt readout_ota " + " ".join(OTA_PORTS)
+    expected = edited(OTA_CELL, header + "\n", header + " a1_out cmfb\n")
+    expected = edited(expected, A2_LOAD + "\n", A2_LOAD.replace(" a2_load", " a1_out a2_load_a1_out") + "\n")
+    expected = edited(expected, ".ends readout_ota\n", ".ends readout_ota\n\n" + copy)
+    assert spliced.text == expected
+
+
+@pytest.mark.parametrize("text, found", [
+    (edited(OTA_CELL, A2_FINGER_2, ""), "found 1 (Xa2_load.XO1)"),
+    (edited(OTA_CELL, A2_FINGER_2, A2_FINGER_2 + A2_FINGER_2.replace("XO2", "XO3")),
+     "found 3 (Xa2_load.XO1, Xa2_load.XO2, Xa2_load.XO3)"),
+    (edited(OTA_CELL, A2_LOAD + "\n", A2_LOAD + "\n" + f"XM3 cmfb a2_mirror avdd avdd {PFET} w=4 l=1 nf=1\n"),
+     "found 3 (Xa2_load.XO1, Xa2_load.XO2, XM3)"),
+], ids=["one_finger", "third_finger", "third_in_cell"])
+def test_splice_ota_refuses_a_wrong_count(text, found):
+    message = f"expected 2 drains on cmfb with gate a2_mirror in readout_ota, {found}"
+    with pytest.raises(LoopError, match=re.escape(message)):
+        splice_ota(text)
+
+
+def test_ota_deck_maps_every_port():
+    spliced = splice_ota(OTA_CELL)
+    text = cmfb_loop.deck("readout_ota", spliced.ports, "/run/header.spice", "/run/spliced.spice", None, OTA, "cmfb")
+    lines = text.splitlines()
+
+    assert "Xdut in_p in_n out_p out_n vocm ibias avdd 0 a1_out cmfb readout_ota" in lines
+    assert "Vprobe a1_out cmfb dc 0 ac {vinject}" in lines
+    bench = {"Ibias avdd ibias dc 5e-06", "Vocm vocm 0 dc 1.5", "Cload_p out_p 0 0.5p", "Cload_n out_n 0 0.5p"}
+    assert bench <= set(lines)
+    assert "{{" not in text and "link" not in text.lower()
+
+
+@pytest.mark.parametrize("ports, message", [
+    (OTA_PORTS + ["a1_out", "cmfb", "spare"], "ports of readout_ota with no bench node: spare"),
+    (PORTS + ["a1_out", "cmfb"], "ports of readout_ota with no bench node: tank_p, tank_n, vcm_ref"),
+], ids=["spare", "core_ports"])
+def test_ota_deck_refuses_an_unmapped_port(ports, message):
+    with pytest.raises(LoopError, match=re.escape(message)):
+        cmfb_loop.deck("readout_ota", ports, "/run/header.spice", "/run/spliced.spice", None, OTA, "cmfb")
 
 
 # SPLICE ON A FLAT SCHEMATIC
