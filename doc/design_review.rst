@@ -161,7 +161,7 @@ A fourth review read the layout plan and ran the schematic decks with planted co
 Review of the read-out OTA and the core's second drawing
 --------------------------------------------------------
 
-"Design review of the read-out OTA and the core's second drawing" found the cases below. R15 and R19 belong to the read-out OTA and stand in signoff/pending with its schematic and benches.
+"Design review of the read-out OTA and the core's second drawing" found the cases below. R15 and R19 belong to the read-out OTA (doc/readout_ota.rst), whose rows are held to its schematic until the layout is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,11 @@ Review of the read-out OTA and the core's second drawing
      - Severity
      - Fix
      - Covered by
+   * - R15
+     - A2 as first planned drives the sink gates through its pfet mirror, so the outputs and the sink gates are both high-impedance nodes. Broken at the controlled gates, the loop crossed unity at 71 to 109 MHz with -15 to -17 degrees, and the output common mode still rang 4 to 6 us after a kick.
+     - high
+     - A2's mirror output flows into a diode-connected nfet that the trim stacks of both sinks copy at 2:1, so the outputs are the dominant pole. A2's side current of 10 uA and the trim fraction set a loop transconductance of about 60 uS, and A2's tail of 20 uA balances the trims at vocm.
+     - The cmfb_loop bench of signoff/readout_ota.toml, the core's splice with the probe between A2's two mirror output drains and the CMFB diode, on the schematic: 70.58 degrees or more at 16 to 27 MHz at tt, slow and fast, and 70.94 degrees or more over 40 samples (signoff run of 2f5af75, doc/readout_ota.rst, section Results). The common-mode kick transient at each corner in ``tests/test_readout_known.py``. The output common mode lies 3 to 13 mV from vocm at the corners.
    * - R16
      - From the plan's own timings the core's transients on the RC netlist would take some 24 to 60 minutes on two cores, before DRC, LVS, pytest and the OTA.
      - high
@@ -187,3 +192,8 @@ Review of the read-out OTA and the core's second drawing
      - medium
      - The make rule of the RC netlist depends on the layout and both parameter sets, and every fault that patches the layout, the schematic or the sizing runs ``make ... extractions`` in its copy.
      - Each fault entry fails its named row (doc/oscillator_core.rst, section Faults). A copy built by hand with undersized_pair held the pair's fingers at 0.42 um / 2 um in its RC netlist (2026-12-23).
+   * - R19
+     - Each output is pulled down by its own sink alone, and the first sizes left 31.6 to 33.5 uA in each sink, about 53 V/us into 0.6 pF against about 55 V/us for 1.25 V peak differential at 14 MHz.
+     - low
+     - Each sink carries about 50 uA, 30 uA fixed and 20 uA trimmed, and each fold source 90 uA. The commonmode bench runs at 12 and 14 MHz with 1.0 and 2.5 V peak differential.
+     - The open-loop bench's operating point, 46.7 to 48.4 uA per sink at the three corners, and the commonmode bench on readout_buffer, whose 14 MHz, 2.5 V case gives 1.2189 V peak differential out at slow, a gain of 0.4875 against 0.4914 at 1.0 V, so the largest swing compresses by 0.8 percent (signoff run of 2f5af75, doc/readout_ota.rst, section Results). The same case on the extracted readout_buffer comes with its layout.

@@ -12,11 +12,12 @@ from pistil.netlist import logical_lines, one, subcircuits, terminals
 
 # Where the CMFB amplifier's output correction enters the loop, per block: the
 # gate net of the devices that carry it, the net their drains feed, and the
-# primitive role whose fingers they are. The splice finds the devices wherever
-# the netlist draws them. In the core these are A1's reference-side fingers on
-# pgate, in the OTA the output fingers of A2's mirror on the CMFB diode.
-CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "role": "a1_pair"},
-              "readout_ota": {"gate": "a2_mirror", "drain": "cmfb", "role": "a2_load"}}
+# primitive role whose fingers they are, and the node that the moved drains
+# join. The splice finds the devices wherever the netlist draws them. In the
+# core these are A1's reference-side fingers on pgate, in the OTA the output
+# fingers of A2's mirror on the CMFB diode.
+CORRECTION = {"oscillator_core": {"gate": "vcm_ref", "drain": "pgate", "role": "a1_pair", "joined": "a1_out"},
+              "readout_ota": {"gate": "a2_mirror", "drain": "cmfb", "role": "a2_load", "joined": "a2_out"}}
 
 # Fingers that carry the correction, per kind of the role's primitive: one side
 # of a pair, the output of a mirror
@@ -343,17 +344,18 @@ def main(argv=None):
             raise LoopError(f"no header at {header}")
 
         gate, drain, count, models = expected(design, primitives)
-        spliced = splice(text, design.name, gate, drain, count, models)
+        joined = CORRECTION[design.name]["joined"]
+        spliced = splice(text, design.name, gate, drain, count, models, joined)
         (folder / "spliced.spice").write_text(spliced.text)
         text = deck(design.name, spliced.ports, header.resolve(), (folder / "spliced.spice").resolve(),
-                    links[design.link] if design.link else None, design, drain)
+                    links[design.link] if design.link else None, design, drain, joined)
         frequency, loop = simulate(text, folder)
         result = margins(frequency, loop)
     except (params.ParameterError, link.LinkError, benches.BenchError, LoopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"moved {len(spliced.moved)} drains to {JOINED}: {' '.join(spliced.moved)}")
+    print(f"moved {len(spliced.moved)} drains to {joined}: {' '.join(spliced.moved)}")
     print(f"pm_deg = {result.pm_deg:.6g}")
     print(f"ugf_mhz = {result.ugf_hz / 1e6:.6g}")
     print(f"gain_13mhz_db = {result.gain_top_db:.6g}")

@@ -17,6 +17,8 @@ make test
 
 The oscillator core (doc/oscillator_core.rst) names its primitives and its floorplan in params/oscillator_core.toml. Its schematic is rendered from templates/blocks by `python -m pistil.block`, its layout is placed and routed from the primitive cells by `python -m pistil.block_layout`, and its benches are rendered from benches/oscillator_core by `python -m pistil.benches`, all through `make`. signoff judges its rows on our own RC netlist, which `python -m pistil.rc_netlist` writes from Magic's resistance extraction with each supply joined into one node, and `python -m pistil.tank_wiring` checks the tank nodes' coupling on the same netlist. `python -m pistil.window_study` compares the spec figures of two signoff runs (values.csv) with a tenth of each row's window, as for the transient length in the design note. `$PYTHON_EXE -m pistil.picture GDS PNG` renders a layout's metal and via layers with KLayout's Python module, as for the picture in the design note. The CMFB loop bench is a command that signoff runs itself, `python -m pistil.cmfb_loop`, because it splices its probe into the netlist that signoff hands it. The pushing bench writes its transients to raw files in the run folder, and its post script, `python -m pistil.frequency`, reads the crossings from them with spicelib. The proof bench (doc/proof.rst) is a command as well, `python -m pistil.proof`: it runs the cell with the link at a calibration C2 of 10 pF and at the planted C2, and inverts the two frequencies with `pistil.link` to the C2 that row c2_inversion judges. While designing, `signoff sim signoff/oscillator_core.toml oscillation --schematic --samples 0` prints every figure of a bench at each corner.
 
+The read-out OTA (doc/readout_ota.rst) names its primitives in params/readout_ota.toml. `python -m pistil.block` renders two cells from it, readout_ota and readout_buffer (the OTA with its Cin, Cf and Rb), and `python -m pistil.benches` renders its benches from benches/readout_ota without a link file, both through `make`. The open-loop bench's post script is `python -m pistil.openloop`, and its cmfb_loop bench is the core's splice command given the OTA's parameter file. Neither cell is laid out yet, so signoff holds the OTA's rows to its schematic.
+
 The link math (`pistil.link`, doc/link.rst) has three targets of its own. `make link-report` runs the AC check and writes doc/link_check.rst, `make link-forms` derives the forms with sympy into pistil/link_forms.py, and `make link-benchmark` times `invert_c2` against scipy root finding. The two generated files are committed.
 
 ## Tools
