@@ -15,7 +15,7 @@ BLOCK_CELL := build/cells/oscillator_core.spice
 BLOCK_GDS := build/gds/oscillator_core.gds
 BENCH_DECKS := $(addprefix build/benches/oscillator_core/,admittance.sp oscillation.sp operating_point.sp startup.sp pushing.sp)
 OTA_CELLS := build/cells/readout_ota.spice build/cells/readout_buffer.spice
-OTA_DECKS := $(addprefix build/benches/readout_ota/,openloop.sp commonmode.sp input_load.sp)
+OTA_DECKS := $(addprefix build/benches/readout_ota/,openloop.sp commonmode.sp input_load.sp operating_point.sp)
 RC_NETLIST := build/extracted/oscillator_core_rc.spice
 # The tank wiring check reads the signed-off netlist unless pointed elsewhere
 EXTRACTED ?= $(RC_NETLIST)

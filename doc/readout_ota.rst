@@ -126,7 +126,8 @@ Benches
 
 The benches are Jinja2 decks in benches/readout_ota, rendered by ``python -m pistil.benches params/readout_ota.toml params/primitives.toml signoff/readout_ota.limits.toml build/benches/readout_ota``. The OTA has no link, so the renderer takes no link file. Each deck starts the operating point from the output common mode (``.nodeset``), because two of the first 40 mismatch samples found a false operating point with an output above avdd.
 
-- openloop. Each output holds the opposite input at DC through a 1 GH inductor, the inputs are driven in antiphase through 1 F, and each output carries 0.5 pF. The deck writes the differential gain (v(out_p) - v(out_n)) / (v(in_p) - v(in_n)) from 1 Hz to 10 GHz to a raw file, and its post script, ``python -m pistil.openloop``, reads it with spicelib and prints gbw_mhz, pm_deg, dc_gain_db and gain_13mhz_db through the margins of ``pistil.cmfb_loop``. The deck also prints the supply current idd_ua (ibias included), the output common mode, the fold sources' headroom, the tail voltage and the currents of the tail, a fold source, a fixed sink, a trim, the CMFB diode and A2's tail, finger by finger.
+- openloop. Each output holds the opposite input at DC through a 1 GH inductor, the inputs are driven in antiphase through 1 F, and each output carries 0.5 pF. The deck writes the differential gain (v(out_p) - v(out_n)) / (v(in_p) - v(in_n)) from 1 Hz to 10 GHz to a raw file, and its post script, ``python -m pistil.openloop``, reads it with spicelib and prints gbw_mhz, pm_deg, dc_gain_db and gain_13mhz_db through the margins of ``pistil.cmfb_loop``. The deck also prints the supply current idd_ua (ibias included) and the output common mode.
+- operating_point. The open-loop bench's cell at its operating point. It prints idd_ua, the output common mode, the fold sources' headroom, the tail voltage and the currents of the tail, a fold source, a fixed sink, a trim, the CMFB diode and A2's tail, finger by finger. It reads inner nets and devices by name, so it runs on the schematic only, and no row uses it.
 - commonmode. readout_buffer with 0.5 pF on each output, its tank inputs driven in antiphase around vocm by 1.0 and 2.5 V peak differential at 12 and 14 MHz, four transients in one deck. Each runs 1 us (five Rb Cf) and then 20 cycles, over which cm_error_mv is the mean output common mode less vocm, out_peak_v half the peak-to-peak differential output, and gain out_peak_v over the drive. Every cm_error_mv is judged. A 2 ns step reads every figure within 6 uV and 0.3 mV of a 0.2 ns step at tt and takes 8 s against 84 s.
 - input_load. readout_buffer driven in antiphase at 13 MHz, 0.5 V each, through a 0 V source at each tank input. cin_ff is Im(I/V)/omega of each input, printed for both.
 - cmfb_loop. A command, ``python -m pistil.cmfb_loop params/readout_ota.toml params/primitives.toml``, the core's splice with the correction path of the OTA: it moves the drain of every finger of A2's mirror output (the pfet model, gate on a2_mirror, a channel terminal on cmfb) to a new node a2_out and exits with an error unless it moved exactly the two that a2_load draws. The probe sits between a2_out and cmfb, and the deck holds the outputs as the open-loop bench does, with the inputs at AC ground. pm_deg, ugf_mhz, gain_13mhz_db and dc_gain_db are read as in the core.
@@ -136,7 +137,7 @@ The known-answer tests are in ``tests/test_readout_known.py``.
 Budgets and figures
 -------------------
 
-The plan's budgets came from a scratch run with an ideal tail and an ideal CMFB. The figures are from the signoff run of 2f5af75 on the schematic (section Results).
+The plan's budgets came from a scratch run with an ideal tail and an ideal CMFB. The figures are from the signoff run of 2f5af75 on the schematic (section Results), and the supply current, headroom and sink currents from ``signoff sim signoff/readout_ota.toml operating_point --schematic --samples 0`` at 1ff0f2c, with the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -173,8 +173,8 @@ COMMON_MODE = {"cycles": 20, "step": "0.1n", "max_step": "2n"}
 LOAD_FREQUENCY = 13e6
 
 
-# Device groups of the OTA whose currents the open-loop bench prints at its
-# operating point: role and pattern letter. A stack's lower level carries it.
+# Device groups of the OTA whose currents the operating-point bench prints:
+# role and pattern letter. A stack's lower level carries the current.
 OTA_GROUPS = {"tail": ("bias", "O"), "fold": ("fold", "O"), "sink": ("sink_p", "G"), "trim": ("trim_p", "G"),
               "cmfb_diode": ("cmfb_diode", "A"), "a2_tail": ("a2_tail", "A")}
 
@@ -189,8 +189,8 @@ def render_ota(design, links, limits_path):
         part = design.parts[role]
         currents[group] = [device_current(f"{block.instance(role)}.X{slot.name}", part.model)
                            for slot in schematic.slots(part) if slot.label == letter]
-    openloop = environment.get_template("openloop.sp.j2").render(common, data=OPEN_LOOP_DATA, currents=currents,
-                                                                 **OPEN_LOOP)
+    openloop = environment.get_template("openloop.sp.j2").render(common, data=OPEN_LOOP_DATA, **OPEN_LOOP)
+    operating_point = environment.get_template("operating_point.sp.j2").render(common, currents=currents)
 
     cases = []
     for frequency in EDGES:
@@ -201,7 +201,8 @@ def render_ota(design, links, limits_path):
     commonmode = environment.get_template("commonmode.sp.j2").render(common, cases=cases, **COMMON_MODE)
 
     input_load = environment.get_template("input_load.sp.j2").render(common, frequency=LOAD_FREQUENCY)
-    return {"openloop.sp": openloop, "commonmode.sp": commonmode, "input_load.sp": input_load}
+    return {"openloop.sp": openloop, "commonmode.sp": commonmode, "input_load.sp": input_load,
+            "operating_point.sp": operating_point}
 
 
 # COMMAND LINE

@@ -211,10 +211,20 @@ def read_cases(text):
 
 
 def test_ota_decks(ota_decks):
-    assert sorted(ota_decks) == ["commonmode.sp", "input_load.sp", "openloop.sp"]
+    assert sorted(ota_decks) == ["commonmode.sp", "input_load.sp", "openloop.sp", "operating_point.sp"]
     for name, text in ota_decks.items():
         assert "{{" not in text and "{%" not in text, name
         assert "Ibias avdd ibias dc 5e-06\nVocm vocm 0 dc 1.5\n" in text, name
+
+
+# Inner devices are read by name in the operating-point deck alone, so the
+# open-loop deck also runs on a stand-in cell and on an extraction.
+def test_only_the_operating_point_deck_reads_inner_devices(ota_decks):
+    for name, text in ota_decks.items():
+        assert ("@m.xdut." in text) == (name == "operating_point.sp"), name
+    lines = ota_decks["operating_point.sp"].splitlines()
+    assert sum(line.startswith("let sink_ua = ") and line.count("[id]") == 6 for line in lines) == 1
+    assert sum(line.startswith("let trim_ua = ") and line.count("[id]") == 2 for line in lines) == 1
 
 
 # The post script counts the points of this sweep and reads this vector.

@@ -23,22 +23,13 @@ Vdrive_n drive_n 0 dc 0 ac 0.5 180
 .nodeset v(out_p)={{ vocm }} v(out_n)={{ vocm }} v(in_p)={{ vocm }} v(in_n)={{ vocm }}
 
 .control
-* OPERATING POINT
+* SUPPLY CURRENT
 op
 let idd_ua = -1e6 * i(vdd)
 let out_cm_v = (v(out_p) + v(out_n)) / 2
-let fold_headroom_v = v(avdd) - v(xdut.fold_p)
-let tail_v = v(xdut.tail)
-{% for group, fingers in currents.items() -%}
-let {{ group }}_ua = 1e6 * ({{ fingers | join(" + ") }})
-{% endfor -%}
 print idd_ua
 print out_cm_v
-print fold_headroom_v
-print tail_v
-{% for group in currents -%}
-print {{ group }}_ua
-{% endfor %}
+
 * OPEN-LOOP GAIN
 ac dec {{ points }} {{ start }} {{ stop }}
 let gain = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))
