@@ -132,7 +132,12 @@ The benches are Jinja2 decks in benches/readout_ota, rendered by ``python -m pis
 - input_load. readout_buffer driven in antiphase at 13 MHz, 0.5 V each, through a 0 V source at each tank input. cin_ff is Im(I/V)/omega of each input, printed for both.
 - cmfb_loop. A command, ``python -m pistil.cmfb_loop params/readout_ota.toml params/primitives.toml``, the core's splice with the correction path of the OTA: it moves the drain of every finger of A2's mirror output (the pfet model, gate on a2_mirror, a channel terminal on cmfb) to a new node a2_out and exits with an error unless it moved exactly the two that a2_load draws. The probe sits between a2_out and cmfb, and the deck holds the outputs as the open-loop bench does, with the inputs at AC ground. pm_deg, ugf_mhz, gain_13mhz_db and dc_gain_db are read as in the core.
 
-The known-answer tests are in ``tests/test_readout_known.py``.
+The known-answer tests are in ``tests/test_readout_known.py``. These figures are from its run of 2026-12-23.
+
+- openloop reads a two-pole macromodel, whose 1 GH holds set its operating point, as 235.512 MHz, 62.942 degrees and 46.020 dB against 235.514 MHz, 62.942 degrees and 46.020 dB by hand. The same model with its sign exchanged is refused as a positive loop.
+- commonmode reads ideal outputs 20 mV above vocm with a gain of 0.5 as 20.000 mV and 0.49996 to 0.49998 in all four cases, and outputs 35 mV below as -35.000 mV.
+- input_load reads 120 fF on tank_p and 80 fF on tank_n as 120.0 and 80.0 fF on the right inputs, and the exchanged values the other way round. With 30 fF more between the inputs it reads 180 and 140 fF, which only a differential drive gives.
+- A common-mode kick of 30 uA for 0.2 ns into each output of the schematic is the second measure of the CMFB margin. It returns with one zero crossing and an undershoot of 3.14, 2.55 and 3.97 percent at tt, slow and fast, which the second-order relation turns into 67.2, 68.1 and 66.0 degrees against the probe's 73.1, 75.1 and 70.6 degrees. Its 90 to 10 percent fall of 12.09, 16.35 and 9.08 ns lies within 15 percent of the closed-loop step computed from the probe's own loop gain (10.99, 14.97 and 8.26 ns). The kick reads about 5 degrees less margin than the probe at every corner, so both measures agree on a loop that is well damped but not on its last few degrees.
 
 Budgets and figures
 -------------------
