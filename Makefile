@@ -3,7 +3,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 PARAMS := params/primitives.toml
 PRIMITIVES := pair_nmos mirror_nmos guard_ring pair_pmos mirror_pmos cascode_nmos cascode_pmos cap_array res_string \
-	a1_pair a1_tail bias_resistor filter_cap bias_cap
+	a1_pair a1_tail bias_resistor filter_cap bias_cap \
+	ota_pair ota_bias ota_fold ota_cascode_p ota_trim cmfb_diode a2_pair a2_load a2_tail \
+	casn_source casn_diode casp_sink casp_diode ota_sense ota_sense_cap buffer_cin buffer_cf buffer_rb
 BLOCK := params/oscillator_core.toml
 OTA := params/readout_ota.toml
 LINKS := params/links.toml

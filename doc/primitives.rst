@@ -6,7 +6,7 @@ The oscillator core and the read-out OTA are built from matched structures: nfet
 Cells
 -----
 
-Each primitive is drawn at the size the oscillator core uses. The cascodes are for the read-out OTA, which is not sized yet, so they carry start sizes.
+Each primitive is drawn at the size its block uses. cascode_nmos holds the read-out OTA's nfet sinks, and cascode_pmos is not used by a block yet. The read-out OTA's own cells are listed in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +32,8 @@ Each primitive is drawn at the size the oscillator core uses. The cascodes are f
      - ``D Q O R O Q D``
      - ref out out2 s b
    * - cascode_nmos
-     - G, 2 fingers of nfet 4 um / 2 um, under C, 2 fingers of 4 um / 1 um
-     - ``D G C C G D``
+     - G, 6 fingers of nfet 5 um / 2 um, under C, 6 fingers of 5 um / 0.5 um
+     - ``D G C C G G C C G G C C G D``
      - d g_cas g s b
    * - cascode_pmos
      - G, 2 fingers of pfet 5 um / 2 um, under C, 2 fingers of 5 um / 1 um
@@ -72,6 +72,78 @@ Each primitive is drawn at the size the oscillator core uses. The cascodes are f
      - ``A A``
      - top1 bottom b
 
+.. list-table:: Read-out OTA cells
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Pattern (first row on top)
+     - Ports
+   * - ota_pair
+     - A and B, 4 fingers of nfet 10 um / 0.5 um each (M1, M2)
+     - ``D A B B A D`` / ``D B A A B D``
+     - d1 d2 g1 g2 s b
+   * - ota_bias
+     - R (1 unit), O (16 units) and Q (4 units) of nfet 5 um / 2 um (ibias diode, tail, fold reference)
+     - ``D O O O O Q O O D`` / ``D O O Q R Q O O D`` / ``D O O Q O O O O D``
+     - ref out out2 s b
+   * - ota_fold
+     - R (4 units), O and Q (18 units each) of pfet 10 um / 2 um (M3, M4)
+     - ``D O O O O O Q Q Q Q Q D`` / ``D O O O O R R Q Q Q Q D`` / ``D Q Q Q Q R R O O O O D`` / ``D Q Q Q Q Q O O O O O D``
+     - ref out out2 s b
+   * - ota_cascode_p
+     - A, 4 fingers of pfet 10 um / 0.5 um (M5 or M6)
+     - ``D A A A A D``
+     - d g s b
+   * - ota_trim
+     - G, 2 fingers of nfet 5 um / 1 um, under C, 2 fingers of 5 um / 0.5 um
+     - ``D G C C G D``
+     - d g_cas g s b
+   * - cmfb_diode
+     - A, 1 finger of nfet 5 um / 1 um
+     - ``D A D``
+     - d g s b
+   * - a2_pair
+     - A and B, 2 fingers of nfet 4 um / 1 um each (A2, cm_out against vocm)
+     - ``D A B B A D``
+     - d1 d2 g1 g2 s b
+   * - a2_load
+     - R and O, 2 units each of pfet 4 um / 1 um, ratio 1:1
+     - ``D O R R O D``
+     - ref out s b
+   * - a2_tail
+     - A, 4 fingers of nfet 5 um / 2 um
+     - ``D A A A A D``
+     - d g s b
+   * - casn_source, casn_diode
+     - A, 1 finger of pfet 10 um / 2 um, and of nfet 2 um / 2 um (vcasn)
+     - ``D A D``
+     - d g s b
+   * - casp_sink, casp_diode
+     - A, 1 finger of nfet 5 um / 2 um, and of pfet 1 um / 2 um (vcasp)
+     - ``D A D``
+     - d g s b
+   * - ota_sense
+     - A and B, 2 segments each of res_xhigh_po_0p35, 34 um long (Rcm1, Rcm2)
+     - ``D A B B A D``
+     - r1p r1n r2p r2n b
+   * - ota_sense_cap
+     - A and B, 2 units each of cap_mim_m3_1 2.62 um x 2.62 um, 30.7 fF per side (Ccm)
+     - ``D D D D`` / ``D A B D`` / ``D B A D`` / ``D D D D``
+     - top1 top2 bottom b
+   * - buffer_cin
+     - A, 1 unit of cap_mim_m3_1 6.92 um x 6.92 um, 100.0 fF (Cin)
+     - ``A``
+     - top1 bottom b
+   * - buffer_cf
+     - A, 1 unit of cap_mim_m3_1 9.85 um x 9.85 um, 200.0 fF (Cf)
+     - ``A``
+     - top1 bottom b
+   * - buffer_rb
+     - A and B, 2 segments each of res_xhigh_po_0p35, 68 um long (Rb)
+     - ``D A B B A D``
+     - r1p r1n r2p r2n b
+
 D is a dummy whose terminals are all tied to b. In a transistor primitive b is the body and the ring, which is the substrate for nfets and the n-well for pfets. The mirrors place their reference units at the centre of the array and every output point-symmetric about it. The reference of mirror_nmos has two units, because a single unit cannot share the centroid of nine output units. In mirror_pmos the single reference unit sits at the centre of an odd row.
 
 Cb is one 8.6 um unit per side in the core's schematic today (153.1 fF at tt). In cap_array each side is split into two 6.04 um units (153.3 fF together), so that the two capacitors can share a centroid. The core takes its Cb from this cell when it is laid out.
@@ -87,9 +159,9 @@ Layout
 
 The array kind is drawn the same way, with one finger group and its spines d, g and s.
 
-The cascode's two levels have different lengths, so each finger is centred on a column of one pitch, set by the longer finger. The middle node (mid) has its own track and spine but no port. Sharing the middle diffusion between a G and a C finger is not drawn yet and stands in signoff/pending.
+The cascode's two levels have different lengths, so each finger is centred on a column of one pitch, set by the longer finger. A gate contact's met1 wire normally runs down the finger between the two diffusion strips. On a 0.5 um gate that wire would stand 0.12 um from the strips (met1.2 asks for 0.14 um), so there it starts at the gate contact above the channel. This changes the C fingers of cascode_nmos and the short fingers of ota_pair, ota_cascode_p and ota_trim, and every cell with longer gates is drawn as before. The middle node (mid) has its own track and spine but no port. Sharing the middle diffusion between a G and a C finger is not drawn yet and stands in signoff/pending.
 
-Two rows keep every n diffusion within 15 um of the ring's tap (LU.2). A transistor cell of more than two rows gets a tap row between every two neighbouring rows, joined to the ring's sides and contacted up to li. It carries no met1, because the spines cross it, and one between every pair of rows keeps the rows evenly spaced, so the pattern keeps its centroid. No transistor primitive of the set has more than two rows yet, so signoff does not see a tap row. A 4-row pair_nmos, 3-row mirror_nmos, pair_pmos and cascode_nmos built from copies of the set were clean in DRC and matched in LVS (``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration, 2026-12-22), and tests/test_layout.py builds three of them and runs both layout checks on them.
+Two rows keep every n diffusion within 15 um of the ring's tap (LU.2). A transistor cell of more than two rows gets a tap row between every two neighbouring rows, joined to the ring's sides and contacted up to li. It carries no met1, because the spines cross it, and one between every pair of rows keeps the rows evenly spaced, so the pattern keeps its centroid. ota_bias (three rows) and ota_fold (four rows) are the first cells of the set with tap rows, so signoff now judges them. A 4-row pair_nmos, 3-row mirror_nmos, pair_pmos and cascode_nmos built from copies of the set were clean in DRC and matched in LVS (``signoff run`` with ``--only drc,lvs,pex`` on a scratch configuration, 2026-12-22), and tests/test_layout.py builds three of them and runs both layout checks on them.
 
 **Rings.** The ring is 0.6 um of tap with licon, li, mcon and met1 all round, drawn in the cell's own top cell with at least 1.2 um of clearance to the devices. nfet, capacitor and resistor cells sit in a p+ tap ring in the substrate. pfet cells sit in an n+ tap ring, and the n-well covers the ring and everything inside it, 0.35 um past the tap (diff/tap.19 asks for 0.33 um).
 
@@ -183,7 +255,7 @@ The limits of the new rows follow from what the core needs. A ratio error d in m
 Figures
 -------
 
-The rows of our own configuration (signoff/primitives.toml) are measured on the extracted netlists at tt, slow and fast, and over 40 mismatch samples at tt. The transistor cells are extracted with "rc", and the capacitor and resistor cells with "c". Each cell has no supply pin, so each bench holds its terminals where the core holds them. a1_pair, a1_tail, bias_resistor, filter_cap and bias_cap have no bench and no row of their own, so signoff judges them in drc, lvs and pex only.
+The rows of our own configuration (signoff/primitives.toml) are measured on the extracted netlists at tt, slow and fast, and over 40 mismatch samples at tt. The transistor cells are extracted with "rc", and the capacitor and resistor cells with "c". Each cell has no supply pin, so each bench holds its terminals where the core holds them. a1_pair, a1_tail, bias_resistor, filter_cap, bias_cap and every read-out OTA cell have no bench and no row of their own, so signoff judges them in drc, lvs and pex only.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -369,6 +441,77 @@ The second drawing of the core changed five cells against the run of 2026-12-22:
 Almost all of the wiring of filter_cap and bias_cap lies between top1 and bottom (902.7 fF and 112.7 fF). Magic books metal4-over-metal3 overlap capacitance (84 aF/um2) under each unit's top-plate contact, about 51 fF for a 25 um unit, although the field there should end on the capm plate, which belongs to the capacitor. If that booking is spurious, the extracted Cs and Cf read about 4.5 percent high. It has not been checked against the kit's documentation or a field solver. cap_array carries the same booking, about 2.7 fF per 6.04 um unit, inside its cap_top1 and cap_top2 figures.
 
 The extracted mirror_pmos reads 2.017 at tt, as the schematic does (2.018). Its systematic error comes from the drains: the reference sits 1.50 V from the source at tt and the outputs 1.80 V.
+
+Read-out OTA cells
+------------------
+
+The eighteen cells of the read-out OTA were signed off with the rest of the library in a local run (``signoff run signoff/primitives.toml -j 4`` in the project folder, 2026-12-23, signoff 1.6c, eight cores). Every cell was clean in DRC and matched its schematic in LVS, both faults were caught, and the run ended in SIGNOFF OPEN on the LVS item of guard_ring alone. Before the gate wire was cut back on 0.5 um gates, the same run failed drc (met1.2) on cascode_nmos, ota_pair, ota_cascode_p and ota_trim, the four cells with such gates. The OTA cells have no bench yet.
+
+.. list-table:: Area and wiring from the same run, cascode_nmos at its new size
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring (fF)
+   * - ota_pair
+     - 706.5
+     - 53.7
+   * - ota_bias
+     - 1680.7
+     - 124.6
+   * - ota_fold
+     - 4266.9
+     - 842.1
+   * - ota_cascode_p
+     - 396.7
+     - 72.5
+   * - ota_trim
+     - 340.6
+     - 19.3
+   * - cmfb_diode
+     - 182.8
+     - 6.3
+   * - a2_pair
+     - 318.3
+     - 19.3
+   * - a2_load
+     - 330.7
+     - 62.2
+   * - a2_tail
+     - 373.0
+     - 18.4
+   * - casn_source
+     - 342.0
+     - 53.6
+   * - casn_diode
+     - 175.7
+     - 6.2
+   * - casp_sink
+     - 224.3
+     - 7.3
+   * - casp_diode
+     - 183.4
+     - 31.6
+   * - ota_sense
+     - 436.4
+     - 8.9
+   * - ota_sense_cap
+     - 710.1
+     - 17.8
+   * - buffer_cin
+     - 162.2
+     - 10.0
+   * - buffer_cf
+     - 245.9
+     - 16.4
+   * - buffer_rb
+     - 779.3
+     - 8.9
+   * - cascode_nmos
+     - 868.5
+     - 56.6
+
+The run takes longer with 32 cells than with 14. On four jobs four runs took 78 to 91 s against 47 to 53 s in three runs before, and on two jobs one run took 109 s against 73 s. Most of the growth is in faults (from about 21 s to 52 s), because each fault builds every primitive again (``make primitive-layouts``, 12.4 s for the 14 cells and 26.7 s for 32, one after another).
 
 Known answers
 -------------

@@ -12,6 +12,8 @@ from pistil.drawing import (CHANNEL_MARGIN, COLUMN_GAP, RING_CLEARANCE, RING_CON
 # spaced and so keeps their centroid.
 ROWS_WITHOUT_TAPS = 2
 
+METAL1_SPACE = 28    # met1.2, in internal units
+
 
 # DEVICE CELLS
 
@@ -33,7 +35,17 @@ def device_cell(name, mag_path):
     gate_area = bounds(channel)
     left = bounds([r for r in metal if r.x2 <= gate_area.x1])
     right = bounds([r for r in metal if r.x1 >= gate_area.x2])
-    gate = bounds([r for r in metal if r.x1 > gate_area.x1 - 20 and r.x2 < gate_area.x2 + 20])
+    over_gate = [r for r in metal if r.x1 > gate_area.x1 - 20 and r.x2 < gate_area.x2 + 20]
+    gate = bounds(over_gate)
+
+    # The gate wire runs down the finger between the diffusion strips. On a
+    # short gate (0.5 um) that breaks met1 spacing, so there it starts at the
+    # gate contact above the channel.
+    if min(gate.cx - WIRE // 2 - left.x2, right.x1 - gate.cx - WIRE // 2) < METAL1_SPACE:
+        contact = [r for r in over_gate if r.y1 >= gate_area.y2]
+        if not contact:
+            raise RuntimeError(f"{mag_path}: no gate contact above the channel in the generated device")
+        gate = bounds(contact)
     paint = [r for key, rects in layers.items() if key not in ("checkpaint",) for r in rects]
     return DeviceCell(name=name, bbox=bounds(paint), gate=gate, left=left, right=right)
 

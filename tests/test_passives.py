@@ -12,6 +12,8 @@ from pistil import drawing, params, passives, placement, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = params.load(ROOT / "params" / "primitives.toml")
+PASSIVE_CELLS = [name for name, primitive in PARAMETERS.primitives.items()
+                 if primitive.kind in ("cap_array", "res_string")]
 CAP_BENCH = (ROOT / "benches" / "primitives" / "cap_array.sp").read_text()
 RES_BENCH = (ROOT / "benches" / "primitives" / "res_string.sp").read_text()
 CAP_FIGURES = ["c1_ff", "c2_ff", "ratio"]
@@ -197,7 +199,7 @@ def placed_units(mag_path):
     return re.findall(r"^use \S+\s+[CR](\d+)_(\d+)_(\w)\s*$", mag_path.read_text(), re.MULTILINE)
 
 
-@pytest.mark.parametrize("name", ["cap_array", "res_string"])
+@pytest.mark.parametrize("name", PASSIVE_CELLS)
 def test_one_instance_per_slot(built, name):
     pattern = placement.rows_for(PARAMETERS[name])
     units = placed_units(built / "mag" / f"{name}.mag")
@@ -216,19 +218,8 @@ def test_top_plates_see_the_same_bottom_wiring(built):
     assert first == pytest.approx(second, abs=0.02)
 
 
-@pytest.mark.parametrize("name", ["bias_resistor", "filter_cap", "bias_cap"])
-def test_one_instance_per_slot_of_core_cells(built, name):
-    pattern = placement.rows_for(PARAMETERS[name])
-    units = placed_units(built / "mag" / f"{name}.mag")
-
-    assert sorted((int(row), int(column), letter) for row, column, letter in units) == sorted(
-        (row, column, letter) for row, labels in enumerate(pattern) for column, letter in enumerate(labels))
-
-
 # PORT PADS
 
-PASSIVE_CELLS = [name for name, primitive in PARAMETERS.primitives.items()
-                 if primitive.kind in ("cap_array", "res_string")]
 LABEL = re.compile(r"^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$", re.MULTILINE)
 
 
