@@ -176,7 +176,7 @@ Review of the read-out OTA and the core's second drawing
      - A2 as first planned drives the sink gates through its pfet mirror, so the outputs and the sink gates are both high-impedance nodes. Broken at the controlled gates, the loop crossed unity at 71 to 109 MHz with -15 to -17 degrees, and the output common mode still rang 4 to 6 us after a kick.
      - high
      - A2's mirror output flows into a diode-connected nfet that the trim stacks of both sinks copy at 2:1, so the outputs are the dominant pole. A2's side current of 10 uA and the trim fraction set a loop transconductance of about 60 uS, and A2's tail of 20 uA balances the trims at vocm.
-     - The cmfb_loop bench of signoff/readout_ota.toml, the core's splice with the probe between A2's two mirror output drains and the CMFB diode, on the schematic: 70.58 degrees or more at 16 to 27 MHz at tt, slow and fast, and 70.94 degrees or more over 40 samples (signoff run of 2f5af75, doc/readout_ota.rst, section Results). The common-mode kick transient at each corner in ``tests/test_readout_known.py``. The output common mode lies 3 to 13 mV from vocm at the corners.
+     - The cmfb_loop bench of signoff/readout_ota.toml, the core's splice with the probe between A2's two mirror output drains and the CMFB diode, on the schematic: 73.51 degrees or more at 20 to 30 MHz at tt, slow and fast, and 73.90 degrees or more over 40 samples (signoff run of e6703c5, doc/readout_ota.rst, section Results). The common-mode kick transient at each corner in ``tests/test_readout_known.py``, whose fall time and undershoot agree with the step computed from the probe's loop gain. The output common mode lies 1.4 to 3.4 mV from vocm at the corners.
    * - R16
      - From the plan's own timings the core's transients on the RC netlist would take some 24 to 60 minutes on two cores, before DRC, LVS, pytest and the OTA.
      - high
@@ -196,4 +196,4 @@ Review of the read-out OTA and the core's second drawing
      - Each output is pulled down by its own sink alone, and the first sizes left 31.6 to 33.5 uA in each sink, about 53 V/us into 0.6 pF against about 55 V/us for 1.25 V peak differential at 14 MHz.
      - low
      - Each sink carries about 50 uA, 30 uA fixed and 20 uA trimmed, and each fold source 90 uA. The commonmode bench runs at 12 and 14 MHz with 1.0 and 2.5 V peak differential.
-     - The open-loop bench's operating point, 46.7 to 48.4 uA per sink at the three corners, and the commonmode bench on readout_buffer, whose 14 MHz, 2.5 V case gives 1.2189 V peak differential out at slow, a gain of 0.4875 against 0.4914 at 1.0 V, so the largest swing compresses by 0.8 percent (signoff run of 2f5af75, doc/readout_ota.rst, section Results). The same case on the extracted readout_buffer comes with its layout.
+     - The operating-point bench, 48.9 to 49.3 uA per sink at the three corners, and the commonmode bench on readout_buffer, whose 14 MHz, 2.5 V case gives 1.2203 V peak differential out at slow, a gain of 0.4881 against 0.4924 at 1.0 V, so the largest swing compresses by 0.9 percent (signoff run of e6703c5, doc/readout_ota.rst, section Results). The same case on the extracted readout_buffer comes with its layout.

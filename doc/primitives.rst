@@ -32,7 +32,7 @@ Each primitive is drawn at the size its block uses. cascode_nmos holds the read-
      - ``D Q O R O Q D``
      - ref out out2 s b
    * - cascode_nmos
-     - G, 6 fingers of nfet 5 um / 2 um, under C, 6 fingers of 5 um / 0.5 um
+     - G, 6 fingers of nfet 10 um / 4 um, under C, 6 fingers of 10 um / 0.5 um
      - ``D G C C G G C C G G C C G D``
      - d g_cas g s b
    * - cascode_pmos
@@ -84,11 +84,11 @@ Each primitive is drawn at the size its block uses. cascode_nmos holds the read-
      - ``D A B B A D`` / ``D B A A B D``
      - d1 d2 g1 g2 s b
    * - ota_bias
-     - R (1 unit), O (16 units) and Q (4 units) of nfet 5 um / 2 um (ibias diode, tail, fold reference)
+     - R (1 unit), O (16 units) and Q (4 units) of nfet 10 um / 4 um (ibias diode, tail, fold reference)
      - ``D O O O O Q O O D`` / ``D O O Q R Q O O D`` / ``D O O Q O O O O D``
      - ref out out2 s b
    * - ota_fold
-     - R (4 units), O and Q (18 units each) of pfet 10 um / 2 um (M3, M4)
+     - R (4 units), O and Q (18 units each) of pfet 10 um / 4 um (M3, M4)
      - ``D O O O O O Q Q Q Q Q D`` / ``D O O O O R R Q Q Q Q D`` / ``D Q Q Q Q R R O O O O D`` / ``D Q Q Q Q Q O O O O O D``
      - ref out out2 s b
    * - ota_cascode_p
@@ -112,7 +112,7 @@ Each primitive is drawn at the size its block uses. cascode_nmos holds the read-
      - ``D O R R O D``
      - ref out s b
    * - a2_tail
-     - A, 4 fingers of nfet 5 um / 2 um
+     - A, 4 fingers of nfet 10 um / 4 um
      - ``D A A A A D``
      - d g s b
    * - casn_source, casn_diode
@@ -120,7 +120,7 @@ Each primitive is drawn at the size its block uses. cascode_nmos holds the read-
      - ``D A D``
      - d g s b
    * - casp_sink, casp_diode
-     - A, 1 finger of nfet 5 um / 2 um, and of pfet 1 um / 2 um (vcasp)
+     - A, 1 finger of nfet 10 um / 4 um, and of pfet 1 um / 2 um (vcasp)
      - ``D A D``
      - d g s b
    * - ota_sense
@@ -445,9 +445,9 @@ The extracted mirror_pmos reads 2.017 at tt, as the schematic does (2.018). Its 
 Read-out OTA cells
 ------------------
 
-The eighteen cells of the read-out OTA were signed off with the rest of the library in a local run (``signoff run signoff/primitives.toml -j 4`` in the project folder, 2026-12-23, signoff 1.6c, eight cores). Every cell was clean in DRC and matched its schematic in LVS, both faults were caught, and the run ended in SIGNOFF OPEN on the LVS item of guard_ring alone. Before the gate wire was cut back on 0.5 um gates, the same run failed drc (met1.2) on cascode_nmos, ota_pair, ota_cascode_p and ota_trim, the four cells with such gates. The OTA cells have no bench yet.
+The eighteen cells of the read-out OTA were signed off with the rest of the library in a local run (``signoff run signoff/primitives.toml -j 4`` in the project folder, 2026-12-23, signoff 1.6c, eight cores). Every cell was clean in DRC and matched its schematic in LVS, both faults were caught, and the run ended in SIGNOFF OPEN on the LVS item of guard_ring alone. Before the gate wire was cut back on 0.5 um gates, the same run failed drc (met1.2) on cascode_nmos, ota_pair, ota_cascode_p and ota_trim, the four cells with such gates. The OTA cells have no bench yet. The OTA then moved ota_bias, cascode_nmos, a2_tail and casp_sink to a 10 um / 4 um unit and ota_fold to 10 um / 4 um (doc/readout_ota.rst, section CMFB). ``signoff run signoff/primitives.toml -j 4`` at 851f334 signed these off as well (SIGNOFF OPEN on guard_ring's LVS alone), and the table gives their area and wiring from that run, the others from the first. cascode_nmos reads 75.8, 74.2 and 78.7 Mohm at its rout row's 25 uA in the same run, where the earlier table of this note gives its first size.
 
-.. list-table:: Area and wiring from the same run, cascode_nmos at its new size
+.. list-table:: Area and wiring, cascode_nmos at its OTA size
    :header-rows: 1
 
    * - Cell
@@ -457,11 +457,11 @@ The eighteen cells of the read-out OTA were signed off with the rest of the libr
      - 706.5
      - 53.7
    * - ota_bias
-     - 1680.7
-     - 124.6
+     - 3314.6
+     - 198.8
    * - ota_fold
-     - 4266.9
-     - 842.1
+     - 6171.1
+     - 1137.6
    * - ota_cascode_p
      - 396.7
      - 72.5
@@ -478,8 +478,8 @@ The eighteen cells of the read-out OTA were signed off with the rest of the libr
      - 330.7
      - 62.2
    * - a2_tail
-     - 373.0
-     - 18.4
+     - 733.8
+     - 30.7
    * - casn_source
      - 342.0
      - 53.6
@@ -487,8 +487,8 @@ The eighteen cells of the read-out OTA were signed off with the rest of the libr
      - 175.7
      - 6.2
    * - casp_sink
-     - 224.3
-     - 7.3
+     - 418.4
+     - 11.7
    * - casp_diode
      - 183.4
      - 31.6
@@ -508,8 +508,8 @@ The eighteen cells of the read-out OTA were signed off with the rest of the libr
      - 779.3
      - 8.9
    * - cascode_nmos
-     - 868.5
-     - 56.6
+     - 1720.2
+     - 93.3
 
 The run takes longer with 32 cells than with 14. On four jobs four runs took 78 to 91 s against 47 to 53 s in three runs before, and on two jobs one run took 109 s against 73 s. Most of the growth is in faults (from about 21 s to 52 s), because each fault builds every primitive again (``make primitive-layouts``, 12.4 s for the 14 cells and 26.7 s for 32, one after another).
 

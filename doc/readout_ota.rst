@@ -47,11 +47,11 @@ readout_buffer has the ports tank_p, tank_n (to the tank nodes), out_p, out_n, v
      - M1, M2, 40 uA each
    * - bias
      - ota_bias
-     - 5/2 units: 1 reference, 16 tail, 4 fold reference
+     - 10/4 units: 1 reference, 16 tail, 4 fold reference
      - Mref on ibias, Mt (80 uA), the fold sources' 20 uA
    * - fold
      - ota_fold
-     - 10/2 units: 4 reference, 18 per side
+     - 10/4 units: 4 reference, 18 per side
      - M3, M4, 90 uA each
    * - cascode_p, cascode_n
      - ota_cascode_p
@@ -59,7 +59,7 @@ readout_buffer has the ports tank_p, tank_n (to the tank nodes), out_p, out_n, v
      - M5, M6
    * - sink_p, sink_n
      - cascode_nmos
-     - 6 stacks of 5/2 under 5/0.5
+     - 6 stacks of 10/4 under 10/0.5
      - fixed part of each sink, 30 uA from the reference
    * - trim_p, trim_n
      - ota_trim
@@ -75,7 +75,7 @@ readout_buffer has the ports tank_p, tank_n (to the tank nodes), out_p, out_n, v
      - A2, cm_out against vocm
    * - a2_tail
      - a2_tail
-     - 4 units of 5/2
+     - 4 units of 10/4
      - A2's tail, 20 uA
    * - a2_load
      - a2_load
@@ -87,7 +87,7 @@ readout_buffer has the ports tank_p, tank_n (to the tank nodes), out_p, out_n, v
      - vcasn, 5 uA into a small nfet diode
    * - casp_sink, casp_diode
      - casp_sink, casp_diode
-     - 1 unit of 5/2; 1 finger of 1/2
+     - 1 unit of 10/4; 1 finger of 1/2
      - vcasp, 5 uA out of a small pfet diode
    * - sense
      - ota_sense
@@ -110,7 +110,7 @@ readout_buffer has the ports tank_p, tank_n (to the tank nodes), out_p, out_n, v
      - two strings of two 68 um segments
      - Rb, about 1 Mohm across each Cf
 
-The sinks, the trim fingers and every nfet that copies the reference use 5 um wide devices, so that one reference unit sets the fixed part of each sink. The fold sources sit at 0.45 to 0.62 V below avdd, set by vcasp, and the sinks' lower devices at 0.24 to 0.28 V, set by vcasn. Both cascode gates come from a 5 uA branch into a small diode.
+The fixed sinks and every nfet that copies the reference share one 10/4 unit, so that the reference sets the fixed part of each sink. The fold sources sit 0.44 to 0.62 V below avdd, set by vcasp, and vcasn holds the sinks' lower devices a few hundred mV above avss. Both cascode gates come from a 5 uA branch into a small diode.
 
 CMFB
 ----
@@ -119,7 +119,7 @@ Rcm1 and Rcm2 sense the output common mode at cm_out, and Ccm across each puts a
 
 The CMFB diode makes its node a low-impedance one, so the outputs with their 0.5 pF are the loop's dominant pole (design review R15). The crossover is set by A2's transconductance, the mirror ratio and the trim fraction, gm_A2/2 x 1 x 2 / C_out, about 20 MHz. The trim fraction is 40 percent of each sink, but A2's side current of 10 uA keeps the loop transconductance at about 60 uS. The next poles are the CMFB diode node (one 5/1 diode against four trim gates) and A2's mirror node, each above 100 MHz.
 
-A2's tail carries 20 uA, so each side carries 10 uA when cm_out equals vocm, the diode carries 10 uA and each trim 20 uA. With the fixed 30 uA, each sink then carries the fold source's 90 uA less the pair's 40 uA. The balance is set by ratios of one reference, so it holds at every corner: the output common mode lies 3 to 13 mV from vocm (Results). A systematic error in the fold sources or the sinks shifts the output common mode by that current over the loop's 60 uS, so a 1 uA error costs about 16 mV. The 2 um units of the reference, the sinks and the fold sources keep these errors small. With 1 um units, a scratch run of the same circuit with kit devices (2026-12-23, not committed) read -37 to -33 mV.
+A2's tail carries 20 uA, so each side carries 10 uA when cm_out equals vocm, the diode carries 10 uA and each trim 20 uA. With the fixed 30 uA, each sink then carries the fold source's 90 uA less the pair's 40 uA. The balance is set by ratios of one reference, so it holds at every corner: the output common mode lies 1.4 to 3.4 mV below vocm (Results). An error in the fold sources or the sinks shifts the output common mode by that current over the loop's 60 uS, so a 1 uA error costs about 16 mV. Long units keep both the output conductance error and the mismatch small. With 1 um units, a scratch run of the same circuit with kit devices (2026-12-23, not committed) read -37 to -33 mV at the corners. With 5/2 units for the reference and the sinks and 10/2 fold sources, the signoff run of 2f5af75 read 3.2 to 13.2 mV at the corners and -34.5 to 41.4 mV over 40 samples, and the operating point over 40 samples spread by 16.7 mV (sigma). The 10/4 units bring that to 12.5 mV, and the fold source current's sigma from 3.09 to 1.57 uA (``signoff sim signoff/readout_ota.toml operating_point --schematic --samples 40`` on both sizings, 2026-12-23).
 
 Benches
 -------
@@ -132,17 +132,17 @@ The benches are Jinja2 decks in benches/readout_ota, rendered by ``python -m pis
 - input_load. readout_buffer driven in antiphase at 13 MHz, 0.5 V each, through a 0 V source at each tank input. cin_ff is Im(I/V)/omega of each input, printed for both.
 - cmfb_loop. A command, ``python -m pistil.cmfb_loop params/readout_ota.toml params/primitives.toml``, the core's splice with the correction path of the OTA: it moves the drain of every finger of A2's mirror output (the pfet model, gate on a2_mirror, a channel terminal on cmfb) to a new node a2_out and exits with an error unless it moved exactly the two that a2_load draws. The probe sits between a2_out and cmfb, and the deck holds the outputs as the open-loop bench does, with the inputs at AC ground. pm_deg, ugf_mhz, gain_13mhz_db and dc_gain_db are read as in the core.
 
-The known-answer tests are in ``tests/test_readout_known.py``. These figures are from its run of 2026-12-23.
+The known-answer tests are in ``tests/test_readout_known.py``. These figures are from its run of 2026-12-23 at 851f334.
 
 - openloop reads a two-pole macromodel, whose 1 GH holds set its operating point, as 235.512 MHz, 62.942 degrees and 46.020 dB against 235.514 MHz, 62.942 degrees and 46.020 dB by hand. The same model with its sign exchanged is refused as a positive loop.
 - commonmode reads ideal outputs 20 mV above vocm with a gain of 0.5 as 20.000 mV and 0.49996 to 0.49998 in all four cases, and outputs 35 mV below as -35.000 mV.
 - input_load reads 120 fF on tank_p and 80 fF on tank_n as 120.0 and 80.0 fF on the right inputs, and the exchanged values the other way round. With 30 fF more between the inputs it reads 180 and 140 fF, which only a differential drive gives.
-- A common-mode kick of 30 uA for 0.2 ns into each output of the schematic is the second measure of the CMFB margin. It returns with one zero crossing and an undershoot of 3.14, 2.55 and 3.97 percent at tt, slow and fast, which the second-order relation turns into 67.2, 68.1 and 66.0 degrees against the probe's 73.1, 75.1 and 70.6 degrees. Its 90 to 10 percent fall of 12.09, 16.35 and 9.08 ns lies within 15 percent of the closed-loop step computed from the probe's own loop gain (10.99, 14.97 and 8.26 ns). The kick reads about 5 degrees less margin than the probe at every corner, so both measures agree on a loop that is well damped but not on its last few degrees.
+- A common-mode kick of 30 uA for 0.2 ns into each output of the schematic is the second measure of the CMFB margin. It returns with one zero crossing and an undershoot of 2.55, 2.03 and 3.27 percent at tt, slow and fast, which the second-order relation turns into 68.1, 69.0 and 67.0 degrees against the probe's 75.3, 76.5 and 73.5 degrees. Its 90 to 10 percent fall of 9.83, 12.38 and 7.97 ns lies within 4 percent of the closed-loop step computed from the probe's own loop gain (9.94, 12.69 and 7.94 ns), and its undershoot within 0.2 points of that step's overshoot (2.43, 1.79 and 3.36 percent). The second-order relation reads about 7 degrees less than the probe because the loop is not a two-pole one, but the kick and the probe's own step agree.
 
 Budgets and figures
 -------------------
 
-The plan's budgets came from a scratch run with an ideal tail and an ideal CMFB. The figures are from the signoff run of 2f5af75 on the schematic (section Results), and the supply current, headroom and sink currents from ``signoff sim signoff/readout_ota.toml operating_point --schematic --samples 0`` at 1ff0f2c, with the same figures.
+The plan's budgets came from a scratch run with an ideal tail and an ideal CMFB. The figures are from the signoff run of e6703c5 on the schematic (section Results), and the supply current, headroom and sink currents from ``signoff sim signoff/readout_ota.toml operating_point --schematic --samples 0`` at 851f334, which has the same sizing.
 
 .. list-table::
    :header-rows: 1
@@ -152,35 +152,35 @@ The plan's budgets came from a scratch run with an ideal tail and an ideal CMFB.
      - Schematic
    * - Unity-gain frequency, tt / slow / fast
      - 195 / 147 / 255 MHz, 141 MHz at slow with junctions
-     - 184.1 / 138.2 / 242.4 MHz
+     - 181.0 / 135.9 / 238.2 MHz
    * - Phase margin
      - 78 / 80 / 77 degrees
-     - 78.0 / 79.2 / 76.5 degrees
+     - 77.9 / 79.1 / 76.5 degrees
    * - DC gain
      - 56 to 61 dB
-     - 46.4 / 44.5 / 48.1 dB
+     - 48.2 / 46.6 / 49.4 dB
    * - Supply current
      - about 180 uA and 20 to 30 uA in A2 and bias
-     - 240.1 / 242.4 / 237.9 uA
+     - 248.6 / 249.6 / 247.9 uA
    * - Fold source headroom
      - 0.45 V at slow
-     - 0.51 / 0.62 / 0.45 V
+     - 0.51 / 0.62 / 0.44 V
    * - Sink current per side (slew)
      - about 50 uA, 55 V/us needed
-     - 47.6 / 48.4 / 46.7 uA
+     - 49.1 / 49.3 / 48.9 uA
    * - CMFB crossover and margin
      - well below the non-dominant poles, 55 degrees or more
-     - 21.2 / 16.2 / 27.1 MHz with 73.1 / 75.1 / 70.6 degrees
+     - 25.0 / 20.2 / 30.1 MHz with 75.3 / 76.5 / 73.5 degrees
    * - Input capacitance per tank node
      - about Cin, 100 fF
-     - 99.3 / 113.1 / 86.3 fF
+     - 99.4 / 113.1 / 86.3 fF
 
-The DC gain falls short of the plan because Rcm1 and Rcm2 load each output with 500 kohm in the differential mode, where cm_out is a virtual ground. At 13 MHz the open-loop gain is still 20.6 dB at slow, and the buffer's gain of 0.4874 to 0.4934 against 0.5 follows from it. The input capacitance follows the MIM corner of Cin (high at slow, low at fast). The sink current per side, fixed and trim together, slews the 0.6 pF of an output with Ccm and Cf at about 78 V/us or more, against the 55 V/us of 1.25 V peak differential at 14 MHz.
+The DC gain falls short of the plan because Rcm1 and Rcm2 load each output with 500 kohm in the differential mode, where cm_out is a virtual ground. At 13 MHz the open-loop gain is still 20.5 dB at slow, and the buffer's gain of 0.4881 to 0.4944 against 0.5 follows from it. The input capacitance follows the MIM corner of Cin (high at slow, low at fast). The sink current per side, fixed and trim together, slews the 0.6 pF of an output with Ccm and Cf at about 81 V/us or more, against the 55 V/us of 1.25 V peak differential at 14 MHz.
 
 Results
 -------
 
-From ``signoff run signoff/readout_ota.toml -j 4 -v`` at commit 2f5af75 on 2026-12-23, on the schematics. Each cell gives the least and greatest figure at that corner. The commonmode figures span the four drive cases. gbw, phase_margin, common_mode and common_mode_mismatch are stretch rows.
+From ``signoff run signoff/readout_ota.toml -j 4 -v`` at commit e6703c5 on 2026-12-23, on the schematics. Each cell gives the least and greatest figure at that corner. The commonmode figures span the four drive cases. gbw, phase_margin, common_mode and common_mode_mismatch are stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -193,33 +193,33 @@ From ``signoff run signoff/readout_ota.toml -j 4 -v`` at commit 2f5af75 on 2026-
      - 40 samples at tt
    * - gbw
      - 100 MHz or more
-     - 184.09
-     - 138.25
-     - 242.35
+     - 180.95
+     - 135.89
+     - 238.16
      -
    * - phase_margin
      - 60 degrees or more
-     - 78.00
-     - 79.22
-     - 76.54
+     - 77.87
+     - 79.09
+     - 76.50
      -
    * - common_mode
      - -50 to 50 mV
-     - 3.17 to 3.72
-     - 12.55 to 13.17
-     - -5.81 to -5.35
-     - -34.53 to 41.37
+     - -1.42 to -1.39
+     - -3.35 to -3.25
+     - -1.83 to -1.75
+     - -38.19 to 18.85
    * - cmfb_phase_margin
      - 55 degrees or more
-     - 73.11 at 21.24 MHz
-     - 75.08 at 16.24 MHz
-     - 70.58 at 27.06 MHz
-     - 70.94 to 74.87
+     - 75.29 at 24.99 MHz
+     - 76.53 at 20.19 MHz
+     - 73.51 at 30.09 MHz
+     - 73.90 to 76.55
    * - input_capacitance
      - 150 fF or less
-     - 99.32
-     - 113.10
-     - 86.31
+     - 99.35
+     - 113.14
+     - 86.33
      -
 
 The buffer's gain and output amplitude from the same run, for each drive case of the commonmode bench:
@@ -232,27 +232,27 @@ The buffer's gain and output amplitude from the same run, for each drive case of
      - slow
      - fast
    * - 12 MHz, 1.0 V
-     - 0.4927, 0.4927 V
-     - 0.4934, 0.4934 V
-     - 0.4901, 0.4901 V
+     - 0.4935, 0.4935 V
+     - 0.4944, 0.4944 V
+     - 0.4905, 0.4905 V
    * - 12 MHz, 2.5 V
-     - 0.4929, 1.2322 V
-     - 0.4926, 1.2316 V
-     - 0.4904, 1.2259 V
+     - 0.4937, 1.2343 V
+     - 0.4937, 1.2342 V
+     - 0.4909, 1.2273 V
    * - 14 MHz, 1.0 V
-     - 0.4917, 0.4917 V
-     - 0.4914, 0.4914 V
-     - 0.4899, 0.4899 V
+     - 0.4925, 0.4925 V
+     - 0.4924, 0.4924 V
+     - 0.4903, 0.4903 V
    * - 14 MHz, 2.5 V
-     - 0.4913, 1.2282 V
-     - 0.4875, 1.2189 V
-     - 0.4904, 1.2260 V
+     - 0.4920, 1.2299 V
+     - 0.4881, 1.2203 V
+     - 0.4909, 1.2274 V
 
-Each cell gives the gain and the peak differential output. Only the largest swing at slow compresses, by 0.8 percent against the same frequency at 1.0 V.
+Each cell gives the gain and the peak differential output. Only the largest swing at slow compresses, by 0.9 percent against the same frequency at 1.0 V.
 
-Over the samples the output common mode spreads by about 16 mV per uA of mismatch current in the folded branches, and A2's own offset adds to it. common_mode_mismatch is a stretch row and holds.
+Over the samples the output common mode spreads by about 16 mV per uA of mismatch current in the folded branches, and A2's own offset adds to it. The sample at -38.19 mV is the one furthest out of 40, at about three of the operating point's 12.5 mV sigma. common_mode_mismatch is a stretch row and holds.
 
 Faults
 ------
 
-reversed_cmfb_sense (tests/faults/reversed_cmfb_sense.patch) exchanges A2's two inputs in the template, so the CMFB loop turns positive. signoff builds the copy with ``make schematics benches`` and runs row cmfb_phase_margin. The operating point of the copy sits on the loop's unstable balance, where the probe reads a loop gain of -180 degrees at 1 Hz and 0 dB near the usual crossover. The bench refuses a loop that is positive at DC and prints no figure, so the row is not measured, and signoff counts that as no catch. No binding row fails by a figure either: the input capacitance reads 113.09 fF at slow, as in the intact cell, because the AC analysis sits on the same balance. The commonmode transient leaves the balance and runs away, with the output common mode 1.43 to 1.59 V above vocm at tt, but common_mode is a stretch row and holds no item. The fault therefore stays listed as a miss in signoff/pending (run of 6cd1148, 2026-12-23).
+reversed_cmfb_sense (tests/faults/reversed_cmfb_sense.patch) exchanges A2's two inputs in the template, so the CMFB loop turns positive. signoff builds the copy with ``make schematics benches`` and runs row cmfb_phase_margin. The operating point of the copy sits on the loop's unstable balance, where the probe reads a loop gain of -180 degrees at 1 Hz and 0 dB near the usual crossover. The bench refuses a loop that is positive at DC and prints no figure, so the row is not measured, and signoff counts that as no catch. No binding row fails by a figure either: the input capacitance reads as in the intact cell, because the AC analysis sits on the same balance. The commonmode transient leaves the balance and runs away, with the output common mode 1.43 to 1.59 V above vocm at tt, but common_mode is a stretch row and holds no item. The fault therefore stays listed as a miss in signoff/pending (fault runs of 6cd1148 and e6703c5, 2026-12-23).
