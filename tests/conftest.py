@@ -34,43 +34,48 @@ def kit_library():
     return library
 
 
-@pytest.fixture
-def ngspice(tmp_path):
-    """Run a deck in batch mode in a folder of its own and return the named results it prints.
+def run_ngspice(folder, deck, names):
+    """Run a deck in batch mode in folder and return the named results it prints.
 
     The figure lines are set aside before the output is searched for ngspice's
     error words, because a figure such as cm_error_mv may hold one.
     """
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck)
+    try:
+        result = subprocess.run([program, "-b", "deck.spice"], cwd=folder, capture_output=True,
+                                text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        pytest.fail("ngspice ran past 300 s")
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{output[-2000:]}"
+
+    values, rest = {}, output
+    for name in names:
+        line = rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$"
+        found = re.findall(line, output, re.MULTILINE)
+        assert len(found) == 1, f"expected one value of {name} in the ngspice output:\n{output[-2000:]}"
+        values[name] = float(found[0])
+        rest = re.sub(line, "", rest, flags=re.MULTILINE)
+    for word in ("fatal", "error"):
+        assert word not in rest.lower(), f"ngspice reported {word}:\n{output[-2000:]}"
+    return values
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Run a deck in batch mode in a folder of its own and return the named results it prints."""
     runs = []
 
     def run(deck, names):
-        program = shutil.which("ngspice")
-        if program is None:
-            pytest.fail("ngspice is not on PATH")
         folder = tmp_path / f"run{len(runs) + 1}"
         runs.append(folder)
-        folder.mkdir()
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "deck.spice").write_text(deck)
-        try:
-            result = subprocess.run([program, "-b", "deck.spice"], cwd=folder, capture_output=True,
-                                    text=True, timeout=300)
-        except subprocess.TimeoutExpired:
-            pytest.fail("ngspice ran past 300 s")
-        output = result.stdout + result.stderr
-        (folder / "ngspice.out").write_text(output)
-        assert result.returncode == 0, f"ngspice exited {result.returncode}:\n{output[-2000:]}"
-
-        values, rest = {}, output
-        for name in names:
-            line = rf"^{re.escape(name)}\s*=\s*({NUMBER})\s*$"
-            found = re.findall(line, output, re.MULTILINE)
-            assert len(found) == 1, f"expected one value of {name} in the ngspice output:\n{output[-2000:]}"
-            values[name] = float(found[0])
-            rest = re.sub(line, "", rest, flags=re.MULTILINE)
-        for word in ("fatal", "error"):
-            assert word not in rest.lower(), f"ngspice reported {word}:\n{output[-2000:]}"
-        return values
+        return run_ngspice(folder, deck, names)
 
     run.folders = runs
     return run

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_ngspice
 from pistil import block, params, schematic
 
 PARAMETERS = Path(__file__).resolve().parent.parent / "params" / "primitives.toml"
@@ -44,6 +45,116 @@ def assert_in_band(current, expected, what):
         f"{what}: {current * 1e6:.2f} uA is outside {expected / BAND * 1e6:.1f} to {expected * BAND * 1e6:.1f} uA")
 
 
+# CASES
+# Every case is its own circuit with its own sources, and all the cases of a
+# corner run in one deck, because loading the kit takes most of each run.
+def primitives(kind):
+    return [primitive for primitive in PARAMETER_SET.primitives.values() if primitive.kind == kind]
+
+
+def device_case(tag, device, w, l):
+    sign = polarity(device)
+    model = params.DEVICES[device]["model"]
+    circuit = f"""\
+X{tag} d_{tag} g_{tag} 0 0 {model} w={schematic.size(w)} l={schematic.size(l)} nf=1
+Vd_{tag} d_{tag} 0 {sign * BIAS}
+Vg_{tag} g_{tag} 0 {sign * BIAS}"""
+    measures = {"id": f"{-sign} * i(vd_{tag})"}
+    return circuit, measures
+
+
+def pair_case(tag, primitive):
+    sign = polarity(primitive.device)
+    nodes = " ".join(f"{port}_{tag}" for port in primitive.ports)
+    circuit = f"""\
+X{tag} {nodes} {primitive.name}
+Vd1_{tag} d1_{tag} 0 {sign * BIAS}
+Vd2_{tag} d2_{tag} 0 {sign * BIAS}
+Vg1_{tag} g1_{tag} 0 {sign * BIAS}
+Vg2_{tag} g2_{tag} 0 {sign * BIAS}
+Vs_{tag} s_{tag} 0 {sign * PAIR_SOURCE}
+Vb_{tag} b_{tag} 0 0"""
+    measures = {"i1": f"{-sign} * i(vd1_{tag})", "i2": f"{-sign} * i(vd2_{tag})", "isrc": f"{sign} * i(vs_{tag})"}
+    return circuit, measures
+
+
+def mirror_outputs(primitive):
+    return [port for port in primitive.ports if port.startswith("out")]
+
+
+def mirror_case(tag, primitive):
+    sign = polarity(primitive.device)
+    nodes = " ".join(f"{port}_{tag}" for port in primitive.ports)
+    sources = "\n".join(f"V{port}_{tag} {port}_{tag} 0 {sign * MIRROR_OUT}" for port in mirror_outputs(primitive))
+    circuit = f"""\
+X{tag} {nodes} {primitive.name}
+Iref_{tag} 0 ref_{tag} {sign * MIRROR_REFERENCE}
+{sources}
+Vs_{tag} s_{tag} 0 0
+Vb_{tag} b_{tag} 0 0"""
+    measures = {f"i{port}": f"{-sign} * i(v{port}_{tag})" for port in mirror_outputs(primitive)}
+    measures.update(isrc=f"{sign} * i(vs_{tag})", vref=f"{sign} * v(ref_{tag})")
+    return circuit, measures
+
+
+def cascode_case(tag, primitive):
+    sign = polarity(primitive.device)
+    nodes = " ".join(f"{port}_{tag}" for port in primitive.ports)
+    circuit = f"""\
+X{tag} {nodes} {primitive.name}
+Vd_{tag} d_{tag} 0 {sign * BIAS * 2}
+Vcas_{tag} g_cas_{tag} 0 {sign * BIAS * 2}
+Vg_{tag} g_{tag} 0 {sign * BIAS}
+Vs_{tag} s_{tag} 0 0
+Vb_{tag} b_{tag} 0 0"""
+    measures = {"id": f"{-sign} * i(vd_{tag})", "isrc": f"{sign} * i(vs_{tag})"}
+    return circuit, measures
+
+
+def device_key(device, w, l):
+    return f"{device}-w{schematic.size(w)}-l{schematic.size(l)}"
+
+
+CASES = ([(device_key(*size), device_case, size) for size in SIZES]
+         + [(primitive.name, pair_case, (primitive,)) for primitive in primitives("pair")]
+         + [(primitive.name, mirror_case, (primitive,)) for primitive in primitives("mirror")]
+         + [(primitive.name, cascode_case, (primitive,)) for primitive in primitives("cascode")])
+
+
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory, kit_library):
+    """The figures of every case at a corner, keyed by case and name, from one deck per corner."""
+    folder = tmp_path_factory.mktemp("operating_points")
+    include = folder / "primitives.spice"
+    include.write_text("\n".join(schematic.render(primitive) for primitive in PARAMETER_SET.primitives.values()))
+    results = {}
+
+    def figures(corner):
+        if corner not in results:
+            circuits, lets, names = [], [], {}
+            for index, (key, build, arguments) in enumerate(CASES):
+                circuit, measures = build(f"c{index}", *arguments)
+                circuits.append(f"* {key}\n{circuit}")
+                for name, expression in measures.items():
+                    vector = f"{name}_c{index}"
+                    lets.append(f"let {vector} = {expression}\nprint {vector}")
+                    names[vector] = (key, name)
+            deck = f"* every operating-point case at {corner}\n.lib {kit_library} {corner}\n.include {include}\n"
+            deck += "\n".join(circuits) + "\n.control\nop\n" + "\n".join(lets) + "\n.endc\n.end\n"
+            values = run_ngspice(folder / corner, deck, list(names))
+            results[corner] = {}
+            for vector, (key, name) in names.items():
+                results[corner].setdefault(key, {})[name] = values[vector]
+        return results[corner]
+
+    return figures
+
+
+def test_cases_are_named_once():
+    keys = [key for key, _, _ in CASES]
+    assert len(keys) == len(set(keys))
+
+
 # SINGLE DEVICES
 
 def test_sizes_cover_primitives_and_block():
@@ -52,25 +163,9 @@ def test_sizes_cover_primitives_and_block():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("device, w, l", SIZES,
-                         ids=[f"{d}-w{schematic.size(w)}-l{schematic.size(l)}" for d, w, l in SIZES])
-def test_device(ngspice, kit_library, device, w, l, corner):
-    sign = polarity(device)
-    model = params.DEVICES[device]["model"]
-    deck = f"""\
-* {model} w={schematic.size(w)} l={schematic.size(l)} at {corner}
-.lib {kit_library} {corner}
-Xdut d g 0 0 {model} w={schematic.size(w)} l={schematic.size(l)} nf=1
-Vd d 0 {sign * BIAS}
-Vg g 0 {sign * BIAS}
-.control
-op
-let id = {-sign} * i(vd)
-print id
-.endc
-.end
-"""
-    current = ngspice(deck, ["id"])["id"]
+@pytest.mark.parametrize("device, w, l", SIZES, ids=[device_key(*size) for size in SIZES])
+def test_device(operating_points, device, w, l, corner):
+    current = operating_points(corner)[device_key(device, w, l)]["id"]
     print(f"{device} w={w} l={l} {corner}: id = {current * 1e6:.2f} uA")
 
     assert current > 0
@@ -79,43 +174,10 @@ print id
 
 # PRIMITIVES
 
-def primitives(kind):
-    return [primitive for primitive in PARAMETER_SET.primitives.values() if primitive.kind == kind]
-
-
-def include(tmp_path, primitive):
-    path = tmp_path / f"{primitive.name}.spice"
-    path.write_text(schematic.render(primitive))
-    return path
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("primitive", primitives("pair"), ids=lambda primitive: primitive.name)
-def test_pair(ngspice, kit_library, tmp_path, primitive, corner):
-    sign = polarity(primitive.device)
-    deck = f"""\
-* {primitive.name} at {corner}
-.lib {kit_library} {corner}
-.include {include(tmp_path, primitive)}
-Xdut d1 d2 g1 g2 s b {primitive.name}
-Vd1 d1 0 {sign * BIAS}
-Vd2 d2 0 {sign * BIAS}
-Vg1 g1 0 {sign * BIAS}
-Vg2 g2 0 {sign * BIAS}
-Vs s 0 {sign * PAIR_SOURCE}
-Vb b 0 0
-.control
-op
-let i1 = {-sign} * i(vd1)
-let i2 = {-sign} * i(vd2)
-let isrc = {sign} * i(vs)
-print i1
-print i2
-print isrc
-.endc
-.end
-"""
-    values = ngspice(deck, ["i1", "i2", "isrc"])
+def test_pair(operating_points, primitive, corner):
+    values = operating_points(corner)[primitive.name]
     print(f"{primitive.name} {corner}: " + ", ".join(f"{name} = {value * 1e6:.2f} uA" for name, value in values.items()))
 
     first, second, source = values["i1"], values["i2"], values["isrc"]
@@ -129,31 +191,9 @@ print isrc
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("primitive", primitives("mirror"), ids=lambda primitive: primitive.name)
-def test_mirror(ngspice, kit_library, tmp_path, primitive, corner):
-    sign = polarity(primitive.device)
-    outputs = [port for port in primitive.ports if port.startswith("out")]
-    sources = "\n".join(f"V{port} {port} 0 {sign * MIRROR_OUT}" for port in outputs)
-    measures = "\n".join(f"let i{port} = {-sign} * i(v{port})\nprint i{port}" for port in outputs)
-    deck = f"""\
-* {primitive.name} at {corner}
-.lib {kit_library} {corner}
-.include {include(tmp_path, primitive)}
-Xdut {" ".join(primitive.ports)} {primitive.name}
-Iref 0 ref {sign * MIRROR_REFERENCE}
-{sources}
-Vs s 0 0
-Vb b 0 0
-.control
-op
-{measures}
-let isrc = {sign} * i(vs)
-let vref = {sign} * v(ref)
-print isrc
-print vref
-.endc
-.end
-"""
-    values = ngspice(deck, [f"i{port}" for port in outputs] + ["isrc", "vref"])
+def test_mirror(operating_points, primitive, corner):
+    values = operating_points(corner)[primitive.name]
+    outputs = mirror_outputs(primitive)
     source, reference = values["isrc"], values["vref"]
     print(f"{primitive.name} {corner}: " + ", ".join(f"{name} = {value:.4g}" for name, value in values.items()))
 
@@ -171,28 +211,8 @@ print vref
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("primitive", primitives("cascode"), ids=lambda primitive: primitive.name)
-def test_cascode(ngspice, kit_library, tmp_path, primitive, corner):
-    sign = polarity(primitive.device)
-    deck = f"""\
-* {primitive.name} at {corner}
-.lib {kit_library} {corner}
-.include {include(tmp_path, primitive)}
-Xdut d g_cas g s b {primitive.name}
-Vd d 0 {sign * BIAS * 2}
-Vcas g_cas 0 {sign * BIAS * 2}
-Vg g 0 {sign * BIAS}
-Vs s 0 0
-Vb b 0 0
-.control
-op
-let id = {-sign} * i(vd)
-let isrc = {sign} * i(vs)
-print id
-print isrc
-.endc
-.end
-"""
-    values = ngspice(deck, ["id", "isrc"])
+def test_cascode(operating_points, primitive, corner):
+    values = operating_points(corner)[primitive.name]
     drain, source = values["id"], values["isrc"]
     print(f"{primitive.name} {corner}: id = {drain * 1e6:.2f} uA, isrc = {source * 1e6:.2f} uA")
 
