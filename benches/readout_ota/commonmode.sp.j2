@@ -1,4 +1,4 @@
-readout_buffer common mode: output common-mode error and gain under the tank's swing
+readout_buffer common mode: output common mode against vocm and gain under the tank's swing
 * Rendered by python -m pistil.benches from benches/readout_ota/commonmode.sp.j2.
 .param freq={{ cases[0].frequency }} swing={{ cases[0].swing }}
 
