@@ -34,12 +34,10 @@ def run_printing(folder, deck):
     """Run a deck that prints a name more than once, and return the output.
 
     The ngspice fixture takes one value for each name, so these decks run
-    through pistil.spice instead. The title is left out of the search for
-    alarm words, because the common-mode bench's title holds the word error.
+    through pistil.spice instead.
     """
     output = spice.batch(folder, "deck.spice", deck, 300)
-    rest = output.replace(deck.split("\n", 1)[0], "")
-    assert spice.alarm(rest) is None, output[-2000:]
+    assert spice.alarm(output) is None, output[-2000:]
     return output
 
 
