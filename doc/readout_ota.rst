@@ -256,3 +256,8 @@ Faults
 ------
 
 reversed_cmfb_sense (tests/faults/reversed_cmfb_sense.patch) exchanges A2's two inputs in the template, so the CMFB loop turns positive. signoff builds the copy with ``make schematics benches`` and runs row cmfb_phase_margin. The operating point of the copy sits on the loop's unstable balance, where the probe reads a loop gain of -180 degrees at 1 Hz and 0 dB near the usual crossover. The bench refuses a loop that is positive at DC and prints no figure, so the row is not measured, and signoff counts that as no catch. No binding row fails by a figure either: the input capacitance reads as in the intact cell, because the AC analysis sits on the same balance. The commonmode transient leaves the balance and runs away, with the output common mode 1.43 to 1.59 V above vocm at tt, but common_mode is a stretch row and holds no item. The fault therefore stays listed as a miss in signoff/pending (fault runs of 6cd1148 and e6703c5, 2026-12-23).
+
+CI time
+-------
+
+The OTA's rows run 43 times each, at three corners and over 40 samples, and the commonmode bench holds four transients in each run. ``signoff run signoff/readout_ota.toml`` spent 188 s on spec and 5 s on the fault in the CI run of ebe8609 (``.ci/run`` on a fresh clone, two cores, empty HOME), which took 3012 s in all. Of that, the core's spec took 1633 s and its faults 736 s, and pytest 233 s (1479 passed, 2 xfailed).
