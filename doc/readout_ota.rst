@@ -117,7 +117,7 @@ CMFB
 
 Rcm1 and Rcm2 sense the output common mode at cm_out, and Ccm across each puts a zero near the sense pole. A2 compares cm_out with vocm. The side of A2 with its gate on cm_out feeds A2's pfet mirror, whose output flows into the CMFB diode, and the two trim stacks of each sink copy that diode at 2:1. The side with its gate on vocm drains to avdd. When the output common mode rises, the cm_out side carries more, the diode carries more, the trims pull more and the outputs fall, so the loop is negative.
 
-The CMFB diode makes its node a low-impedance one, so the outputs with their 0.5 pF are the loop's dominant pole (design review R15). The crossover is set by A2's transconductance, the mirror ratio and the trim fraction, gm_A2/2 x 1 x 2 / C_out, about 20 MHz. The trim fraction is 40 percent of each sink, but A2's side current of 10 uA keeps the loop transconductance at about 60 uS. The next poles are the CMFB diode node (one 5/1 diode against four trim gates) and A2's mirror node, each above 100 MHz.
+The CMFB diode makes its node a low-impedance one, so the outputs with their 0.5 pF are the loop's dominant pole (design review R15). The crossover is set by A2's transconductance, the mirror ratio and the trim fraction, gm_A2/2 x 1 x 2 / C_out, which puts it at 20 to 30 MHz. The trim fraction is 40 percent of each sink, but A2's side current of 10 uA keeps the loop transconductance at about 60 uS. The next poles are the CMFB diode node (one 5/1 diode against four trim gates) and A2's mirror node, each above 100 MHz by a hand estimate from their transconductance and gate capacitance.
 
 A2's tail carries 20 uA, so each side carries 10 uA when cm_out equals vocm, the diode carries 10 uA and each trim 20 uA. With the fixed 30 uA, each sink then carries the fold source's 90 uA less the pair's 40 uA. The balance is set by ratios of one reference, so it holds at every corner: the output common mode lies 1.4 to 3.4 mV below vocm (Results). An error in the fold sources or the sinks shifts the output common mode by that current over the loop's 60 uS, so a 1 uA error costs about 16 mV. Long units keep both the output conductance error and the mismatch small. With 1 um units, a scratch run of the same circuit with kit devices (2026-12-23, not committed) read -37 to -33 mV at the corners. With 5/2 units for the reference and the sinks and 10/2 fold sources, the signoff run of 2f5af75 read 3.2 to 13.2 mV at the corners and -34.5 to 41.4 mV over 40 samples, and the operating point over 40 samples spread by 16.7 mV (sigma). The 10/4 units bring that to 12.5 mV, and the fold source current's sigma from 3.09 to 1.57 uA (``signoff sim signoff/readout_ota.toml operating_point --schematic --samples 40`` on both sizings, 2026-12-23).
 
@@ -128,7 +128,7 @@ The benches are Jinja2 decks in benches/readout_ota, rendered by ``python -m pis
 
 - openloop. Each output holds the opposite input at DC through a 1 GH inductor, the inputs are driven in antiphase through 1 F, and each output carries 0.5 pF. The deck writes the differential gain (v(out_p) - v(out_n)) / (v(in_p) - v(in_n)) from 1 Hz to 10 GHz to a raw file, and its post script, ``python -m pistil.openloop``, reads it with spicelib and prints gbw_mhz, pm_deg, dc_gain_db and gain_13mhz_db through the margins of ``pistil.cmfb_loop``. The deck also prints the supply current idd_ua (ibias included) and the output common mode.
 - operating_point. The open-loop bench's cell at its operating point. It prints idd_ua, the output common mode, the fold sources' headroom, the tail voltage and the currents of the tail, a fold source, a fixed sink, a trim, the CMFB diode and A2's tail, finger by finger. It reads inner nets and devices by name, so it runs on the schematic only, and no row uses it.
-- commonmode. readout_buffer with 0.5 pF on each output, its tank inputs driven in antiphase around vocm by 1.0 and 2.5 V peak differential at 12 and 14 MHz, four transients in one deck. Each runs 1 us (five Rb Cf) and then 20 cycles, over which cm_error_mv is the mean output common mode less vocm, out_peak_v half the peak-to-peak differential output, and gain out_peak_v over the drive. Every cm_error_mv is judged. A 2 ns step reads every figure within 6 uV and 0.3 mV of a 0.2 ns step at tt and takes 8 s against 84 s.
+- commonmode. readout_buffer with 0.5 pF on each output, its tank inputs driven in antiphase around vocm by 1.0 and 2.5 V peak differential at 12 and 14 MHz, four transients in one deck. Each runs 1 us (five Rb Cf) and then 20 cycles, over which cm_error_mv is the mean output common mode less vocm, out_peak_v half the peak-to-peak differential output, and gain out_peak_v over the drive. Every cm_error_mv is judged. At tt on the first sizing, a 2 ns step with 1 us of settling read every cm_error_mv within 4 uV and every out_peak_v within 0.3 mV of a 0.2 ns step with 2 us, and its deck took 8 s against 15 s at 1 ns and 27 s at 0.5 ns (``signoff sim``, 2026-12-23).
 - input_load. readout_buffer driven in antiphase at 13 MHz, 0.5 V each, through a 0 V source at each tank input. cin_ff is Im(I/V)/omega of each input, printed for both.
 - cmfb_loop. A command, ``python -m pistil.cmfb_loop params/readout_ota.toml params/primitives.toml``, the core's splice with the correction path of the OTA: it moves the drain of every finger of A2's mirror output (the pfet model, gate on a2_mirror, a channel terminal on cmfb) to a new node a2_out and exits with an error unless it moved exactly the two that a2_load draws. The probe sits between a2_out and cmfb, and the deck holds the outputs as the open-loop bench does, with the inputs at AC ground. pm_deg, ugf_mhz, gain_13mhz_db and dc_gain_db are read as in the core.
 

@@ -162,7 +162,7 @@ OPEN_LOOP_DATA = "openloop.raw"
 
 # The buffer under the tank's swing: each band edge at the least and the
 # greatest amplitude. The last cycles are averaged after five of Rb Cf
-# (0.2 us). A 2 ns step reads the common mode within 6 uV of a 0.2 ns step
+# (0.2 us). A 2 ns step reads the common mode within 4 uV of a 0.2 ns step
 # (doc/readout_ota.rst, Benches).
 SWINGS = (1.0, 2.5)       # V peak differential
 EDGES = (12e6, 14e6)
