@@ -110,7 +110,7 @@ readout_buffer has the ports tank_p, tank_n (to the tank nodes), out_p, out_n, v
      - two strings of two 68 um segments
      - Rb, about 1 Mohm across each Cf
 
-The fixed sinks and every nfet that copies the reference share one 10/4 unit, so that the reference sets the fixed part of each sink. The fold sources sit 0.44 to 0.62 V below avdd, set by vcasp, and vcasn holds the sinks' lower devices a few hundred mV above avss. Both cascode gates come from a 5 uA branch into a small diode.
+The fixed sinks and every nfet that copies the reference share one 10/4 unit, so that the reference sets the fixed part of each sink. The fold sources sit 0.44 to 0.62 V below avdd, set by vcasp, and vcasn sets the drain voltage of the sinks' lower devices. Both cascode gates come from a 5 uA branch into a small diode.
 
 CMFB
 ----
@@ -255,7 +255,7 @@ Over the samples the output common mode spreads by about 16 mV per uA of mismatc
 Faults
 ------
 
-reversed_cmfb_sense (tests/faults/reversed_cmfb_sense.patch) exchanges A2's two inputs in the template, so the CMFB loop turns positive. signoff builds the copy with ``make schematics benches`` and runs row cmfb_phase_margin. The operating point of the copy sits on the loop's unstable balance, where the probe reads a loop gain of -180 degrees at 1 Hz and 0 dB near the usual crossover. The bench refuses a loop that is positive at DC and prints no figure, so the row is not measured, and signoff counts that as no catch. No binding row fails by a figure either: the input capacitance reads as in the intact cell, because the AC analysis sits on the same balance. The commonmode transient leaves the balance and runs away, with the output common mode 1.43 to 1.59 V above vocm at tt, but common_mode is a stretch row and holds no item. The fault therefore stays listed as a miss in signoff/pending (fault runs of 6cd1148 and e6703c5, 2026-12-23).
+reversed_cmfb_sense (tests/faults/reversed_cmfb_sense.patch) exchanges A2's two inputs in the template, so the CMFB loop turns positive. signoff builds the copy with ``make schematics benches`` and runs row cmfb_phase_margin. The operating point of the copy sits on the loop's unstable balance, where the probe reads a loop gain of -180 degrees at 1 Hz and 0 dB near the usual crossover. The bench refuses a loop that is positive at DC and prints no figure, so the row is not measured, and signoff counts that as no catch. No binding row fails by a figure either: the input capacitance reads as in the intact cell, because the AC analysis sits on the same balance. The commonmode transient leaves the balance and runs away, with the output common mode 1.43 to 1.59 V above vocm at tt (``signoff sim`` in the fault's copy at 6cd1148), but common_mode is a stretch row and holds no item. The fault therefore stays listed as a miss in signoff/pending (fault runs of 6cd1148 and e6703c5, 2026-12-23).
 
 CI time
 -------
