@@ -101,10 +101,10 @@ GROUPS = {"load_p": ("loads", "O"), "load_n": ("loads", "Q"), "diode": ("loads",
           "a1_output": ("a1_pair", "B"), "a1_sense": ("a1_pair", "A"), "a1_tail": ("a1_tail", "A")}
 
 
-def currents(design):
+def currents(design, groups=GROUPS):
     """Drain current expressions of each device group, finger by finger inside its primitive instance."""
     result = {}
-    for group, (role, letter) in GROUPS.items():
+    for group, (role, letter) in groups.items():
         part = design.parts[role]
         result[group] = [device_current(f"{block.instance(role)}.X{slot.name}", part.model)
                          for slot in schematic.slots(part) if slot.label == letter]
@@ -184,13 +184,9 @@ def render_ota(design, links, limits_path):
     environment = schematic.environment(BENCHES / "readout_ota")
     common = {"ibias": design.ibias, "vocm": design.vocm, "cload": LOAD}
 
-    currents = {}
-    for group, (role, letter) in OTA_GROUPS.items():
-        part = design.parts[role]
-        currents[group] = [device_current(f"{block.instance(role)}.X{slot.name}", part.model)
-                           for slot in schematic.slots(part) if slot.label == letter]
     openloop = environment.get_template("openloop.sp.j2").render(common, data=OPEN_LOOP_DATA, **OPEN_LOOP)
-    operating_point = environment.get_template("operating_point.sp.j2").render(common, currents=currents)
+    operating_point = environment.get_template("operating_point.sp.j2").render(
+        common, currents=currents(design, OTA_GROUPS))
 
     cases = []
     for frequency in EDGES:

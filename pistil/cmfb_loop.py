@@ -286,6 +286,11 @@ def read_data(path, vector="loop"):
 
 
 # DECK AND RUN
+def sweep_points(sweep):
+    """Points of an AC sweep by decade from start to stop, both ends included."""
+    return round(sweep["points"] * numpy.log10(sweep["stop"] / sweep["start"])) + 1
+
+
 def deck(cell, ports, header, netlist, nominal, design, drain, joined=JOINED, data=DATA):
     """Probe deck for the spliced cell, its ports mapped to bench nodes.
 
@@ -320,7 +325,7 @@ def simulate(text, folder):
     if word:
         raise LoopError(f"ngspice reported {word}, see {folder / 'ngspice.log'}")
     frequency, loop = read_data(data)
-    points = round(SWEEP["points"] * numpy.log10(SWEEP["stop"] / SWEEP["start"])) + 1
+    points = sweep_points(SWEEP)
     if len(frequency) != points:
         raise LoopError(f"{data}: {len(frequency)} points, expected {points}")
     return frequency, loop

@@ -2,15 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy
-
 from pistil import benches, cmfb_loop
 
 
 def figures(path):
     """Unity-gain frequency, phase margin and gains of the open-loop differential gain in a raw file."""
     frequency, gain = cmfb_loop.read_data(path, "gain")
-    points = round(benches.OPEN_LOOP["points"] * numpy.log10(benches.OPEN_LOOP["stop"] / benches.OPEN_LOOP["start"])) + 1
+    points = cmfb_loop.sweep_points(benches.OPEN_LOOP)
     if len(frequency) != points:
         raise cmfb_loop.LoopError(f"{path}: {len(frequency)} points, expected {points}")
     result = cmfb_loop.margins(frequency, gain, top=benches.LOAD_FREQUENCY)

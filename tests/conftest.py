@@ -2,6 +2,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+from collections import namedtuple
 from pathlib import Path
 
 import pytest
@@ -159,3 +161,42 @@ def extracted_block(drawn_block, signoff_extract, tmp_path_factory):
     return signoff_extract("oscillator_core", "oscillator_core", drawn_block / "gds" / "oscillator_core.gds",
                            drawn_block / "cells" / "oscillator_core.spice", tmp_path_factory.mktemp("extracted_block"),
                            parasitics="rc")
+
+
+# BLOCK NETLISTS
+def run_block(sizing, outdir):
+    """pistil.block's command line on a sizing file, with the project's primitive set."""
+    return subprocess.run([sys.executable, "-m", "pistil.block", str(sizing), str(ROOT / "params" / "primitives.toml"),
+                           str(outdir)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+Instance = namedtuple("Instance", "name nets model values")
+
+
+def instance(fields):
+    nets = [field for field in fields[1:] if "=" not in field]
+    values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+    return Instance(fields[0], tuple(nets[:-1]), nets[-1], values)
+
+
+def read_cells(text):
+    """Ports and instances of every subcircuit, keyed by name in netlist order."""
+    cells, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            assert name is None, f".subckt {fields[1]} opens inside {name}"
+            name = fields[1]
+            assert name not in cells, f"two subcircuits named {name}"
+            cells[name] = (tuple(fields[2:]), [])
+        elif keyword == ".ends":
+            assert fields[1:] == [name], f"{line} closes {name}"
+            name = None
+        else:
+            assert name is not None, f"{fields[0]} sits outside a subcircuit"
+            cells[name][1].append(instance(fields))
+    assert name is None, f"{name} is never closed"
+    return cells

@@ -1,13 +1,13 @@
 import dataclasses
 import math
 import re
-import subprocess
 import sys
 from collections import Counter, namedtuple
 from pathlib import Path
 
 import pytest
 
+from conftest import Instance, read_cells, run_block
 from pistil import block, params
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,11 +63,6 @@ STRINGS = {
     "sense": [("tank_p", "cm_sense"), ("tank_n", "cm_sense")],
     "bias_resistor": [("ibias", "a1_bias")],
 }
-
-
-def run_block(sizing, outdir):
-    return subprocess.run([sys.executable, "-m", "pistil.block", str(sizing), str(ROOT / "params" / "primitives.toml"),
-                           str(outdir)], cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def edited_case(folder, case, old, new):
@@ -288,38 +283,6 @@ def test_integer_past_the_conversion_limit_is_refused(tmp_path):
 
 
 # RENDERING
-
-Instance = namedtuple("Instance", "name nets model values")
-
-
-def instance(fields):
-    nets = [field for field in fields[1:] if "=" not in field]
-    values = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
-    return Instance(fields[0], tuple(nets[:-1]), nets[-1], values)
-
-
-def read_cells(text):
-    """Ports and instances of every subcircuit, keyed by name in netlist order."""
-    cells, name = {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            assert name is None, f".subckt {fields[1]} opens inside {name}"
-            name = fields[1]
-            assert name not in cells, f"two subcircuits named {name}"
-            cells[name] = (tuple(fields[2:]), [])
-        elif keyword == ".ends":
-            assert fields[1:] == [name], f"{line} closes {name}"
-            name = None
-        else:
-            assert name is not None, f"{fields[0]} sits outside a subcircuit"
-            cells[name][1].append(instance(fields))
-    assert name is None, f"{name} is never closed"
-    return cells
-
 
 def bare_devices(cells):
     """Instances of the block's own subcircuit that are not an X line of a subcircuit in the netlist."""

@@ -1,10 +1,9 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import read_cells, run_block
 from pistil import block, cmfb_loop, openloop, params, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,32 +38,6 @@ def edited_sizing(folder, old, new):
     path = folder / SIZING.name
     path.write_text(text.replace(old, new))
     return path
-
-
-def run_block(sizing, outdir):
-    return subprocess.run([sys.executable, "-m", "pistil.block", str(sizing), str(ROOT / "params" / "primitives.toml"),
-                           str(outdir)], cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def read_cells(text):
-    """Ports and (name, nets, model) of every instance of each subcircuit, keyed by name in netlist order."""
-    cells, name = {}, None
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            assert name is None and fields[1] not in cells, f"{fields[1]} opens twice or inside {name}"
-            name = fields[1]
-            cells[name] = (tuple(fields[2:]), [])
-        elif fields[0].lower() == ".ends":
-            assert fields[1:] == [name], f"{line} closes {name}"
-            name = None
-        else:
-            nets = [field for field in fields[1:] if "=" not in field]
-            cells[name][1].append((fields[0], tuple(nets[:-1]), nets[-1]))
-    assert name is None, f"{name} is never closed"
-    return cells
 
 
 def subcircuit(text, name):
@@ -152,11 +125,11 @@ def test_ota_cell_holds_its_own_roles(texts):
     assert list(cells) == ["readout_ota"] + OWN_PRIMITIVES
     ports, instances = cells["readout_ota"]
     assert ports == PORTS
-    assert [name for name, _, _ in instances] == [block.instance(role) for role in OWN_ROLES]
-    for name, nets, model in instances:
-        role = name[1:]
-        assert model == PRIMITIVE_OF[role]
-        assert len(nets) == len(ROLES[role][1])
+    assert [item.name for item in instances] == [block.instance(role) for role in OWN_ROLES]
+    for item in instances:
+        role = item.name[1:]
+        assert item.model == PRIMITIVE_OF[role]
+        assert len(item.nets) == len(ROLES[role][1])
     assert not set(BUFFER_PRIMITIVES) & set(cells)
 
 
@@ -172,18 +145,18 @@ def test_buffer_cell_holds_the_ota(texts):
 
     ports, instances = cells["readout_buffer"]
     assert ports == BUFFER_PORTS
-    assert [name for name, _, _ in instances] == ["Xota"] + [block.instance(role) for role in BUFFER_ROLES]
-    for name, nets, model in instances[1:]:
-        assert model == PRIMITIVE_OF[name[1:]]
-        assert len(nets) == len(ROLES[name[1:]][1])
+    assert [item.name for item in instances] == ["Xota"] + [block.instance(role) for role in BUFFER_ROLES]
+    for item in instances[1:]:
+        assert item.model == PRIMITIVE_OF[item.name[1:]]
+        assert len(item.nets) == len(ROLES[item.name[1:]][1])
 
 
 def test_ota_instance_takes_the_ota_port_order(texts):
     cells = read_cells(texts["readout_buffer"])
-    name, nets, model = cells["readout_buffer"][1][0]
+    item = cells["readout_buffer"][1][0]
 
-    assert (name, model) == ("Xota", "readout_ota")
-    assert nets == cells["readout_ota"][0] == PORTS
+    assert (item.name, item.model) == ("Xota", "readout_ota")
+    assert item.nets == cells["readout_ota"][0] == PORTS
 
 
 # COMMAND LINE
